@@ -1,0 +1,69 @@
+* Grus-Wake dnl: output at every trim code, steps against the mean LSB
+
+.include $ROOT/cells/grus_wake.spice
+.option optran 0 0 0 50n 40u 20u
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+cload vref 0 2p
+
+* Trim pins through 1 kOhm
+vt4 t4s 0 0
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
+rt4 t4s trim4 1k
+rt3 t3s trim3 1k
+rt2 t2s trim2 1k
+rt1 t1s trim1 1k
+rt0 t0s trim0 1k
+
+.control
+set num_threads=1
+save v(vref)
+let vcorner = @vsup[dc]
+let level = vector(32)
+let code = 0
+while code < 32
+  let b4 = floor(code/16)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b0 = code - 2*floor(code/2)
+  alter vt4 dc = $&b4*$&vcorner
+  alter vt3 dc = $&b3*$&vcorner
+  alter vt2 dc = $&b2*$&vcorner
+  alter vt1 dc = $&b1*$&vcorner
+  alter vt0 dc = $&b0*$&vcorner
+  op
+  if v(vref) < 0.45
+    echo reference not in its working state
+    quit 1
+  end
+  let level[code] = v(vref)
+  let code = code + 1
+end
+
+* Steps against the mean step
+let lsb = (level[31] - level[0])/31
+let worst = 0
+let smallest = 1
+let code = 0
+while code < 31
+  let step = (level[code + 1] - level[code])/lsb
+  if abs(step - 1) > worst
+    let worst = abs(step - 1)
+  end
+  if step < smallest
+    let smallest = step
+  end
+  let code = code + 1
+end
+let lsb_mv = 1000*lsb
+echo lsb_mv = $&lsb_mv
+echo min_step_lsb = $&smallest
+echo max_abs_lsb = $&worst
+.endc
+.end

@@ -1,0 +1,111 @@
+* Grus-Wake drift: box-method drift from -40 to 125 C at the code trimmed at 27 C and 1.8 V
+
+.include $ROOT/cells/grus_wake.spice
+.option optran 0 0 0 50n 40u 20u
+
+vsup vdd 0 {vdd}
+ven en 0 {vdd}
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+cload vref 0 2p
+
+* Trim pins through 1 kOhm
+vt4 t4s 0 0
+vt3 t3s 0 0
+vt2 t2s 0 0
+vt1 t1s 0 0
+vt0 t0s 0 0
+rt4 t4s trim4 1k
+rt3 t3s trim3 1k
+rt2 t2s trim2 1k
+rt1 t1s trim1 1k
+rt0 t0s trim0 1k
+
+.control
+set num_threads=1
+save v(vref) v(xdut.xstartup.lo)
+let vcorner = @vsup[dc]
+
+* Trim at 27 C and 1.8 V, same rule as the tester comparator
+option temp=27
+alter vsup dc = 1.8
+alter ven dc = 1.8
+let code = 0
+let bit = 16
+while bit >= 1
+  let trial = code + bit
+  let b4 = floor(trial/16)
+  let b3 = floor(trial/8) - 2*floor(trial/16)
+  let b2 = floor(trial/4) - 2*floor(trial/8)
+  let b1 = floor(trial/2) - 2*floor(trial/4)
+  let b0 = trial - 2*floor(trial/2)
+  alter vt4 dc = $&b4*1.8
+  alter vt3 dc = $&b3*1.8
+  alter vt2 dc = $&b2*1.8
+  alter vt1 dc = $&b1*1.8
+  alter vt0 dc = $&b0*1.8
+  op
+  if v(vref) < 0.45
+    echo reference not in its working state during the trim search
+    quit 1
+  end
+  if v(vref) <= 0.60125
+    let code = trial
+  end
+  let bit = bit/2
+end
+let b4 = floor(code/16)
+let b3 = floor(code/8) - 2*floor(code/16)
+let b2 = floor(code/4) - 2*floor(code/8)
+let b1 = floor(code/2) - 2*floor(code/4)
+let b0 = code - 2*floor(code/2)
+
+* Temperature sweep at the corner supply
+alter vsup dc = $&vcorner
+alter ven dc = $&vcorner
+alter vt4 dc = $&b4*$&vcorner
+alter vt3 dc = $&b3*$&vcorner
+alter vt2 dc = $&b2*$&vcorner
+alter vt1 dc = $&b1*$&vcorner
+alter vt0 dc = $&b0*$&vcorner
+dc temp -40 125 5
+let vmin = vecmin(v(vref))
+let vmax = vecmax(v(vref))
+if vmin < 0.45
+  echo reference left its working state in the temperature sweep
+  quit 1
+end
+let box = 1e6*(vmax - vmin)/(mean(v(vref))*165)
+
+echo code = $&code
+echo vref_max_v = $&vmax
+echo vref_min_v = $&vmin
+echo box_ppm_per_c = $&box
+
+* Recorded drift at codes 0, 16 and 31, one resistor unit throughout
+foreach fixed 0 16 31
+  let c = $fixed
+  let f4 = floor(c/16)
+  let f3 = floor(c/8) - 2*floor(c/16)
+  let f2 = floor(c/4) - 2*floor(c/8)
+  let f1 = floor(c/2) - 2*floor(c/4)
+  let f0 = c - 2*floor(c/2)
+  alter vt4 dc = $&f4*$&vcorner
+  alter vt3 dc = $&f3*$&vcorner
+  alter vt2 dc = $&f2*$&vcorner
+  alter vt1 dc = $&f1*$&vcorner
+  alter vt0 dc = $&f0*$&vcorner
+  dc temp -40 125 5
+  let fixed_box = 1e6*(vecmax(v(vref)) - vecmin(v(vref)))/(mean(v(vref))*165)
+  if c = 0
+    echo box_code0_ppm_per_c = $&fixed_box
+  end
+  if c = 16
+    echo box_code16_ppm_per_c = $&fixed_box
+  end
+  if c = 31
+    echo box_code31_ppm_per_c = $&fixed_box
+  end
+end
+
+.endc
+.end

@@ -1,0 +1,33 @@
+* Grus-Wake psrr: supply to output transfer at 10 kHz, 2 pF load, mid code
+
+.include $ROOT/cells/grus_wake.spice
+.option optran 0 0 0 50n 40u 20u
+
+vsup vdd 0 dc {vdd} ac 1
+ven enr 0 {vdd}
+ren enr en 1k
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+cload vref 0 2p
+
+* Mid code; the trim pins follow the supply as their drivers do
+rt4 vdd trim4 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+.control
+set num_threads=1
+save v(vref)
+op
+if v(vref) < 0.45
+  echo reference not in its working state
+  quit 1
+end
+ac dec 10 10 10meg
+let rejection = -db(v(vref))
+meas ac db_10k find rejection at=10k
+meas ac db_100 find rejection at=100
+meas ac db_1meg find rejection at=1meg
+.endc
+.end

@@ -1,0 +1,89 @@
+* Grus-Wake trim: on-chip 5-step search against the tester comparator, 2 pF load, transistors
+
+.include $ROOT/cells/grus_wake.spice
+
+* Supply and enable, enable raised together with start
+vsup vdd 0 {vdd}
+ven enr 0 pwl(0 0 1u 0 1.003u {vdd})
+ren enr en 1k
+cen en 0 50f
+
+* Reference under test, 2 pF of ADC buffer and brown-out comparator gates
+xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+cload vref 0 2p
+
+* Tester connection: 20 pF and 1 nA at most, removed once the search is done
+stester vref tnode tconn 0 tester_relay
+.model tester_relay sw vt=0.9 vh=0.1 ron=10 roff=1e12
+btconn tconn 0 v = {vdd} - v(done)
+ctester tnode 0 20p
+itester tnode 0 1n
+
+* Tester comparator at 0.6 V + LSB/2
+acmp [tnode] [cmp_d] tester_comparator
+.model tester_comparator adc_bridge in_low=0.60125 in_high=0.60125 rise_delay=10n fall_delay=10n
+
+* Controller pins, 10 MHz clock with 3 ns edges, virgin part (stored code 0)
+vclk clk 0 pulse(0 {vdd} 50n 3n 3n 47n 100n)
+vrst rst_n 0 pwl(0 0 500n 0 503n {vdd})
+vstart start 0 pwl(0 0 1u 0 1.003u {vdd})
+ain [clk rst_n start] [clk_d rst_d start_d] logic_in
+.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+
+* trim_search in Icarus
+atrim [clk_d rst_d start_d cmp_d zero_d zero_d zero_d zero_d zero_d]
++ [trim4_d trim3_d trim2_d trim1_d trim0_d busy_d done_d] trim_search
+.model trim_search d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/trim_search.vvp"]
+azero zero_d digital_zero
+.model digital_zero d_pulldown
+
+* Controller outputs through pad drivers of 1 kOhm with 2 ns edges
+aout [trim4_d trim3_d trim2_d trim1_d trim0_d busy_d done_d]
++ [trim4_out trim3_out trim2_out trim1_out trim0_out busy done] logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
+rtrim4 trim4_out trim4 1k
+rtrim3 trim3_out trim3 1k
+rtrim2 trim2_out trim2 1k
+rtrim1 trim1_out trim1 1k
+rtrim0 trim0_out trim0 1k
+ctrim4 trim4 0 50f
+ctrim3 trim3 0 50f
+ctrim2 trim2 0 50f
+ctrim1 trim1 0 50f
+ctrim0 trim0 0 50f
+
+.control
+set num_threads=1
+save v(vref) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+tran 20n 95u
+let last = length(time) - 1
+
+* search must finish
+meas tran t_done when v(done)=0.9 rise=1
+if length(t_done) = 0
+  echo trim.failed = 1
+  quit 1
+end
+let t_from = t_done + 8u
+let t_to = t_done + 10u
+if t_to > time[last]
+  echo trim search finished too late
+  quit 1
+end
+
+* code 16 during the first trial, with the tester connected
+meas tran vref_code16 avg v(vref) from=32.5u to=32.9u
+let untrimmed_code = 16 + (0.6 - vref_code16)/2.5m
+
+* final output with the tester removed
+meas tran vref_final avg v(vref) from=$&t_from to=$&t_to
+let code = 16*(v(trim4)[last] gt 0.9) + 8*(v(trim3)[last] gt 0.9) + 4*(v(trim2)[last] gt 0.9) + 2*(v(trim1)[last] gt 0.9) + (v(trim0)[last] gt 0.9)
+let error_pct = 100*(vref_final - 0.6)/0.6
+
+echo code = $&code
+echo untrimmed_code = $&untrimmed_code
+echo vref_v = $&vref_final
+echo error_pct = $&error_pct
+.endc
+.end

@@ -1,0 +1,71 @@
+* bg_startup: current-limited pull-down on pg, ratiometric release with hysteresis
+
+* The sense copy carries one branch current into resistors of the core unit, so its voltage
+* is a fixed fraction of VBGeff at every corner. The detector is a balanced inverter, whose
+* threshold (about vdd/2) moves little with process and temperature because both thresholds
+* move together. Engaged, rsb is shorted and the release comes at about 0.9 V / (45 units x
+* 5.3 uA) = 79 % of the regulated current. Released, rsb is in and it re-engages only below
+* about 60 %.
+*
+* While engaged, rel low holds the amplifier's x at vdd. Left free, x follows pg down through
+* the Miller capacitor and the second stage fights the pull-down.
+
+.subckt bg_startup pg isense rel en en_b vdd vss
+
+* Enable inverter, long channel because it stays powered
+xmpe en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmne en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Sense resistor rsa, 45 units
+xrsa1 isense s1 vss bg_startup_leg5
+xrsa2 s1 s2 vss bg_startup_leg5
+xrsa3 s2 s3 vss bg_startup_leg5
+xrsa4 s3 s4 vss bg_startup_leg5
+xrsa5 s4 s5 vss bg_startup_leg5
+xrsa6 s5 s6 vss bg_startup_leg5
+xrsa7 s6 s7 vss bg_startup_leg5
+xrsa8 s7 s8 vss bg_startup_leg5
+xrsa9 s8 nh vss bg_startup_leg5
+
+* Hysteresis resistor rsb, 14 units, shorted while engaged
+xrsb1 nh h1 vss bg_startup_leg5
+xrsb2 h1 h2 vss bg_startup_leg5
+xrsb3 h2 h3 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb4 h3 h4 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb5 h4 h5 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb6 h5 vss vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xmnh nh lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Detector, balanced and long so it draws under 0.1 uA near its threshold
+xmpd det isense vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmnd det isense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Two inverters square the detector up into lo
+xmpb1 det_b det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnb1 det_b det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpb2 lo det_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnb2 lo det_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Released flag, rel = en and not lo
+xmpr1 nr1 lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmpr2 rel en_b nr1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xmnr1 rel lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnr2 rel en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Pull-down, limited to 2 to 3 times the second-stage bias
+xmnl pg lo npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnp npd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Wire estimates until drawn
+cwdet det vss 5f
+cwis isense vss 10f
+.ends bg_startup
+
+* Five units in series, body on vss
+.subckt bg_startup_leg5 a b vss
+xu1 a  n1 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xu2 n1 n2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xu3 n2 n3 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xu4 n3 n4 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xu5 n4 b  vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+.ends bg_startup_leg5

@@ -1,0 +1,88 @@
+`timescale 1ns/1ps
+
+// Successive-approximation trim search for the Grus-Wake 0.6 V reference.
+// A start holds code 16 while the reference wakes, then tries the five bits
+// MSB first and clears a bit whenever the tester comparator reports vref above
+// 0.6 V + LSB/2. The trim pins carry the trial code during the search and the
+// result after it, and stored_code until the first search after reset.
+
+module trim_search #(
+    // The reference may be enabled together with start. We allow 10 us for the
+    // core to wake and then 10 us for the pin to rise from 0 V through its
+    // 2.64 us pole, so that together with the first settle it ends within 0.1 LSB.
+    parameter int WAKE_CYCLES = 200,
+
+    // The output is about 120 kOhm into 2 pF on chip plus up to 20 pF of pad
+    // and tester, so tau is 2.64 us. The largest step between trials is 8 LSB
+    // (20 mV), and settling it to 0.1 LSB (0.25 mV) takes ln(80) tau = 11.6 us.
+    // The remaining 0.4 us covers the comparator and the two-flop synchroniser.
+    parameter int SETTLE_CYCLES = 120
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    input  logic [4:0] stored_code,
+    output logic [4:0] trim,
+    output logic       busy,
+    output logic       done
+);
+
+    localparam int COUNT_WIDTH = $clog2(WAKE_CYCLES + SETTLE_CYCLES);
+    localparam logic [COUNT_WIDTH-1:0] FIRST_COUNT = COUNT_WIDTH'(WAKE_CYCLES + SETTLE_CYCLES - 1);
+    localparam logic [COUNT_WIDTH-1:0] TRIAL_COUNT = COUNT_WIDTH'(SETTLE_CYCLES - 1);
+
+    logic [1:0]             cmp_sync;
+    logic                   start_prev;
+    logic [4:0]             code;
+    logic [4:0]             trial_bit;
+    logic [COUNT_WIDTH-1:0] count;
+
+    // Comparator synchroniser
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            cmp_sync <= 2'b00;
+        else
+            cmp_sync <= {cmp_sync[0], cmp};
+    end
+
+    // Search
+    // start_prev resets low, so a start already high when reset is released
+    // counts as a rising edge. A start held high after done will not rerun.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            start_prev <= 1'b0;
+            code       <= 5'd16;
+            trial_bit  <= 5'd16;
+            count      <= '0;
+            busy       <= 1'b0;
+            done       <= 1'b0;
+        end else begin
+            start_prev <= start;
+
+            if (!busy) begin
+                if (start && !start_prev) begin
+                    code      <= 5'd16;
+                    trial_bit <= 5'd16;
+                    count     <= FIRST_COUNT;
+                    busy      <= 1'b1;
+                    done      <= 1'b0;
+                end
+            end else if (count != '0) begin
+                count <= count - 1'b1;
+            end else begin
+                code      <= (cmp_sync[1] ? code & ~trial_bit : code) | (trial_bit >> 1);
+                trial_bit <= trial_bit >> 1;
+                count     <= TRIAL_COUNT;
+                if (trial_bit[0]) begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                end
+            end
+        end
+    end
+
+    // Trim pin owner
+    assign trim = (busy || done) ? code : stored_code;
+
+endmodule
