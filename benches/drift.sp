@@ -25,8 +25,8 @@ set num_threads=1
 save v(vref) v(xdut.xstartup.lo)
 let vcorner = @vsup[dc]
 
-* Trim at 27 C and 1.8 V, same rule as the tester comparator
-option temp=27
+* Trim at 27 C and 1.8 V, same rule as the tester comparator. A one-point temperature
+* sweep keeps the deck's own temperature untouched.
 alter vsup dc = 1.8
 alter ven dc = 1.8
 let code = 0
@@ -43,7 +43,7 @@ while bit >= 1
   alter vt2 dc = $&b2*1.8
   alter vt1 dc = $&b1*1.8
   alter vt0 dc = $&b0*1.8
-  op
+  dc temp 27 27 1
   if v(vref) < 0.45
     echo reference not in its working state during the trim search
     quit 1

@@ -9,11 +9,11 @@ vsup vdd 0 {vdd}
 ven enr 0 {vdd}
 ren enr en 1k
 
-xmirror pgm va vb vref isense en vdd bg_mirror
+xmirror pgm va vb vref ibias isense en vdd bg_mirror
 xcore va vb vref ttop 0 bg_core
 xtrim ttop trim4 trim3 trim2 trim1 trim0 vdd 0 bg_trim
-xamp vb va pg rel en en_b vdd 0 bg_amp
-xstartup pg isense rel en en_b vdd 0 bg_startup
+xamp vb va pg ibias rel hold en en_b vdd 0 bg_amp
+xstartup pg isense rel hold en en_b vdd 0 bg_startup
 cwpg pg 0 60f
 cwva va 0 20f
 cwvb vb 0 20f
@@ -28,10 +28,11 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 * Replica gate load
-xreplica pg repa repb repc repe en vdd bg_mirror
+xreplica pg repa repb repc repd repe en vdd bg_mirror
 vrepa repa 0 0.7
 vrepb repb 0 0.7
 vrepc repc 0 0.6
+vrepd repd 0 0.6
 vrepe repe 0 1.4
 
 * Loop break
@@ -42,7 +43,7 @@ vinject inject 0 dc 0 ac 1
 
 .control
 set num_threads=1
-save v(pg) v(pgm) v(va) v(vb) v(vref) v(isense)
+save v(pg) v(pgm) v(va) v(vb) v(vref) v(ibias) v(isense)
 op
 if v(vref) < 0.45
   echo reference not in its working state
@@ -53,10 +54,12 @@ end
 let bias_va = v(va)
 let bias_vb = v(vb)
 let bias_vref = v(vref)
+let bias_ibias = v(ibias)
 let bias_isense = v(isense)
 alter vrepa dc = $&bias_va
 alter vrepb dc = $&bias_vb
 alter vrepc dc = $&bias_vref
+alter vrepd dc = $&bias_ibias
 alter vrepe dc = $&bias_isense
 alter lbreak = 1g
 ac dec 40 10 100meg

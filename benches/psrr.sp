@@ -4,8 +4,8 @@
 .option optran 0 0 0 50n 40u 20u
 
 vsup vdd 0 dc {vdd} ac 1
-ven enr 0 {vdd}
-ren enr en 1k
+* Enable driven high from the same supply, as the microcontroller's logic does
+ren vdd en 1k
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
 

@@ -10,7 +10,7 @@
 * While engaged, rel low holds the amplifier's x at vdd. Left free, x follows pg down through
 * the Miller capacitor and the second stage fights the pull-down.
 
-.subckt bg_startup pg isense rel en en_b vdd vss
+.subckt bg_startup pg isense rel hold en en_b vdd vss
 
 * Enable inverter, long channel because it stays powered
 xmpe en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -46,11 +46,13 @@ xmnb1 det_b det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xmpb2 lo det_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnb2 lo det_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Released flag, rel = en and not lo
+* Released flag, rel = en and not lo, and its complement hold
 xmpr1 nr1 lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmpr2 rel en_b nr1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmnr1 rel lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmnr2 rel en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmph hold rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnh2 hold rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Pull-down, limited to 2 to 3 times the second-stage bias
 xmnl pg lo npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
