@@ -1,7 +1,6 @@
 * Grus-Wake drift: box-method drift from -40 to 125 C at the code trimmed at 27 C and 1.8 V
 
 .include $ROOT/cells/grus_wake.spice
-.option optran 0 0 0 50n 40u 20u
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
@@ -22,6 +21,9 @@ rt0 t0s trim0 1k
 
 .control
 set num_threads=1
+
+* Operating point by a transient from power-up, so the start-up circuit picks the state
+optran 0 0 0 50n 40u 0
 save v(vref) v(xdut.xstartup.lo)
 let vcorner = @vsup[dc]
 

@@ -39,10 +39,12 @@ vrepe repe 0 1.4
 lbreak pg pgm 1n
 cbreak pgm inject 1
 vinject inject 0 dc 0 ac 1
-.option optran 0 0 0 50n 40u 20u
 
 .control
 set num_threads=1
+
+* Operating point by a transient from power-up, so the start-up circuit picks the state
+optran 0 0 0 50n 40u 0
 save v(pg) v(pgm) v(va) v(vb) v(vref) v(ibias) v(isense)
 op
 if v(vref) < 0.45
@@ -62,6 +64,7 @@ alter vrepc dc = $&bias_vref
 alter vrepd dc = $&bias_ibias
 alter vrepe dc = $&bias_isense
 alter lbreak = 1g
+optran 1 1 1 50n 40u 0
 ac dec 40 10 100meg
 if v(vref)[0] < 0.45
   echo loop operating point moved out of its working state

@@ -1,7 +1,6 @@
 * Grus-Wake psrr: supply to output transfer at 10 kHz, 2 pF load, mid code
 
 .include $ROOT/cells/grus_wake.spice
-.option optran 0 0 0 50n 40u 20u
 
 vsup vdd 0 dc {vdd} ac 1
 * Enable driven high from the same supply, as the microcontroller's logic does
@@ -18,6 +17,9 @@ rt0 trim0 0 1k
 
 .control
 set num_threads=1
+
+* Operating point by a transient from power-up, so the start-up circuit picks the state
+optran 0 0 0 50n 40u 0
 save v(vref)
 op
 if v(vref) < 0.45

@@ -1,7 +1,8 @@
 * bg_amp: two-stage Miller error amplifier, nfet_01v8_lvt input pair
 
 * inp (vb) drives the side whose drain is x, so pg rises with vb through the PMOS second stage.
-* Cc = 5.4 pF with Rz = 57 kOhm puts the loop's unity gain near 0.5 MHz.
+* Cc = 7.7 pF with Rz = 91 kOhm puts the loop's unity gain at 0.17 to 0.48 MHz with 67 to 77
+* degrees over tt, slow_cold and fast_hot (loop bench, schematic).
 *
 * The bias is a pg copy with a source resistor in bg_mirror. An undegenerated copy closes a
 * local positive loop around the second stage (pg down, more sink current, pg further down)
@@ -10,19 +11,21 @@
 
 .subckt bg_amp inp inn out ibias rel hold en en_b vdd vss
 
-* Bias diode and tail, 1.5 uA from the degenerated copy in bg_mirror
+* Bias diode and a tail of two units, 1.9 uA at tt, from the degenerated copy in bg_mirror.
+* The second unit sets the slew of x after the start-up releases it from vdd.
 xmnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmnt tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnt2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Input pair, 80 um2 each for about 0.6 mV sigma, weak inversion for gm and tail headroom
-xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
-xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* Input pair, 80 um2 each for about 0.6 mV sigma, long so gm stays low at the doubled tail
+xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=16 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * Mirror load, low Vt so x stays 0.5 V above the tail at ss, 1.62 V, -40 C
 xml1 xm xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xml2 x  xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* Second stage, six loads wide for the same current density at 3.9 uA
+* Second stage, six loads wide, 2.9 uA
 xm2 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=8 ad=13.92 as=13.92 pd=96.6 ps=96.6
 
 * Second-stage sink, three bias units

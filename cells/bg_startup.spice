@@ -3,9 +3,9 @@
 * The sense copy carries one branch current into resistors of the core unit, so its voltage
 * is a fixed fraction of VBGeff at every corner. The detector is a balanced inverter, whose
 * threshold (about vdd/2) moves little with process and temperature because both thresholds
-* move together. Engaged, rsb is shorted and the release comes at about 0.9 V / (45 units x
-* 5.3 uA) = 79 % of the regulated current. Released, rsb is in and it re-engages only below
-* about 60 %.
+* move together. Engaged, rsb is shorted and the release comes where 43 units carry 0.82 V,
+* 77 % of the regulated 5.2 uA at tt. Released, rsb is in and it re-engages only below
+* about 58 %.
 *
 * While engaged, rel low holds the amplifier's x at vdd. Left free, x follows pg down through
 * the Miller capacitor and the second stage fights the pull-down.
@@ -16,7 +16,7 @@
 xmpe en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmne en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Sense resistor rsa, 45 units
+* Sense resistor rsa, 43 units
 xrsa1 isense s1 vss bg_startup_leg5
 xrsa2 s1 s2 vss bg_startup_leg5
 xrsa3 s2 s3 vss bg_startup_leg5
@@ -25,7 +25,9 @@ xrsa5 s4 s5 vss bg_startup_leg5
 xrsa6 s5 s6 vss bg_startup_leg5
 xrsa7 s6 s7 vss bg_startup_leg5
 xrsa8 s7 s8 vss bg_startup_leg5
-xrsa9 s8 nh vss bg_startup_leg5
+xrsa9 s8 s9 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsa10 s9 s10 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsa11 s10 nh vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 
 * Hysteresis resistor rsb, 14 units, shorted while engaged
 xrsb1 nh h1 vss bg_startup_leg5
