@@ -1,8 +1,9 @@
 * bg_amp: two-stage Miller error amplifier, nfet_01v8_lvt input pair
 
 * inp (vb) drives the side whose drain is x, so pg rises with vb through the PMOS second stage.
-* Cc = 7.7 pF with Rz = 91 kOhm puts the loop's unity gain at 0.17 to 0.48 MHz with 67 to 77
-* degrees over tt, slow_cold and fast_hot (loop bench, schematic).
+* Cc = 5.8 pF with Rz = 91 kOhm puts the loop's unity gain at 0.22 to 0.55 MHz with 58 to 64
+* degrees over tt, slow_cold and fast_hot (loop bench, schematic). A larger Cc buys margin at
+* ff, 1.62 V, -40 C but leaves the wake-up over 10 us at ss, 1.62 V, 125 C.
 *
 * The bias is a pg copy with a source resistor in bg_mirror. An undegenerated copy closes a
 * local positive loop around the second stage (pg down, more sink current, pg further down)
@@ -53,7 +54,7 @@ xrz16 z15 z16 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrz17 z16 z17 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrz18 z17 z18 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrz19 z18 out vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xcc x z sky130_fd_pr__cap_mim_m3_1 w=62 l=62
+xcc x z sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * Power-down and start-up: Rz shorted so the Miller capacitor's lower plate follows pg.
 * Left in, Cc and Rz (0.7 us) let that plate lag a fast start-up and pull x down after the

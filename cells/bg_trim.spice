@@ -1,10 +1,10 @@
-* bg_trim -- 5-bit ground-end trim of the output resistor R3, Grus-Wake 0.6 V bandgap reference
+* bg_trim: 5-bit trim string at the ground end of the output resistor R3
 *
 * Place: vref, R3 fixed part (22 U in bg_core), ttop, bg_trim, vss.
 * I = VBG/R2 = 5.3 uA (tt 27 C), 4.3..6.5 uA over corners and -40..125 C.
 * U = res_high_po w=1.41 l=19.6 = 4.79 kOhm (tt 27 C), +514 ppm/K.
 * R_L = U/10 = 479 Ohm (462 Ohm at -40 C, 503 Ohm at 125 C).
-* V_L = I*R_L = 2.54 mV; R2 is the same poly, so V_L holds over T and corner.
+* V_L = I*R_L = 2.54 mV. R2 is the same poly, so V_L holds over T and corner.
 * V(ttop) = I*(U/2 + code*R_L), code = trim[4:0], trim[i]=1 inserts 2^i LSB.
 *
 * Node order from vss up: 16 LSB (t1) 8 (t2) 4 (t3) 2 (t4) 1 (t5), fixed segment, ttop.
@@ -100,8 +100,8 @@ XLb m  b  vss bg_trim_leg4
 
 .subckt bg_trim ttop trim4 trim3 trim2 trim1 trim0 vdd vss
 
-* String, top to bottom: ttop, fixed segment, t5 - 1 LSB - t4 - 2 LSB - t3
-* - 4 LSB - t2 - 8 LSB - t1 - 16 LSB - vss.
+* String, top to bottom: ttop, fixed segment, t5, 1 LSB, t4, 2 LSB, t3,
+* 4 LSB, t2, 8 LSB, t1, 16 LSB, vss.
 
 * Fixed segment, two units in parallel (U/2), at the top so that its drop does
 * not lift the switch diffusions (junction leakage grows with node height).

@@ -46,7 +46,7 @@ schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BE
      - x is pulled to vdd in power-down and while the start-up is engaged. Rz is shorted over
        the same time so the Miller capacitor's lower plate follows pg.
      - wake bench from a settled power-down and after 200 ns off, every corner. Met at every
-       corner (9.3 us at slow_cold).
+       corner (7.2 us at slow_cold, 9.0 us at the ss, 125 C crossing).
    * - L3
      - An unlimited pull-down drives pg near 0 V and the recovery re-triggers the start-up.
      - Medium
@@ -56,9 +56,10 @@ schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BE
    * - B1
      - Three non-dominant poles and the Miller zero leave 30 to 45 degrees.
      - High
-     - Nulling resistor of 19 units, Cc = 7.7 pF, amplifier bias degenerated so the local loop
+     - Nulling resistor of 19 units, Cc = 5.8 pF, amplifier bias degenerated so the local loop
        around the second stage stays weak.
-     - loop bench, row ``phase_margin``. 74, 77 and 67 degrees at tt, slow_cold, fast_hot.
+     - loop bench, row ``phase_margin``. 60, 64 and 58 degrees at tt, slow_cold, fast_hot.
+       The crossing at ff, 1.62 V, -40 C gives 45.5 degrees and is listed open.
    * - B2
      - A large head share shrinks the LSB at the low-resistor corner.
      - Low

@@ -12,8 +12,8 @@ of the copy's gm/I to the second stage's gm/I, near 0.4 at the crossover, and th
 at pg showed -44 degrees of margin. A resistor bias from vdd removed the local loop but let the
 sink current follow the supply, and the supply rejection at 10 kHz fell from 54 dB to 36 dB.
 The fix is a copy on pg with a short-channel device and a 40-unit source resistor, which keeps
-the bias tracking the supply through pg and cuts the local loop gain. With Cc = 7.7 pF and Rz
-of 19 units the margin is 67 to 77 degrees over the three corners.
+the bias tracking the supply through pg and cuts the local loop gain. With Cc = 5.8 pF and Rz
+of 19 units the margin is 58 to 64 degrees over the three corners.
 
 ## Start-up stalled against the second stage
 
@@ -39,7 +39,8 @@ With x released from vdd, the first stage must slew x by about 0.7 V through Cc 
 -40 C while the sink keeps pulling pg, and the output overshot to 1.58 V before settling at
 10.8 us against the 10 us limit. Doubling the tail current brought it to 8.4 us but cut the
 phase margin to 31 degrees. Doubling the tail with the input pair reshaped to w=5 l=16 (same
-area, lower gm/I) gives 9.3 us and 67 to 77 degrees.
+area, lower gm/I) gave 9.3 us and 67 to 77 degrees with Cc = 7.7 pF (see the crossings below
+for the final Cc).
 
 ## Operating points landing in the zero-current state
 
@@ -53,3 +54,21 @@ still fails when vref is below 0.45 V.
 With R3 closed from the hand estimate of VBGeff (1.269 V) the output at code 16 came out at
 0.5897 V, an untrimmed code of 20. R3 was closed again from the simulated 1.249 V: 22 units in
 bg_core and two units in parallel as the fixed trim segment.
+
+## Phase margin against wake-up at the crossings
+
+The shortest benches were run once at two crossings outside the locked corners: ss with high
+resistors at 1.62 V and 125 C, and ff with low resistors at 1.62 V and -40 C. With Cc = 7.7 pF
+the wake-up at ss, 125 C took 12.2 us, because the loop's unity gain falls to 105 kHz there.
+Cc = 5.8 pF brings it to 9.0 us but leaves 45.5 degrees at ff, 1.62 V, -40 C (60 degrees with
+the larger Cc). Cc = 6.3 pF with 21 units of Rz missed both (10.6 us and 48.6 degrees). The
+5.8 pF value is kept, the wake-up at ss, 125 C is a project row (met), and the phase margin at
+ff, 1.62 V, -40 C is a project row that stays on the pending list with its figure.
+
+| crossing | startup (V, engagements) | wake (us) | phase margin (deg) | PSRR 10 kHz (dB) |
+| --- | --- | --- | --- | --- |
+| ss, high res, 1.62 V, 125 C | 0.600, 1 | 9.0 | 73 | 44.2 |
+| ff, low res, 1.62 V, -40 C | 0.598, 1 | 4.5 | 45.5 | 52.3 |
+
+These are schematic runs of `signoff sim` with `--at` on the slow_cold and fast_hot corners.
+The crossing of resistors against transistors was not run.
