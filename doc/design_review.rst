@@ -20,7 +20,7 @@ schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BE
        lands 44 mV high, outside the trim range.
      - High
      - R2/R1 = 10 with one unit, R3 closed from the simulated effective VBGeff (1.249 V at tt).
-     - trim bench prints ``untrimmed_code``, row ``untrimmed_code_tt`` (16 +- 1). Met: 16.6.
+     - trim bench prints ``untrimmed_code``, row ``untrimmed_code_tt`` (16 +- 1). Met: 16.3.
    * - O2
      - Trim segments in a smaller resistor unit carry more head resistance (no TC), so the
        drift changes with code and reaches 53 to 64 ppm/C.

@@ -46,12 +46,18 @@ signoff/grus_wake.toml` on 2026-12-24, over the corners tt (1.8 V, 27 C), slow_c
 | box drift at the trimmed code | 60 ppm/C | 9.2 to 20.2 ppm/C | fast_hot |
 | box drift, mismatch (stretch) | 45 ppm/C | 3.5 to 55.5 ppm/C, one sample over | tt sample 17 |
 | DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C |
-| wake-up to 1 mV | 10 us | 6.2 to 9.3 us | slow_cold |
-| enabled current | 40 uA | 26.2 uA | tt |
+| wake-up to 1 mV | 10 us | 4.4 to 7.2 us | slow_cold |
+| enabled current | 40 uA | 26.3 uA | tt |
 | power-down current | 200 nA | 0.39 to 2.5 nA | fast_hot |
-| PSRR at 10 kHz | 40 dB | 47.1 to 49.0 dB | fast_hot |
-| phase margin | 50 deg | 67 to 77 deg | fast_hot |
+| PSRR at 10 kHz | 40 dB | 48.7 to 50.7 dB | fast_hot |
+| phase margin | 50 deg | 58 to 64 deg | fast_hot |
 | start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.599 to 0.600 V, one engagement | slow_cold |
+
+Project rows of the same run: the untrimmed code at tt is 16.3 (16 ± 1 asked), the start-up
+engages once per enable at every corner, and on 20 mismatch seeds at slow_cold the output at
+mid code lands within 0.574 to 0.617 V. Two crossings outside the locked corners were run:
+at ss, 1.62 V, 125 C the wake-up takes 9.0 us, and at ff, 1.62 V, -40 C the phase margin is
+45.5 degrees, below the 50 degrees asked, which stays open.
 
 The real-number model, the controller's own bench, its reset test and flow, the drawn core and
 the planted faults are not built yet. `signoff/pending` lists them with every other open item.
@@ -73,7 +79,7 @@ and the tests (every configuration in `signoff/`, then the pending list):
     make test
 
 `make bench-NAME CORNER=slow_cold` runs one bench at one corner while designing. A whole run
-takes about 4 minutes on 8 cores.
+took 216 s on 8 cores in CI.
 
 ## Layout of the repository
 
