@@ -57,7 +57,7 @@ xrz19 z18 out vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xcc x z sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 
 * Power-down and start-up: Rz shorted so the Miller capacitor's lower plate follows pg.
-* Left in, Cc and Rz (0.7 us) let that plate lag a fast start-up and pull x down after the
+* Left in, Cc and Rz (about 0.5 us) let that plate lag a fast start-up and pull x down after the
 * release, which turned the second stage on early and re-engaged the start-up.
 xmzn z hold out vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmzp z rel out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
