@@ -21,6 +21,14 @@ With x free while the start-up pulled pg down, x followed pg through the Miller 
 the second stage sourced enough current to hold pg at 0.87 V with the core off. The fix holds x
 at vdd while the start-up is engaged (rel low).
 
+## Start-up detector left half-way
+
+The first detector drove the pull-down, the hysteresis switch and the release flag straight
+from its balanced inverter. Near the trip that output sat between the rails, so the release
+flag rose over 4 us while the start-up chattered on and off about every 0.3 us (12
+engagements at tt). Two short-channel inverters now square the detector output into lo, and
+the release gate is a fast NOR.
+
 ## Start-up hunting after the release
 
 Holding x at vdd then gave two to three engagements per enable at tt and fast_hot. The lower
