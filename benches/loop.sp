@@ -1,15 +1,14 @@
-* Grus-Wake loop: amplifier loop through the core, broken at the PMOS gate line
+* Grus-Wake loop: loop gain of the amplifier through the core, at the PMOS gate line
 
-* The leaf cells are joined here as in grus_wake, with pg split into the amplifier side (pg) and
-* the mirror gates (pgm). A replica bg_mirror on pg, its drains held at the operating point,
-* keeps the gate load on the amplifier. lbreak closes the loop for the operating point and
-* opens it for the AC run.
+* The loop stays closed. A series source (vx) and a shunt current (ix), both zero at DC, sit at pg
+* between the amplifier's output and the mirror gates, and the loop gain comes from one run of
+* each (Tian's two-injection method), so the operating point is the one the transient picks.
 
 vsup vdd 0 {vdd}
 ven enr 0 {vdd}
 ren enr en 1k
 
-xmirror pgm va vb vref ibias isense en vdd bg_mirror
+xmirror pgm va vb vref ibias isense en vdd 0 bg_mirror
 xcore va vb vref ttop 0 bg_core
 xtrim ttop trim4 trim3 trim2 trim1 trim0 vdd 0 bg_trim
 xamp vb va pg ibias rel hold en en_b vdd 0 bg_amp
@@ -27,50 +26,43 @@ rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
-* Replica gate load
-xreplica pg repa repb repc repd repe en vdd bg_mirror
-vrepa repa 0 0.7
-vrepb repb 0 0.7
-vrepc repc 0 0.6
-vrepd repd 0 0.6
-vrepe repe 0 1.4
-
-* Loop break
-lbreak pg pgm 1n
-cbreak pgm inject 1
-vinject inject 0 dc 0 ac 1
+* Injection at pg
+vx pgm pg dc 0 ac 1
+ix 0 pg dc 0 ac 0
 
 .control
 set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
 optran 0 0 0 50n 40u 0
-save v(pg) v(pgm) v(va) v(vb) v(vref) v(ibias) v(isense)
+save v(pg) v(pgm) v(va) v(vb) v(vref) vx#branch
+save @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds]
 op
 if v(vref) < 0.45
   echo reference not in its working state
   quit 1
 end
-
-* Replica drains to the operating point, then open the loop for AC
-let bias_va = v(va)
-let bias_vb = v(vb)
-let bias_vref = v(vref)
-let bias_ibias = v(ibias)
-let bias_isense = v(isense)
-alter vrepa dc = $&bias_va
-alter vrepb dc = $&bias_vb
-alter vrepc dc = $&bias_vref
-alter vrepd dc = $&bias_ibias
-alter vrepe dc = $&bias_isense
-alter lbreak = 1g
-optran 1 1 1 50n 40u 0
-ac dec 40 10 100meg
-if v(vref)[0] < 0.45
-  echo loop operating point moved out of its working state
+if abs(v(va) - v(vb)) > 5m
+  echo amplifier inputs not balanced at the operating point
   quit 1
 end
-let gain = -v(pg)/v(pgm)
+let tail_headroom_mv = 1000*(@m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
+echo tail_headroom_mv = $&tail_headroom_mv
+let offset_mv = 1000*(v(vb) - v(va))
+echo offset_mv = $&offset_mv
+
+* Voltage injection
+ac dec 40 10 100meg
+let tv = -v(pg)/v(pgm)
+
+* Current injection
+alter @vx[acmag] = 0
+alter @ix[acmag] = 1
+ac dec 40 10 100meg
+let forward = -vx#branch
+let ti = (1 - forward)/forward
+
+let gain = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 let gain_db = db(gain)
 let phase_deg = 180/pi*cph(gain)
 meas ac dc_gain_db find gain_db at=10

@@ -31,6 +31,14 @@ if vfinal < 0.45
   quit 1
 end
 
+* Peak after each enable, for the downstream comparators
+meas tran vpeak1 max v(vref) from=2u to=29.9u
+meas tran vpeak2 max v(vref) from=30.2u to=58u
+let peak_v = vpeak1
+if vpeak2 > peak_v
+  let peak_v = vpeak2
+end
+
 * Last time outside 1 mV, first wake and the wake after 200 ns off
 let settle = 0
 let settle2 = 0
@@ -67,5 +75,6 @@ end
 echo from_off_us = $&settle_us
 echo after_200ns_off_us = $&settle2_us
 echo settle_us = $&worst_us
+echo peak_v = $&peak_v
 .endc
 .end

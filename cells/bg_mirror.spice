@@ -4,7 +4,7 @@
 * 0.25 % sigma (5.86 mV um pfet Vth matching). L = 6 um leaves 0.36 V on pg at ss, 1.62 V, -40 C
 * for the amplifier's sink, where a 12 um device left only 0.23 V.
 
-.subckt bg_mirror pg va vb vref ibias isense en vdd
+.subckt bg_mirror pg va vb vref ibias isense en vdd vss
 
 * Core sources, equal drains near 0.6 to 0.7 V
 xmp1 va   pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
@@ -13,47 +13,47 @@ xmp3 vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 
 
 * Amplifier bias, about 1 uA. The 40-unit source resistor drops 0.19 V, which cuts the gm/I
 * that pg sees through the bias into the amplifier's sink.
-xmpb ibias pg sb vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xrsb1 vdd rsb1 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb2 rsb1 rsb2 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb3 rsb2 rsb3 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb4 rsb3 rsb4 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb5 rsb4 rsb5 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb6 rsb5 rsb6 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb7 rsb6 rsb7 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb8 rsb7 rsb8 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb9 rsb8 rsb9 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb10 rsb9 rsb10 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb11 rsb10 rsb11 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb12 rsb11 rsb12 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb13 rsb12 rsb13 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb14 rsb13 rsb14 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb15 rsb14 rsb15 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb16 rsb15 rsb16 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb17 rsb16 rsb17 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb18 rsb17 rsb18 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb19 rsb18 rsb19 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb20 rsb19 rsb20 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb21 rsb20 rsb21 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb22 rsb21 rsb22 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb23 rsb22 rsb23 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb24 rsb23 rsb24 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb25 rsb24 rsb25 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb26 rsb25 rsb26 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb27 rsb26 rsb27 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb28 rsb27 rsb28 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb29 rsb28 rsb29 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb30 rsb29 rsb30 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb31 rsb30 rsb31 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb32 rsb31 rsb32 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb33 rsb32 rsb33 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb34 rsb33 rsb34 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb35 rsb34 rsb35 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb36 rsb35 rsb36 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb37 rsb36 rsb37 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb38 rsb37 rsb38 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb39 rsb38 rsb39 vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb40 rsb39 sb vdd sky130_fd_pr__res_high_po w=1.41 l=19.6
+xmpb ibias pg sbias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xrsb1 vdd rsb1 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb2 rsb1 rsb2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb3 rsb2 rsb3 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb4 rsb3 rsb4 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb5 rsb4 rsb5 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb6 rsb5 rsb6 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb7 rsb6 rsb7 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb8 rsb7 rsb8 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb9 rsb8 rsb9 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb10 rsb9 rsb10 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb11 rsb10 rsb11 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb12 rsb11 rsb12 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb13 rsb12 rsb13 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb14 rsb13 rsb14 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb15 rsb14 rsb15 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb16 rsb15 rsb16 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb17 rsb16 rsb17 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb18 rsb17 rsb18 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb19 rsb18 rsb19 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb20 rsb19 rsb20 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb21 rsb20 rsb21 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb22 rsb21 rsb22 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb23 rsb22 rsb23 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb24 rsb23 rsb24 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb25 rsb24 rsb25 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb26 rsb25 rsb26 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb27 rsb26 rsb27 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb28 rsb27 rsb28 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb29 rsb28 rsb29 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb30 rsb29 rsb30 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb31 rsb30 rsb31 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb32 rsb31 rsb32 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb33 rsb32 rsb33 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb34 rsb33 rsb34 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb35 rsb34 rsb35 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb36 rsb35 rsb36 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb37 rsb36 rsb37 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb38 rsb37 rsb38 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb39 rsb38 rsb39 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb40 rsb39 sbias vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 
 * Start-up sense, one branch so its resistor stays short
 xmps isense pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
@@ -64,3 +64,4 @@ xmpu pg en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=
 * Wire estimates until drawn
 cwpg pg vdd 40f
 .ends bg_mirror
+

@@ -7,8 +7,8 @@
 * 77 % of the regulated 5.2 uA at tt. Released, rsb is in and it re-engages only below
 * about 58 %.
 *
-* While engaged, rel low holds the amplifier's x at vdd. Left free, x follows pg down through
-* the Miller capacitor and the second stage fights the pull-down.
+* While engaged, hold keeps the amplifier's x on its second-stage replica and shorts Rz, so the
+* release hands over a biased amplifier with no step on x.
 
 .subckt bg_startup pg isense rel hold en en_b vdd vss
 
@@ -56,8 +56,10 @@ xmnr2 rel en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xmph hold rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnh2 hold rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Pull-down, limited to 2 to 3 times the second-stage bias
-xmnl pg lo npd vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Pull-down, about 10 uA, limited by the long device. Its gate is the detector output, so the
+* pull-down eases off as the sensed current nears the trip, and lo cuts it at the release.
+xmnl pg det npl vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmno npl lo npd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnp npd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates until drawn

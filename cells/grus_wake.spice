@@ -1,7 +1,7 @@
 * grus_wake: top of the 0.6 V reference, leaf cells connected
 
 .subckt grus_wake vdd vss en trim4 trim3 trim2 trim1 trim0 vref
-xmirror pg va vb vref ibias isense en vdd bg_mirror
+xmirror pg va vb vref ibias isense en vdd vss bg_mirror
 xcore va vb vref ttop vss bg_core
 xtrim ttop trim4 trim3 trim2 trim1 trim0 vdd vss bg_trim
 xamp vb va pg ibias rel hold en en_b vdd vss bg_amp
