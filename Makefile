@@ -4,15 +4,30 @@ CONFIG   := signoff/grus_wake.toml
 CORNER   ?= tt
 BENCHES  := trim drift dnl wake supply psrr loop startup
 
-.PHONY: all rtl test trim lock $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all rtl layout plot crossings test trim lock $(addprefix bench-,$(BENCHES)) clean
 
-all: rtl
+PYTHON_EXE ?= python3
+GDS        := build/gds/bg_core.gds build/gds/bg_trim.gds
+
+all: rtl layout
 
 rtl: build/rtl/trim_search.vvp
 
 build/rtl/trim_search.vvp: rtl/trim_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s trim_search -o $@ $<
+
+# Drawn cells, one klayout.db script
+layout: $(GDS)
+
+$(GDS) &: layout/draw.py
+	$(PYTHON_EXE) layout/draw.py build/gds
+
+# Picture of the drawn cells for the docs
+plot: doc/layout.png
+
+doc/layout.png: $(GDS) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $@ $(GDS)
 
 # Main job: the co-simulated trim search at one corner
 trim: rtl
@@ -22,11 +37,15 @@ trim: rtl
 $(addprefix bench-,$(BENCHES)): bench-%: rtl
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
+# Crossings of process, resistors, supply and temperature, outside CI; doc/crossings.md keeps the figures
+crossings: rtl layout
+	signoff run signoff/crossings/grus_wake_crossings.toml
+
 lock:
 	signoff lock
 
 # Every configuration, as CI runs it
-test: rtl
+test: rtl layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    start=$$(date +%s); \

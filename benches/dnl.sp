@@ -23,22 +23,16 @@ rt0 t0s trim0 1k
 set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
-optran 0 0 0 50n 40u 0
+optran 0 0 0 200n 20u 0
 save v(vref)
 let vcorner = @vsup[dc]
 let level = vector(32)
 let code = 0
 while code < 32
-  let b4 = floor(code/16)
-  let b3 = floor(code/8) - 2*floor(code/16)
-  let b2 = floor(code/4) - 2*floor(code/8)
-  let b1 = floor(code/2) - 2*floor(code/4)
-  let b0 = code - 2*floor(code/2)
-  alter vt4 dc = $&b4*$&vcorner
-  alter vt3 dc = $&b3*$&vcorner
-  alter vt2 dc = $&b2*$&vcorner
-  alter vt1 dc = $&b1*$&vcorner
-  alter vt0 dc = $&b0*$&vcorner
+  foreach k 0 1 2 3 4
+    let pin = (floor(code/2^$k) - 2*floor(code/2^($k + 1)))*vcorner
+    alter vt$k dc = $&pin
+  end
   op
   if v(vref) < 0.45
     echo reference not in its working state

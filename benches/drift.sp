@@ -23,8 +23,8 @@ rt0 t0s trim0 1k
 set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
-optran 0 0 0 50n 40u 0
-save v(vref) v(xdut.xstartup.lo)
+optran 0 0 0 200n 20u 0
+save v(vref)
 let vcorner = @vsup[dc]
 
 * Trim at 27 C and 1.8 V, same rule as the tester comparator. A one-point temperature
@@ -35,16 +35,10 @@ let code = 0
 let bit = 16
 while bit >= 1
   let trial = code + bit
-  let b4 = floor(trial/16)
-  let b3 = floor(trial/8) - 2*floor(trial/16)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b0 = trial - 2*floor(trial/2)
-  alter vt4 dc = $&b4*1.8
-  alter vt3 dc = $&b3*1.8
-  alter vt2 dc = $&b2*1.8
-  alter vt1 dc = $&b1*1.8
-  alter vt0 dc = $&b0*1.8
+  foreach k 0 1 2 3 4
+    let pin = (floor(trial/2^$k) - 2*floor(trial/2^($k + 1)))*1.8
+    alter vt$k dc = $&pin
+  end
   dc temp 27 27 1
   if v(vref) < 0.45
     echo reference not in its working state during the trim search
@@ -55,20 +49,14 @@ while bit >= 1
   end
   let bit = bit/2
 end
-let b4 = floor(code/16)
-let b3 = floor(code/8) - 2*floor(code/16)
-let b2 = floor(code/4) - 2*floor(code/8)
-let b1 = floor(code/2) - 2*floor(code/4)
-let b0 = code - 2*floor(code/2)
 
 * Temperature sweep at the corner supply
 alter vsup dc = $&vcorner
 alter ven dc = $&vcorner
-alter vt4 dc = $&b4*$&vcorner
-alter vt3 dc = $&b3*$&vcorner
-alter vt2 dc = $&b2*$&vcorner
-alter vt1 dc = $&b1*$&vcorner
-alter vt0 dc = $&b0*$&vcorner
+foreach k 0 1 2 3 4
+  let pin = (floor(code/2^$k) - 2*floor(code/2^($k + 1)))*vcorner
+  alter vt$k dc = $&pin
+end
 dc temp -40 125 5
 let vmin = vecmin(v(vref))
 let vmax = vecmax(v(vref))
@@ -83,20 +71,14 @@ echo vref_max_v = $&vmax
 echo vref_min_v = $&vmin
 echo box_ppm_per_c = $&box
 
-* Recorded drift at codes 0, 16 and 31, one resistor unit throughout
+* Recorded drift at codes 0, 16 and 31 in 15 K steps, one resistor unit throughout
 foreach fixed 0 16 31
   let c = $fixed
-  let f4 = floor(c/16)
-  let f3 = floor(c/8) - 2*floor(c/16)
-  let f2 = floor(c/4) - 2*floor(c/8)
-  let f1 = floor(c/2) - 2*floor(c/4)
-  let f0 = c - 2*floor(c/2)
-  alter vt4 dc = $&f4*$&vcorner
-  alter vt3 dc = $&f3*$&vcorner
-  alter vt2 dc = $&f2*$&vcorner
-  alter vt1 dc = $&f1*$&vcorner
-  alter vt0 dc = $&f0*$&vcorner
-  dc temp -40 125 5
+  foreach k 0 1 2 3 4
+    let pin = (floor(c/2^$k) - 2*floor(c/2^($k + 1)))*vcorner
+    alter vt$k dc = $&pin
+  end
+  dc temp -40 125 15
   let fixed_box = 1e6*(vecmax(v(vref)) - vecmin(v(vref)))/(mean(v(vref))*165)
   if c = 0
     echo box_code0_ppm_per_c = $&fixed_box

@@ -34,7 +34,7 @@ ix 0 pg dc 0 ac 0
 set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
-optran 0 0 0 50n 40u 0
+optran 0 0 0 200n 20u 0
 save v(pg) v(pgm) v(va) v(vb) v(vref) vx#branch
 save @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds]
 op

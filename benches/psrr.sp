@@ -19,7 +19,7 @@ rt0 trim0 0 1k
 set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
-optran 0 0 0 50n 40u 0
+optran 0 0 0 200n 20u 0
 save v(vref)
 op
 if v(vref) < 0.45

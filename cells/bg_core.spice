@@ -57,12 +57,6 @@ xr3c c2   c3 vss bg_core_leg5
 xr3d c3   c4 vss bg_core_leg5
 xr3e c4   c5 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xr3f c5   ttop vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-
-* Wire estimates until drawn
-cwva va vss 15f
-cwvb vb vss 15f
-cwe2 e2 vss 10f
-cwvref vref vss 20f
 .ends bg_core
 
 * Five units in series, body on vss

@@ -175,18 +175,4 @@ XP3 g3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2
 XN4 g4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP4 g4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Wire estimates (cell not drawn yet): ttop runs to the R3 cell, segment
-* nodes run across the resistor array, gate nets from inverter to switch.
-Cw_ttop ttop vss 15f
-Cw_t5   t5   vss 4f
-Cw_t4   t4   vss 4f
-Cw_t3   t3   vss 4f
-Cw_t2   t2   vss 4f
-Cw_t1   t1   vss 4f
-Cw_g0   g0   vss 2f
-Cw_g1   g1   vss 2f
-Cw_g2   g2   vss 2f
-Cw_g3   g3   vss 2f
-Cw_g4   g4   vss 2f
-
 .ends bg_trim

@@ -1,0 +1,555 @@
+# Drawn cells of the Grus-Wake reference, bg_core and bg_trim, written as GDS into the folder given
+import os
+import sys
+
+import klayout.db as db
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PNP_GDS = (f"{PDK_ROOT}/sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/"
+           "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
+
+# GDS layers
+TAP = (65, 44)
+POLY = (66, 20)
+POLY_RES = (66, 13)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_TEXT = (68, 5)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_TEXT = (69, 5)
+RPM = (86, 20)
+PSDM = (94, 20)
+NPC = (95, 20)
+
+# Resistor unit, res_high_po w=1.41 l=19.6
+UNIT_W = 1.41
+UNIT_L = 19.6
+HEAD = 2.2          # Magic adds 0.08 of the body to the head and wants 2.16 in all
+PITCH = 2.0
+TRACK = 0.8         # metal2 track pitch in the channels
+PNP_PITCH = 6.44    # collector rings abut, wells 1.27 apart
+PNP_SIZE = 6.7
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(cell.layout().layer(*layer)).insert(
+        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(cell.layout().layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size, pitch):
+    """Centred array of square cuts inside a box."""
+    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+    left = round(((x1 + x2) - (columns - 1) * pitch - size) / 2 / 0.005) * 0.005
+    bottom = round(((y1 + y2) - (rows - 1) * pitch - size) / 2 / 0.005) * 0.005
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * pitch, bottom + j * pitch
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def via1(cell, x, y):
+    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect(cell, MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def head_span(y, end):
+    """y range of a unit's contact head; y is the bottom of the body."""
+    if end == "top":
+        return y + UNIT_L, y + UNIT_L + HEAD
+    return y - HEAD, y
+
+
+def head_tip(y, end):
+    return y + UNIT_L + HEAD if end == "top" else y - HEAD
+
+
+def resistor_unit(cell, x, y):
+    """One unit centred on x, body from y up; heads carry li and metal1."""
+    half = UNIT_W / 2
+    rect(cell, POLY, x - half, y - HEAD, x + half, y + UNIT_L + HEAD)
+    rect(cell, POLY_RES, x - half, y, x + half, y + UNIT_L)
+    for end in ("bottom", "top"):
+        low, high = head_span(y, end)
+        for side in (-1, 1):
+            rect(cell, LICON, x + side * 0.26, low + 0.1, x + side * 0.45, low + 2.1)
+        rect(cell, LI, x - half, low, x + half, high)
+        cuts(cell, MCON, x - 0.5, low + 0.2, x + 0.5, high - 0.2, 0.17, 0.6)
+        rect(cell, MET1, x - 0.65, low, x + 0.65, high)
+
+
+def resistor_implants(cell, x_first, x_last, y):
+    """RPM, PSDM and NPC over a row of units with centres from x_first to x_last."""
+    half = UNIT_W / 2
+    for layer, margin in ((RPM, 0.2), (PSDM, 0.11), (NPC, 0.1)):
+        rect(cell, layer, x_first - half - margin, y - HEAD - margin,
+             x_last + half + margin, y + UNIT_L + HEAD + margin)
+
+
+def jumper(cell, x, y, end):
+    """Joins the heads of the units at x and x + PITCH."""
+    low, high = head_span(y, end)
+    rect(cell, LI, x - UNIT_W / 2, low, x + PITCH + UNIT_W / 2, high)
+    rect(cell, MET1, x - 0.65, low, x + PITCH + 0.65, high)
+
+
+def stub(cell, x, y_from, y_to):
+    rect(cell, MET1, x - 0.2, y_from, x + 0.2, y_to)
+
+
+def track(cell, x1, x2, y):
+    rect(cell, MET2, x1, y - 0.2, x2, y + 0.2)
+
+
+def tap_strip(cell, x1, y1, x2, y2, contacts=True):
+    """Substrate tap with li and metal1."""
+    rect(cell, TAP, x1, y1, x2, y2)
+    rect(cell, PSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    rect(cell, LI, x1, y1, x2, y2)
+    rect(cell, MET1, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    if contacts:
+        cuts(cell, LICON, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.5)
+        cuts(cell, MCON, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.5)
+
+
+# bg_core resistor row, left half from the row end inward; the right half mirrors it.
+# a = R2a leg, b = R2b leg, c = R3 leg (5 units each), s = single R3 unit, r1 = R1 leg.
+CORE_HALF = "s a b a c b a b a c b a b".split()
+CORE_ROW = CORE_HALF + ["r1"] + CORE_HALF[::-1]
+CORE_CHAIN = {"a": "r2a", "b": "r2b", "c": "r3", "s": "r3", "r1": "r1"}
+CORE_SIZE = {"a": 5, "b": 5, "c": 5, "s": 1, "r1": 5}
+# Entry end of each string's first piece. Later pieces alternate, so every link stays in one channel.
+CORE_START = {"r2a": "bottom", "r2b": "top", "r3": "top", "r1": "top"}
+# Channel tracks, counted outward from the row
+CORE_TRACK = {"r3": 0, "r2b": 1, "r2a": 2, "va": 3, "vb": 3, "e2": 4}
+OTHER = {"top": "bottom", "bottom": "top"}
+
+
+def core_strings():
+    """Each string's pieces in row order: (first column, entry end, last column, exit end)."""
+    strings = {name: [] for name in CORE_START}
+    column = 1
+    for item in CORE_ROW:
+        name = CORE_CHAIN[item]
+        entry = CORE_START[name] if len(strings[name]) % 2 == 0 else OTHER[CORE_START[name]]
+        last = column + CORE_SIZE[item] - 1
+        strings[name].append((column, entry, last, OTHER[entry]))
+        column = last + 1
+    return strings, column + 1
+
+
+def draw_core(layout):
+    cell = layout.create_cell("bg_core")
+    strings, columns = core_strings()
+    r2a, r2b, r3, r1 = strings["r2a"], strings["r2b"], strings["r3"], strings["r1"]
+
+    # Floor plan. The PNP array sits at the left end, and bg_trim continues the row on the right.
+    array_x = 0.17
+    row_x = 21.7
+    row_y = 7.9
+    array_y = row_y + UNIT_L / 2 - (2 * PNP_PITCH + PNP_SIZE) / 2
+    width = row_x + (columns - 1) * PITCH + 3.5
+    height = row_y + UNIT_L + HEAD + 4 * TRACK + 1.6
+    x_of = lambda column: row_x + column * PITCH
+    channel = {"top": lambda k: row_y + UNIT_L + HEAD + TRACK * (k + 1),
+               "bottom": lambda k: row_y - HEAD - TRACK * (k + 1)}
+    rail = {"bottom": 0.55, "top": height - 0.55}
+
+    # Resistor units, dummies at both ends
+    for column in range(columns):
+        resistor_unit(cell, x_of(column), row_y)
+    resistor_implants(cell, x_of(0), x_of(columns - 1), row_y)
+
+    # Legs: alternate jumpers, first one at the exit side of the first unit
+    for pieces in strings.values():
+        for first, entry, last, _ in pieces:
+            end = OTHER[entry]
+            for column in range(first, last):
+                jumper(cell, x_of(column), row_y, end)
+                end = OTHER[end]
+
+    # Substrate ring; its left side is the PNP array's outer collector ring
+    array_top = array_y + 2 * PNP_PITCH + PNP_SIZE
+    tap_strip(cell, 0.3, 0.3, width - 0.3, 0.805)
+    tap_strip(cell, 0.3, height - 0.805, width - 0.3, height - 0.3)
+    tap_strip(cell, 0.3, 0.805, 0.805, array_y - 0.5)
+    tap_strip(cell, 0.3, array_y - 0.5, 0.805, array_top + 0.5, False)
+    tap_strip(cell, 0.3, array_top + 0.5, 0.805, height - 0.805)
+    tap_strip(cell, width - 0.805, 0.805, width - 0.3, height - 0.805)
+    for column in (0, columns - 1):
+        for end in ("top", "bottom"):
+            stub(cell, x_of(column), head_tip(row_y, end), rail[end])
+
+    # String links and ends
+    def connect(column, end, k, x_from=None, x_to=None):
+        x = x_of(column)
+        y = channel[end](k)
+        stub(cell, x, head_tip(row_y, end), y + (0.2 if end == "top" else -0.2))
+        via1(cell, x, y)
+        if x_from is not None:
+            track(cell, min(x_from, x - 0.2), max(x_to, x + 0.2), y)
+
+    for name, pieces in strings.items():
+        for (_, _, out_column, out_end), (in_column, _, _, _) in zip(pieces, pieces[1:]):
+            k = CORE_TRACK[name]
+            connect(out_column, out_end, k, x_of(out_column), x_of(in_column))
+            connect(in_column, out_end, k)
+
+    connect(r2a[0][0], r2a[0][1], CORE_TRACK["va"], 0, x_of(r2a[0][0]))
+    connect(r2b[0][0], r2b[0][1], CORE_TRACK["vb"], 0, x_of(r1[0][0]))
+    connect(r1[0][0], r1[0][1], CORE_TRACK["vb"])
+    connect(r3[0][0], r3[0][1], CORE_TRACK["r3"], 0, x_of(r3[0][0]))
+    connect(r3[-1][2], r3[-1][3], CORE_TRACK["r3"], x_of(r3[-1][2]), width)
+    for pieces in (r2a, r2b):
+        stub(cell, x_of(pieces[-1][2]), head_tip(row_y, pieces[-1][3]), rail[pieces[-1][3]])
+
+    # PNP array: Q1 in the centre, Q2 around it; base and collector tied in li
+    pnp = layout.cell("sky130_fd_pr__pnp_05v5_W3p40L3p40")
+    emitter = {}
+    for i in range(3):
+        for j in range(3):
+            x, y = array_x + i * PNP_PITCH, array_y + j * PNP_PITCH
+            cell.insert(db.DCellInstArray(pnp.cell_index(), db.DTrans(x, y)))
+            for left in (0.4, 5.6):
+                rect(cell, LI, x + left, y + 2.5, x + left + 0.7, y + 4.2)
+            emitter[i, j] = (x + PNP_SIZE / 2, y + PNP_SIZE / 2)
+
+    # Q2 emitters joined by a metal1 ring through the outer units, then down to the e2 track
+    (x_left, y_low), (x_right, y_high) = emitter[0, 0], emitter[2, 2]
+    rect(cell, MET1, x_left - 0.5, y_low - 0.5, x_right + 0.5, y_low + 0.5)
+    rect(cell, MET1, x_left - 0.5, y_high - 0.5, x_right + 0.5, y_high + 0.5)
+    rect(cell, MET1, x_left - 0.5, y_low - 0.5, x_left + 0.5, y_high + 0.5)
+    rect(cell, MET1, x_right - 0.5, y_low - 0.5, x_right + 0.5, y_high + 0.5)
+    y_e2 = channel["bottom"](CORE_TRACK["e2"])
+    stub(cell, x_right, y_e2 - 0.2, y_low)
+    via1(cell, x_right, y_e2)
+    connect(r1[0][2], r1[0][3], CORE_TRACK["e2"], x_right, x_of(r1[0][2]))
+
+    # Q1 emitter down to the va track in metal2
+    x_q1, y_q1 = emitter[1, 1]
+    cuts(cell, VIA1, x_q1 - 0.6, y_q1 - 0.6, x_q1 + 0.6, y_q1 + 0.6, 0.15, 0.5)
+    rect(cell, MET2, x_q1 - 0.8, y_q1 - 0.8, x_q1 + 0.8, y_q1 + 0.8)
+    rect(cell, MET2, x_q1 - 0.3, channel["bottom"](CORE_TRACK["va"]) - 0.2, x_q1 + 0.3, y_q1)
+
+    # Ports, and e2 for probes
+    label(cell, MET2_TEXT, "va", 0.5, channel["bottom"](CORE_TRACK["va"]))
+    label(cell, MET2_TEXT, "vb", 0.5, channel["top"](CORE_TRACK["vb"]))
+    label(cell, MET2_TEXT, "vref", 0.5, channel["top"](CORE_TRACK["r3"]))
+    label(cell, MET2_TEXT, "ttop", width - 0.5, channel["top"](CORE_TRACK["r3"]))
+    label(cell, MET1_TEXT, "vss", 2.0, rail["bottom"])
+    label(cell, MET2_TEXT, "e2", x_right + 2.0, y_e2)
+    return cell
+
+
+
+# bg_trim: resistor row, shunt switch stack and gate inverters
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+}
+LABEL = {"m1": (68, 5, 16), "m2": (69, 5, 16), "m3": (70, 5, 16)}
+GRID = 0.005
+
+TRIM_HEAD = 2.16
+TRIM_PITCH = 1.8
+
+FINGER_W = 5.0
+GATE_L = 0.15
+STRIP = 0.29
+FINGER_PITCH = GATE_L + STRIP
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def cut_array(cell, layer, x1, y1, x2, y2, size, space):
+    """Fill a region with a centred array of square cuts."""
+    columns = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
+    rows = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
+    x0 = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+    y0 = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def via_stack(cell, x1, y1, x2, y2):
+    """m1 to m3 cuts in a region that m1 and m3 already cover."""
+    box(cell, "m2", x1, y1, x2, y2)
+    cut_array(cell, "via", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
+    cut_array(cell, "via2", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.2, 0.2)
+
+
+def pin(cell, metal, x1, y1, x2, y2, text):
+    layout = cell.layout()
+    number, text_type, pin_type = LABEL[metal]
+    cell.shapes(layout.layer(number, pin_type)).insert(db.DBox(x1, y1, x2, y2))
+    cell.shapes(layout.layer(number, text_type)).insert(
+        db.DText(text, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
+
+def trim_unit(cell, xc, y):
+    """One res_high_po unit (w 1.41, l 19.6), body from y up, with li and m1 on both heads.
+
+    Implants (rpm, psdm, npc) are drawn once over the whole row by the caller.
+    """
+    half = UNIT_W / 2
+    box(cell, "poly", xc - half, y - TRIM_HEAD, xc + half, y + UNIT_L + TRIM_HEAD)
+    box(cell, "polyres", xc - half, y, xc + half, y + UNIT_L)
+    for bottom in (y - TRIM_HEAD, y + UNIT_L):
+        top = bottom + TRIM_HEAD
+        for dx in (-0.355, 0.355):
+            box(cell, "licon", xc + dx - 0.095, bottom + 0.08, xc + dx + 0.095, top - 0.08)
+        box(cell, "li", xc - half, bottom, xc + half, top)
+        box(cell, "m1", xc - 0.6, bottom + 0.04, xc + 0.6, top - 0.04)
+        cut_array(cell, "mcon", xc - 0.54, bottom + 0.1, xc + 0.54, top - 0.1, 0.17, 0.19)
+
+
+def nfet_fingers(cell, x, y, fingers, up_to, down_to):
+    """nfet_01v8 finger array, 5 um fingers, L 0.15, diffusion from (x, y).
+
+    Even strips (the outer ones, source) run in m1 down to y = down_to, odd strips
+    (drain) up to y = up_to across the gate bar. Returns the gate li bar.
+    """
+    length = fingers * FINGER_PITCH + STRIP
+    box(cell, "diff", x, y, x + length, y + FINGER_W)
+    box(cell, "nsdm", x - 0.125, y - 0.125, x + length + 0.125, y + FINGER_W + 0.125)
+
+    # Gates and their bar
+    for k in range(fingers):
+        gate = x + k * FINGER_PITCH + STRIP
+        box(cell, "poly", gate, y - 0.13, gate + GATE_L, y + 5.6)
+        box(cell, "licon", gate - 0.01, y + 5.34, gate + 0.16, y + 5.51)
+    box(cell, "poly", x + 0.09, y + 5.25, x + length - 0.09, y + 5.6)
+    box(cell, "npc", x, y + 5.2, x + length, y + 5.65)
+    gate_bar = (x + 0.09, y + 5.26, x + length - 0.09, y + 5.59)
+    box(cell, "li", *gate_bar)
+
+    # Source and drain strips
+    for k in range(fingers + 1):
+        strip = x + k * FINGER_PITCH
+        cut_array(cell, "licon", strip + 0.06, y + 0.06, strip + 0.23, y + 4.94, 0.17, 0.17)
+        box(cell, "li", strip + 0.06, y + 0.04, strip + 0.23, y + 4.96)
+        cut_array(cell, "mcon", strip + 0.06, y + 0.25, strip + 0.23, y + 4.75, 0.17, 0.19)
+        if k % 2:
+            box(cell, "m1", strip + 0.03, y + 0.19, strip + 0.26, up_to)
+        else:
+            box(cell, "m1", strip + 0.03, down_to, strip + 0.26, y + 4.81)
+    return gate_bar
+
+
+def inverter(cell, x, y):
+    """Gate inverter, nfet 0.42/4 below pfet 0.84/4, drains on the left.
+
+    Returns the x of the vss and vdd rails and the input pad.
+    """
+    yp = y + 1.06
+    box(cell, "diff", x, y, x + 4.58, y + 0.42)
+    box(cell, "nsdm", x - 0.125, y - 0.125, x + 4.705, y + 0.545)
+    box(cell, "diff", x, yp, x + 4.58, yp + 0.84)
+    box(cell, "psdm", x - 0.125, yp - 0.125, x + 4.705, yp + 0.965)
+    box(cell, "poly", x + 0.29, y - 0.68, x + 4.29, yp + 0.97)
+
+    # Taps beside the sources
+    box(cell, "tap", x + 4.88, y, x + 5.3, y + 0.42)
+    box(cell, "psdm", x + 4.755, y - 0.125, x + 5.425, y + 0.545)
+    box(cell, "tap", x + 4.88, yp, x + 5.3, yp + 0.84)
+    box(cell, "nsdm", x + 4.755, yp - 0.125, x + 5.425, yp + 0.965)
+    box(cell, "nwell", x - 0.18, yp - 0.18, x + 5.48, yp + 1.02)
+
+    # Contacts: drains left, sources and taps right
+    for left in (x + 0.06, x + 4.35, x + 5.005):
+        box(cell, "licon", left, y + 0.125, left + 0.17, y + 0.295)
+        cut_array(cell, "licon", left, yp + 0.06, left + 0.17, yp + 0.78, 0.17, 0.17)
+    box(cell, "li", x + 0.06, y + 0.045, x + 0.23, yp + 0.755)
+    box(cell, "li", x + 4.35, y + 0.045, x + 5.175, y + 0.375)
+    box(cell, "li", x + 4.35, yp + 0.085, x + 5.175, yp + 0.755)
+
+    # Sources to the rails
+    vss_rail, vdd_rail, pad = x + 5.7, x + 6.7, x + 7.7
+    box(cell, "mcon", x + 4.6, y + 0.125, x + 4.77, y + 0.295)
+    box(cell, "m1", x + 4.54, y + 0.065, vss_rail + 0.6, y + 0.355)
+    cut_array(cell, "via", vss_rail + 0.085, y + 0.065, vss_rail + 0.515, y + 0.355, 0.15, 0.17)
+    cut_array(cell, "mcon", x + 4.6, yp + 0.125, x + 4.77, yp + 0.715, 0.17, 0.19)
+    box(cell, "m1", x + 4.54, yp + 0.065, vdd_rail + 0.6, yp + 0.775)
+    cut_array(cell, "via", vdd_rail + 0.085, yp + 0.15, vdd_rail + 0.515, yp + 0.69, 0.15, 0.17)
+
+    # Input contact below the nfet, out to a pad past the rails
+    box(cell, "licon", x + 2.205, y - 0.6, x + 2.375, y - 0.43)
+    box(cell, "npc", x + 2.105, y - 0.7, x + 2.475, y - 0.33)
+    box(cell, "li", x + 2.125, y - 0.68, pad + 0.6, y - 0.35)
+    box(cell, "mcon", pad + 0.215, y - 0.6, pad + 0.385, y - 0.43)
+    box(cell, "m1", pad, y - 0.8, pad + 0.6, y - 0.2)
+    return vss_rail, vdd_rail, pad
+
+
+def ptap(cell, x1, y1, x2, y2):
+    """Substrate tap strip with li over it, contacted along its length."""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    box(cell, "li", x1, y1, x2, y2)
+    if x2 - x1 > y2 - y1:
+        cut_array(cell, "licon", x1 + 0.12, y1 + 0.06, x2 - 0.12, y2 - 0.06, 0.17, 0.17)
+    else:
+        cut_array(cell, "licon", x1 + 0.06, y1 + 0.12, x2 - 0.06, y2 - 0.12, 0.17, 0.17)
+
+
+def draw_trim(layout):
+    cell = layout.create_cell("bg_trim")
+
+    # Resistor row, left to right. F is the fixed segment (U/2), 0 to 4 the
+    # switched segments by bit. Bit 2 to 4 blocks are series legs of 2, 4 and 8
+    # units. The order puts every segment's centroid within 0.2 um of the centre.
+    order = "4 0 2 0 0 0 1 2 F 4 3 1 3 3 0 1 3 1 4 2 4 2 0 0 0 F 2 0 0 3 4 1".split()
+    blocks = {  # units, upper node, lower node
+        "F": (1, "ttop", "t5"), "0": (1, "t4", "t5"), "1": (1, "t4", "t3"),
+        "2": (2, "t3", "t2"), "3": (4, "t2", "t1"), "4": (8, "t1", "vss"),
+    }
+    units = 1 + sum(blocks[name][0] for name in order) + 1
+    x_row = 1.0
+    centre = [x_row + UNIT_W / 2 + TRIM_PITCH * i for i in range(units)]
+    y_body = 10.46
+    bottom_head = (y_body - TRIM_HEAD, y_body)
+    top_head = (y_body + UNIT_L, y_body + UNIT_L + TRIM_HEAD)
+    tracks = {  # m3 tracks under and over the row
+        "vss": 1.0, "t1": 2.4, "t2": 3.8, "t3": 5.2, "t5": 6.6, "t4": 33.0, "ttop": 34.4,
+    }
+    track_w = 1.0
+
+    for xc in centre:
+        trim_unit(cell, xc, y_body)
+    left, right = centre[0] - UNIT_W / 2, centre[-1] + UNIT_W / 2
+    box(cell, "rpm", left - 0.2, bottom_head[0] - 0.2, right + 0.2, top_head[1] + 0.2)
+    box(cell, "psdm", left - 0.2, bottom_head[0] - 0.2, right + 0.2, top_head[1] + 0.2)
+    box(cell, "npc", left - 0.1, bottom_head[0] - 0.1, right + 0.1, top_head[1] + 0.1)
+
+    # Head links: a stub to a track, or a bridge to the next unit
+    stubs = []
+    bridges = []
+    position = 1
+    for name in order:
+        count, upper, lower = blocks[name]
+        if count == 1:
+            stubs += [(position, top_head, upper), (position, bottom_head, lower)]
+        else:
+            stubs += [(position, bottom_head, upper), (position + count - 1, bottom_head, lower)]
+            for j in range(count - 1):
+                bridges.append((position + j, top_head if j % 2 == 0 else bottom_head))
+        position += count
+
+    # Dummies at both ends, both heads on vss
+    for end in (0, units - 1):
+        box(cell, "m1", centre[end] - 0.6, bottom_head[0] + 0.04, centre[end] + 0.6, top_head[1] - 0.04)
+        stubs.append((end, bottom_head, "vss"))
+
+    for position, head, node in stubs:
+        xc = centre[position]
+        y_track = tracks[node]
+        if head is bottom_head:
+            box(cell, "m1", xc - 0.25, y_track, xc + 0.25, head[0] + 0.1)
+        else:
+            box(cell, "m1", xc - 0.25, head[1] - 0.1, xc + 0.25, y_track + track_w)
+        via_stack(cell, xc - 0.25, y_track, xc + 0.25, y_track + track_w)
+    for position, head in bridges:
+        box(cell, "li", centre[position], head[0], centre[position + 1], head[1])
+        box(cell, "m1", centre[position], head[0] + 0.04, centre[position + 1], head[1] - 0.04)
+
+    # Switch stack: rows from bit 0 at the top to bit 4 at the bottom. Each bus
+    # between two rows is the node that the two switches share, so the string
+    # current crosses a bus in its width and never runs along it. The straps add
+    # about 1.3 Ohm (bit 0) to 0.8 Ohm (bit 4) to a switch, nearly all of it in
+    # the licons, against 3 to 5 Ohm on-resistance. Extraction with "c" does not
+    # show it.
+    fingers = [48, 50, 52, 60, 74]
+    x_stack = right + 8.2
+    row_y = [32.0 - 7.5 * bit for bit in range(5)]
+    bus_nodes = ["t5", "t4", "t3", "t2", "t1", "vss"]
+    bus_y = [y + 6.0 for y in row_y] + [row_y[4] - 1.5]
+    bus_w = 1.2
+    row_end = [x_stack + n * FINGER_PITCH + STRIP for n in fingers]
+    gates = []
+    for bit in range(5):
+        gates.append(nfet_fingers(cell, x_stack, row_y[bit], fingers[bit],
+                                  bus_y[bit], bus_y[bit + 1] + bus_w))
+
+    # Buses (m1 and m2), reached from the tracks by m3 columns left of the
+    # stack. Under each bus below a row runs a substrate tap strip in li only,
+    # so the bus and the fingers pass over it. A tap column on the left joins
+    # the strips to the vss bus.
+    column_x = {"t4": right + 1.2, "t5": right + 2.2, "t3": right + 3.2,
+                "t2": right + 4.2, "t1": right + 5.2, "vss": right + 6.2}
+    x_inverter = max(row_end) + 2.5
+    x_tap = x_stack - 1.0
+    for index, node in enumerate(bus_nodes):
+        x1, y1 = column_x[node], bus_y[index]
+        reach = max(row_end[max(index - 1, 0)], row_end[min(index, 4)])
+        box(cell, "m1", x1, y1, reach, y1 + bus_w)
+        box(cell, "m2", x1, y1, x_inverter + 6.3 if node == "vss" else reach, y1 + bus_w)
+        cut_array(cell, "via", x1 + 0.085, y1 + 0.085, reach - 0.085, y1 + bus_w - 0.085, 0.15, 0.17)
+        cut_array(cell, "via2", x1 + 0.085, y1 + 0.085, x1 + 0.415, y1 + bus_w - 0.085, 0.2, 0.2)
+        y_track = tracks[node]
+        box(cell, "m3", x1, min(y1, y_track), x1 + 0.5, max(y1 + bus_w, y_track + track_w))
+        box(cell, "m3", left, y_track, x1 + 0.5, y_track + track_w)
+        if index > 0:
+            ptap(cell, x_tap + 0.4, y1 + 0.4, reach, y1 + 0.8)
+    ptap(cell, x_tap, bus_y[5] + 0.4, x_tap + 0.4, row_y[0])
+    cut_array(cell, "mcon", x_stack + 0.1, bus_y[5] + 0.46, row_end[4] - 0.1, bus_y[5] + 0.74, 0.17, 0.19)
+
+    # ttop track runs only as far as the last fixed unit
+    last_fixed = max(p for p, head, node in stubs if node == "ttop")
+    box(cell, "m3", 0.0, tracks["ttop"], centre[last_fixed] + 0.25, tracks["ttop"] + track_w)
+
+    # Gate inverters beside their rows, drains straight onto the gate bars
+    for bit in range(5):
+        y = row_y[bit] + 4.9
+        vss_rail, vdd_rail, pad = inverter(cell, x_inverter, y)
+        bar = gates[bit]
+        box(cell, "li", bar[2] - 0.2, bar[1], x_inverter + 0.23, bar[3])
+        pin(cell, "m1", pad, y - 0.8, pad + 0.6, y - 0.2, f"trim{bit}")
+    top = row_y[0] + 4.9 + 1.835
+    box(cell, "m2", vss_rail, bus_y[5], vss_rail + 0.6, row_y[0] + 4.9 + 0.355)
+    box(cell, "m2", vdd_rail, row_y[4] + 4.9 + 1.125, vdd_rail + 0.6, top)
+
+    # Ports
+    pin(cell, "m3", 0.0, tracks["ttop"], 1.0, tracks["ttop"] + track_w, "ttop")
+    pin(cell, "m2", vdd_rail, top - 1.0, vdd_rail + 0.6, top, "vdd")
+    pin(cell, "m2", vss_rail, bus_y[5], vss_rail + 0.6, bus_y[5] + bus_w, "vss")
+    return cell
+
+
+def main(folder):
+    os.makedirs(folder, exist_ok=True)
+
+    core = db.Layout()
+    core.dbu = 0.001
+    core.read(PNP_GDS)
+    draw_core(core)
+    core.write(os.path.join(folder, "bg_core.gds"))
+
+    trim = db.Layout()
+    trim.dbu = 0.001
+    draw_trim(trim)
+    trim.write(os.path.join(folder, "bg_trim.gds"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds")

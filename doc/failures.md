@@ -13,7 +13,8 @@ at pg showed -44 degrees of margin. A resistor bias from vdd removed the local l
 sink current follow the supply, and the supply rejection at 10 kHz fell from 54 dB to 36 dB.
 The fix is a copy on pg with a short-channel device and a 40-unit source resistor, which keeps
 the bias tracking the supply through pg and cuts the local loop gain. With Cc = 5.8 pF and Rz
-of 19 units the margin is 58 to 64 degrees over the three corners.
+of 19 units the loop bench of the time gave 58 to 64 degrees over the three corners, but that
+bench measured the wrong operating point (see "Loop bench on a pinned gate line" below).
 
 ## Start-up stalled against the second stage
 
@@ -70,8 +71,8 @@ resistors at 1.62 V and 125 C, and ff with low resistors at 1.62 V and -40 C. Wi
 the wake-up at ss, 125 C took 12.2 us, because the loop's unity gain falls to 105 kHz there.
 Cc = 5.8 pF brings it to 9.0 us but leaves 45.5 degrees at ff, 1.62 V, -40 C (60 degrees with
 the larger Cc). Cc = 6.3 pF with 21 units of Rz missed both (10.6 us and 48.6 degrees). The
-5.8 pF value is kept, the wake-up at ss, 125 C is a project row (met), and the phase margin at
-ff, 1.62 V, -40 C is a project row that stays on the pending list with its figure.
+5.8 pF value was kept at the time. All phase margins in this entry came from the loop bench
+with the pinned gate line described below, so they are not the loop's real margins.
 
 | crossing | startup (V, engagements) | wake (us) | phase margin (deg) | PSRR 10 kHz (dB) |
 | --- | --- | --- | --- | --- |
@@ -80,3 +81,72 @@ ff, 1.62 V, -40 C is a project row that stays on the pending list with its figur
 
 These are schematic runs of `signoff sim` with `--at` on the slow_cold and fast_hot corners.
 The crossing of resistors against transistors was not run.
+
+## Loop bench on a pinned gate line
+
+The loop bench broke the loop at pg with a 1 nH inductor and injected through a 1 F capacitor.
+Its operating point came from a 40 us transient, and through the whole transient the 1 F
+capacitor held the mirror gates at 0 V, so the AC run linearised the overdriven state (vref
+near 1.7 V) and reported 58 to 64 degrees. With the point taken from the real closed loop the
+first design had 24 to 52 degrees. The bench now leaves the loop closed, injects a series
+voltage and a shunt current at pg in two AC runs, and combines them by Tian's method, which
+was checked against a two-node circuit with a known loop gain (same magnitude and phase).
+
+## Wake-up overshoot from the Miller kick
+
+With x held at vdd during the start-up, the first stage had to slew x down by 0.6 V after the
+release, and through Cc that dragged pg down with it. Every wake-up overshot (1.74 V at tt,
+1.94 V at 1.98 V and -40 C) and stayed above 0.7 V for up to 5 us. Tying x to the first-stage
+load diode during the start-up removed the kick, but the second stage then sourced twice the
+sink current at x = xm, so the release pushed pg up and the core hunted (6 engagements). The
+fix holds x on a replica of the second stage that carries the sink current, sized so that x =
+xm is also the balanced point of the first stage.
+
+## Replica switch off at the cold, slow corner
+
+The first replica switch was a standard-Vt pair with x near 0.84 V at ss, 1.62 V, -40 C, where
+both devices are off. x then followed pg through Cc, the second stage matched the 10 uA
+pull-down and pg stalled at 0.82 V with the core off. The n side and the Rz short are low-Vt.
+
+## Replica at a third of the second stage
+
+A replica of a third of the second stage's width (three sink units) carried Cc's displacement
+current while pg was pulled down, and the second stage copied it three times over. At the
+release that excess pushed pg up, the current fell under the re-engage point, and the start-up
+fired two to five times at every corner. A full-size replica with all nine units fixed it.
+
+## Low-Vt replica switch leaking at ff, 125 C
+
+Released, the replica node floats up to vdd, and a low-Vt p switch with its gate at vdd then
+sits at the edge of conduction. At ff, 1.98 V, 125 C it leaked about 30 nA into x, which the
+first stage held with 1.4 mV of input offset, and the drift at fast_hot rose to 71 ppm/C. The p
+side is now a standard-Vt device of l = 1 (0.1 mV).
+
+## Level-shift resistors latch the loop
+
+To lift the input pair's common mode, 12 units were placed between each PMOS drain and its
+core node, with the amplifier sensing above them. At the operating point this worked, but the
+drop grows with the current: from the transient operating point with pg low, both drains sat
+within 40 mV of vdd, the pair went into triode, and the loop stayed latched at vref = 1.77 V.
+The resistors were removed, and the pair was widened to w = 40, l = 4 (160 um2), which runs it
+in weak inversion and lowers its Vgs enough for 62 mV of tail headroom at ss, 125 C.
+
+## Bias node too slow for the start-up
+
+With the bias units widened to w = 12, l = 4 to lower the tail's vdsat, the ibias node carried
+about 6 pF of gates, charged by 1 uA through the degenerated copy. At the release the sink
+current was still near zero, the second stage held pg and the core hunted. Units of w = 6,
+l = 2 keep the same current density at a quarter of the area.
+
+## Tail switch at the release
+
+A switch in the tail kept the first stage off during the start-up. When it closed, the tail
+node fell from 0.4 V and the surge moved pg, so the start-up fired twice at tt and at
+fast_hot. It was removed.
+
+## Nulling resistor above the loop's unity gain
+
+Raising the second stage to 6 uA with Rz at 19 units made the Miller zero fall well under the
+unity gain, so the loop gain flattened at about 9 dB and crossed over at 1.8 MHz with negative
+margin. Rz is now 8 units, with the second stage at 9 uA and Cc = 7.2 pF (61 to 82 degrees
+over the corners and the crossings).
