@@ -1,10 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn up, and again for three cases found later
-by reading the plan against the specification. Every finding below is either closed by a
-change to the plan and a test that shows it, or listed as open. Figures are from the
-schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BENCH``).
+The plan was reviewed before any circuit was drawn up, again for three cases found later by
+reading the plan against the specification (S1 to S3), and a third time on the landed circuit
+with the short benches run at crossings outside the three corners (R1 to R4 and the minor
+points). Every finding below is either closed by a change to the plan and a test that shows
+it, or listed as open. The last column names the bench and the row. Its figures are from
+``signoff run signoff/grus_wake.toml`` (2026-12-25, bg_core and bg_trim extracted, the other
+cells schematic) unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +29,7 @@ schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BE
        drift changes with code and reaches 53 to 64 ppm/C.
      - High
      - One unit (res_high_po w=1.41 l=19.6) builds every resistor of bg_core and bg_trim.
-     - drift bench prints ``box_code0/16/31``. At tt 11.8, 12.5, 13.3 ppm/C. Closed.
+     - drift bench prints ``box_code0/16/31``. At tt 24.1, 24.1, 23.9 ppm/C. Closed.
    * - O3
      - Start-up released at 60 % of the regulated current falls inside the offset-held
        low-current region at -40 C.
@@ -43,28 +46,30 @@ schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BE
      - First-stage output x floats in power-down and the second stage starts at full drive
        against the start-up pull-down.
      - High
-     - x is pulled to vdd in power-down and while the start-up is engaged. Rz is shorted over
-       the same time so the Miller capacitor's lower plate follows pg.
-     - wake bench from a settled power-down and after 200 ns off, every corner. Met at every
-       corner (7.2 us at slow_cold, 9.0 us at the ss, 125 C crossing).
+     - x is pulled to vdd in power-down. While the start-up is engaged it is held on a replica
+       of the second stage (see R1), and Rz is shorted so the Miller capacitor's lower plate
+       follows pg.
+     - wake bench from a settled power-down and after 200 ns off, every corner. Met: 2.8 to 4.1 us over the three corners, 5.0 us at ss, 1.62 V, 125 C (row ``wake_slow_hot``).
    * - L3
      - An unlimited pull-down drives pg near 0 V and the recovery re-triggers the start-up.
      - Medium
      - Current-limited pull-down (long nfet) and hysteresis.
      - startup bench prints ``engaged_zero`` and ``engaged_half``, rows ``startup_once_*``
-       (at most 1). Met: 1 at every corner.
+       (at most 1). Open: 1 at every corner on the schematic, but 2 to 3 with bg_core and
+       bg_trim extracted, and at tt, -40 C 3 of 20 mismatch samples hunt without settling
+       (Design failures, Start-up hunting on the extracted core). Listed in signoff/pending.
    * - B1
      - Three non-dominant poles and the Miller zero leave 30 to 45 degrees.
      - High
-     - Nulling resistor of 19 units, Cc = 5.8 pF, amplifier bias degenerated so the local loop
-       around the second stage stays weak.
-     - loop bench, row ``phase_margin``. 60, 64 and 58 degrees at tt, slow_cold, fast_hot.
-       The crossing at ff, 1.62 V, -40 C gives 45.5 degrees and is listed open.
+     - Amplifier bias degenerated so the local loop around the second stage stays weak. After
+       R3 showed the first bench's margins to be wrong: second stage at 9 uA, Rz of 8 units,
+       Cc = 7.2 pF.
+     - loop bench, row ``phase_margin`` and project row ``phase_margin_fast_cold``. Met: 68 to 77 degrees over the three corners, 60.4 degrees at ff, 1.62 V, -40 C. The margins of 58 to 64 degrees given before came from the pinned operating point of R3.
    * - B2
      - A large head share shrinks the LSB at the low-resistor corner.
      - Low
      - Covered by O2's one unit.
-     - dnl bench prints ``lsb_mv`` at every corner (2.44 to 2.45 mV).
+     - dnl bench prints ``lsb_mv`` at every corner. 2.449 to 2.452 mV.
    * - B3
      - PMOS source mismatch under-counted: 3 sigma plus corners reaches the trim range.
      - High
@@ -74,7 +79,7 @@ schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BE
      - Short-channel trim gate inverters leak 220 nA at code 31 at ff, 125 C.
      - High
      - Long-channel inverters (L = 4 um).
-     - supply bench at codes 0 and 31. 2.5 nA at fast_hot. Closed.
+     - supply bench at codes 0 and 31. 6.9 nA at fast_hot. Closed.
    * - B5
      - Co-simulating the controller in every trim, drift and mismatch run overruns CI.
      - Medium
@@ -102,3 +107,61 @@ schematic runs named in the last column (``signoff sim signoff/grus_wake.toml BE
        derived from 120 kOhm into 22 pF for an 8 LSB step to 0.1 LSB.
      - The trim bench loads vref with 20 pF and 1 nA during the search and measures the
        final error with the tester removed.
+   * - R1
+     - Every wake-up overshoots (1.74 V at tt, 1.94 V at 1.98 V and -40 C) for up to 5 us.
+       x is held at vdd while the start-up pulls pg, so nothing pulls pg back, and the
+       first stage then drags pg further down through Cc while it slews x.
+     - High
+     - x is held on a full-size replica of the second stage carrying the sink current, so the
+       second stage balances the sink during the start-up and x leaves it at its working
+       level. The pull-down's gate is the detector output, which eases it off near the trip.
+     - wake bench prints ``peak_v``, project rows ``wake_peak`` (every corner) and
+       ``wake_peak_crossings`` (slow and fast at both supply and temperature ends), at most
+       0.66 V. Met: 0.603 to 0.659 V, the highest at slow_cold, -40 C, 1.62 V. The start-up still engages more than once on the extracted core, see L3.
+   * - R2
+     - The amplifier tail is in triode at every 125 C corner (29 to 48 mV of vds against a
+       vdsat of 118 to 133 mV), which starves the first stage and slows the hot wake-up.
+     - High
+     - The nfet_01v8_lvt pair is kept and widened to w = 40, l = 4, so it runs in weak
+       inversion with a lower Vgs, and the bias units are wider for less vdsat. Equal
+       resistors between the PMOS drains and the core nodes were tried first. They latched
+       the loop at vref = 1.77 V from a low pg (Design failures, Level-shift resistors latch
+       the loop).
+     - loop bench prints ``tail_headroom_mv``, project row ``tail_headroom`` (at least
+       50 mV). Met: 71 mV at fast_hot, up to 266 mV when cold.
+   * - R3
+     - The loop bench's AC run linearises a point that no transient chose, and its guard
+       reads AC data.
+     - High
+     - The loop stays closed and the loop gain comes from a series voltage and a shunt
+       current injection at pg (Tian's method). The operating point is the transient's, and
+       the guard checks vref and the input balance on it before the AC runs. The old bench
+       had measured the overdriven state (Design failures, Loop bench on a pinned gate line).
+     - loop bench prints ``dc_gain_db``, project row ``loop_gain_dc`` (at least 60 dB).
+       Met: 77 to 81 dB.
+   * - R4
+     - No block run gives the model its levels at all 32 codes at -40 and 125 C.
+     - High
+     - The model bench runs the blocks itself and compares at every code.
+     - Comes with the model, which is not built yet (listed in signoff/pending).
+   * - M1
+     - bg_mirror's degeneration resistors have their body on vdd.
+     - Low
+     - Body on vss like every other res_high_po.
+     - Read in cells/bg_mirror.spice.
+   * - M2
+     - trim_search runs a search when start is already high at reset release, and busy and
+       done change on the same edge.
+     - Medium
+     - Belongs to the controller bench.
+     - Not built yet (listed in signoff/pending).
+   * - M3
+     - Untrimmed spread 9.5 mV sigma at tt against the 6.3 mV budget.
+     - Medium
+     - The input pair's area doubled (0.4 mV sigma).
+     - trim_mismatch row prints the untrimmed code of each of 20 samples. Not measured again in the run above, whose trim rows did not run.
+   * - M4
+     - The README gives the LSB as 2.5 mV where the dnl bench measures 2.44 to 2.45 mV.
+     - Low
+     - The README states the measured figure.
+     - dnl bench ``lsb_mv``.

@@ -4,10 +4,16 @@ Grus-Wake is a duty-cycled 0.6 V reference for a SKY130 microcontroller. It is e
 ADC conversion or brown-out check, settles within 1 mV in under 10 us, and draws a few nA when
 off. The core is a Banba current-mode bandgap (pnp_05v5 at 1:8, res_high_po), closed by a
 two-stage Miller amplifier. A 5-bit series trim string at the ground end of the output resistor
-sets the level in 2.5 mV steps. Its nfet_01v8 switches are sized by worst-case balancing: each
+sets the level in steps of 2.45 mV (the dnl bench measures 2.449 to 2.452 mV over the
+corners). Its nfet_01v8 switches are sized by worst-case balancing: each
 switch is as wide as makes its on-resistance error at the slow, hot end equal to its leakage
 error at the hot end, which maximises the smaller of the two margins. The derivation heads
 `cells/bg_trim.spice`.
+
+At enable the start-up pulls the PMOS gate line pg down until a copy of the core current passes
+its trip. Meanwhile the amplifier's first-stage output is held on a replica of its second stage
+that carries the sink current, so the amplifier takes over at its working point and the output
+does not overshoot (at most 0.66 V is asked, 0.659 V is the worst measured).
 
 ```
  vdd ──┬──────────┬──────────┬───────────────┐
@@ -34,39 +40,61 @@ add at most 20 pF and 1 nA to vref.
 
 ## Results
 
-Every figure is from the schematic (no layout is drawn yet), from `signoff run
-signoff/grus_wake.toml` on 2026-12-24, over the corners tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
--40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where a row asks.
+The figures below come from `signoff run signoff/grus_wake.toml` on 2026-12-25 (the run of the
+commit that drew bg_core and bg_trim) and, for the trim rows, from `signoff sim
+signoff/grus_wake.toml trim` at each corner on the same circuit. bg_core and bg_trim are
+extracted from their layout (capacitance only), and bg_mirror, bg_amp and bg_startup are
+simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C),
+slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch
+samples where a row asks.
 
-| figure | limit | result | worst at |
-| --- | --- | --- | --- |
-| error after trim, tt | within ±0.7 % | -0.10 % | tt |
-| error after trim, corners | within ±0.7 % | -0.10 to 0.17 % | fast_hot |
-| error after trim, mismatch | within ±0.7 % | -0.20 to 0.18 % | tt sample 19 |
-| box drift at the trimmed code | 60 ppm/C | 9.2 to 20.2 ppm/C | fast_hot |
-| box drift, mismatch (stretch) | 45 ppm/C | 3.5 to 55.5 ppm/C, one sample over | tt sample 17 |
-| DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C |
-| wake-up to 1 mV | 10 us | 4.4 to 7.2 us | slow_cold |
-| enabled current | 40 uA | 26.3 uA | tt |
-| power-down current | 200 nA | 0.39 to 2.5 nA | fast_hot |
-| PSRR at 10 kHz | 40 dB | 48.7 to 50.7 dB | fast_hot |
-| phase margin | 50 deg | 58 to 64 deg | fast_hot |
-| start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.599 to 0.600 V, one engagement | slow_cold |
+| figure | limit | result | worst at | source |
+| --- | --- | --- | --- | --- |
+| error after trim, tt | within ±0.7 % | -0.075 % | tt | extracted core |
+| error after trim, corners | within ±0.7 % | -0.156 to 0.018 % | fast_hot | extracted core |
+| error after trim, mismatch | within ±0.7 % | not measured in this run | | |
+| box drift at the trimmed code | 60 ppm/C | 20.5 to 26.1 ppm/C | slow_cold | extracted core |
+| box drift, mismatch (stretch) | 45 ppm/C | 17.1 to 51.1 ppm/C on 17 samples, 3 without a figure | tt sample 18 | extracted core |
+| DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C | extracted core |
+| LSB | | 2.449 to 2.452 mV | | extracted core |
+| wake-up to 1 mV | 10 us | 2.8 to 4.1 us | slow_cold | extracted core |
+| enabled current | 40 uA | 33.2 uA | tt | extracted core |
+| power-down current | 200 nA | 0.52 to 6.9 nA | fast_hot | extracted core |
+| PSRR at 10 kHz | 40 dB | 51.2 to 54.1 dB | slow_cold | extracted core |
+| phase margin | 50 deg | 68 to 77 deg | fast_hot | extracted core |
+| start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.600 to 0.602 V | tt | extracted core |
 
-Project rows of the same run: the untrimmed code at tt is 16.3 (16 ± 1 asked), the start-up
-engages once per enable at every corner, and on 20 mismatch seeds at slow_cold the output at
-mid code lands within 0.574 to 0.617 V. Two crossings outside the locked corners were run:
-at ss, 1.62 V, 125 C the wake-up takes 9.0 us, and at ff, 1.62 V, -40 C the phase margin is
-45.5 degrees, below the 50 degrees asked, which stays open.
+Project rows of the same runs, all on the extracted core:
 
-The real-number model, the controller's own bench, its reset test and flow, the drawn core and
-the planted faults are not built yet. `signoff/pending` lists them with every other open item.
+| figure | limit | result |
+| --- | --- | --- |
+| untrimmed code at tt | 16 ± 1 | 15.2 |
+| peak of vref after enable, corners and both supply and temperature ends | 0.66 V | 0.603 to 0.659 V |
+| amplifier tail above saturation | 50 mV | 71 mV or more |
+| DC loop gain | 60 dB | 77 to 81 dB |
+| phase margin at ff, 1.62 V, -40 C | 50 deg | 60.4 deg |
+| wake-up at ss, 1.62 V, 125 C | 10 us | 5.0 us |
+| start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.588 to 0.616 V |
+| start-up engagements per enable | 1 | 2 to 3 (open) |
+
+At tt, -40 C three of 20 mismatch samples hunt without settling. That and the engagement
+count stay open in `signoff/pending`, and doc/failures.md records the attempts.
+
+The crossings of process, resistor corner, supply and temperature are in doc/crossings.md.
+The drawn cells have their own configurations, signoff/bg_core.toml and signoff/bg_trim.toml
+(DRC in KLayout and Magic, LVS in netgen, extraction, one row on the cell alone).
+
+![bg_core above bg_trim](doc/layout.png)
+
+The real-number model, the controller's own bench, its reset test and flow, the datasheet and
+three of the four planted faults are not built yet. `signoff/pending` lists them with every
+other open item.
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
-ngspice 45 (with its Icarus co-simulation library), Icarus Verilog and the sky130A PDK under
-`$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+ngspice 45 (with its Icarus co-simulation library), Icarus Verilog, KLayout with its Python
+module, Magic, netgen and the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 On a fresh machine, the main job (the co-simulated trim search at typical, printing the trimmed
@@ -78,15 +106,19 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
-`make bench-NAME CORNER=slow_cold` runs one bench at one corner while designing. A whole run
-took 216 s on 8 cores in CI.
+`make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
+`make crossings` runs the crossings configuration, which CI leaves out. `make bench-NAME
+CORNER=slow_cold` runs one bench at one corner while designing. The whole-circuit run took
+21 min on 8 cores on 2026-12-25.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
 | cells | one hand-written SPICE subcircuit a block, and the top `grus_wake` |
+| layout | the klayout.db script that draws bg_core and bg_trim, and the picture script |
 | rtl | trim_search |
 | benches | ngspice testbenches, one for each group of rows |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design review and design failures |
+| signoff | the sign-off configurations, the locked limits and the pending list |
+| tests/cases | the planted layout fault |
+| doc | design review, design failures, crossings and the layout picture |

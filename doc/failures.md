@@ -150,3 +150,37 @@ Raising the second stage to 6 uA with Rz at 19 units made the Miller zero fall w
 unity gain, so the loop gain flattened at about 9 dB and crossed over at 1.8 MHz with negative
 margin. Rz is now 8 units, with the second stage at 9 uA and Cc = 7.2 pF (61 to 82 degrees
 over the corners and the crossings).
+
+## Slow runs on the extracted core
+
+With bg_core and bg_trim extracted, the trim string alone brings 284 finger devices, and every
+operating point in the DC benches is a 20 us transient (ngspice's optran, so that the start-up
+circuit picks the state). With the optran step at 50 ns one drift run took 4 min at tt. A
+200 ns step gives the same figures in 1.7 min. KLU was tried as the solver and dropped: at ff,
+125 C it left a 2 mV numerical chatter on isense, which held the step near 5 ns and made one
+dnl run take over 30 min.
+
+## Start-up hunting on the extracted core
+
+With bg_core and bg_trim extracted, the start-up engages two to five times per enable at tt,
+slow_cold and the crossings (schematic: once everywhere), and at tt, -40 C 3 of 20 mismatch
+samples do not start within 20 us: they sit near 0.32 V while the start-up releases and
+re-engages up to 47 times. The cause is the hand-over. While the start-up pulls pg down, Cc
+draws a displacement current of about a third of the pull-down through the replica, so the
+second stage runs that much above the sink. At the release the pull-down stops, that excess
+pushes pg back up, and the current falls under the re-engage point. Four attempts are
+recorded, none of which fixed it:
+
+- Hysteresis of 22 and 30 units instead of 14: still two to five engagements.
+- A slower pull-down (l = 8): two to three engagements, and 12 us of wake-up at ff, 1.62 V,
+  -40 C.
+- A release delayed by a weak NOR pull-up and a 0.85 pF gate capacitor: up to four
+  engagements and a 0.695 V peak at fast_hot.
+- Cc moved off x during the start-up onto the replica, with x held by a second replica: up to
+  five engagements and peaks up to 0.77 V.
+
+The pull-down gated by the detector output (which tapers it near the trip) is kept, because
+with a plain lo gate the peak at slow_cold reached 0.661 V. The taper gives fewer hunting
+cycles on the schematic but is the reason the three samples above hang, since a detector
+output half-way between the rails leaves a weak pull-down against the amplifier. The rows
+stay open with their figures.
