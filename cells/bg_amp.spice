@@ -2,14 +2,15 @@
 
 * inp (vb) drives the side whose drain is x, so pg rises with vb through the PMOS second stage.
 * The loop's second pole is pg with about 7 pF of mirror gates, so the second stage runs at
-* 9 uA and Rz = 8 units puts the Miller zero near it. Cc = 7.2 pF then gives 61 to 81 degrees
-* over the corners and the crossings (loop bench, schematic).
+* 9 uA and Rz = 8 units puts the Miller zero near it. Cc = 7.2 pF then gives 55 to 84 degrees
+* over the corners and the crossings (loop bench, bg_core and bg_trim extracted).
 *
 * The bias is a pg copy with a source resistor in bg_mirror. An undegenerated copy closes a
 * local positive loop around the second stage (pg down, more sink current, pg further down)
 * strong enough to upset the main loop, and a resistor bias from vdd instead cost 18 dB of
 * supply rejection at 10 kHz. The bias units are short (l = 2) so ibias, which carries the
-* gates of 22 units, follows the core within the start-up.
+* gates of 22 units, follows the core; while the start-up is engaged a five-fold copy of the
+* bias branch speeds it up further (below).
 
 .subckt bg_amp inp inn out ibias rel hold en en_b vdd vss
 
@@ -19,8 +20,9 @@ xmnt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 xmnt2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnt3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Input pair, 160 um2 each for about 0.4 mV sigma. Wide so it runs in weak inversion, where its
-* Vgs leaves the tail 60 mV out of triode at 125 C with va down at 0.52 V.
+* Input pair, 160 um2 each for about 0.4 mV sigma of its own (the loop bench measures 1.2 mV
+* sigma for the whole amplifier over 20 samples at tt). Wide so it runs in weak inversion,
+* where its Vgs leaves the tail 60 mV out of triode at 125 C with va down at 0.52 V.
 xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
@@ -63,25 +65,64 @@ xmzp z rel out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 xmpx x en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnbd ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Start-up: x held on a replica of the second stage carrying the sink current. While the
-* start-up pulls pg down, the second stage then sources exactly what the sink takes, and
-* x leaves the start-up at its working level, so the release kicks nothing through Cc.
-* Holding x at vdd instead let the Miller kick at release drive vref to 1.7 V.
-xmr xr xr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.6 ps=96.6
-xmrh xr hold nr vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmru xr hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmrsa nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsb nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsc nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsd nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrse nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsf nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsg nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsh nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsi nr ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Start-up bias speed-up. The degenerated bias copy gives ibias about 1 uA, which charges the
+* 22 unit gates on ibias too slowly to keep up with the start-up: at the release the sink and
+* the tail carried a tenth of their current, the second stage held pg up and the core hunted.
+* While engaged, a five-fold copy of bg_mirror's bias branch (five times the device on pg over
+* a fifth of its 40-unit resistor) feeds five diode units on ibd, which is switched onto ibias.
+* Both branches sit at the same current density, so the switch carries only the charging
+* current and ibias has the same level with it open or closed; released, the copy is cut off
+* and the switch opens with nothing to kick. A copy the size of the main branch still released
+* with the sink near zero at ss, 1.62 V, -40 C after a 200 ns power-down, and peaked at 0.67 V.
+xmpbs ibs out sbs vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xrbs1 vdd rbs1 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs2 rbs1 rbs2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs3 rbs2 rbs3 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs4 rbs3 rbs4 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs5 rbs4 rbs5 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs6 rbs5 rbs6 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs7 rbs6 rbs7 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs8 rbs7 sbs vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xmpbw ibd rel ibs vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbw ibias hold ibd vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs1 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs2 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs3 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs4 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs5 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Replica switch. The p side is standard Vt and long: released, xr floats up to vdd, and a
-* low-Vt device leaked enough into x at ff, 125 C for 1.4 mV of offset.
+* Start-up: x held on a replica of the second stage carrying the sink current. While the
+* start-up pulls pg down, the second stage then sources what the sink takes, and x leaves the
+* start-up at its working level, so the release kicks nothing through Cc. Holding x at vdd
+* instead let the Miller kick at release drive vref to 1.7 V.
+* The replica's gate xg is switched onto x and carries no current, so the replica and xm2 see
+* one gate voltage. With the replica a diode on xr, Cc's displacement current flowed through
+* the xr-x switch, whose drop (up to 45 mV) made xm2 source several uA over the sink. Released,
+* xg goes to vdd, which keeps the replica's gate off x (a floating replica left on x cost 7
+* degrees of margin at ff, 1.62 V, -40 C).
+* The replica sink is switched at its sources: a drain switch let xr fall to vss at the
+* release, and the gate-drain charge of nine units pulled ibias down by 20 to 28 mV just as
+* the loop took over.
+xmr xr xg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.6 ps=96.6
+* Gate switch, wide because it charges 1.7 pF of replica gate as fast as x moves (w = 1 lagged
+* x by 40 mV); the p side is standard Vt against leakage into x when released
+xmgn x hold xg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgp x rel xg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmgu xg hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Replica sink source switch, short and wide so it drops under 1 mV at 9 uA
+xmrh ns hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrsa xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrsb xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrsc xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrsd xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrse xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrsf xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrsg xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrsh xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmrsi xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* Replica drain switch. The p side is standard Vt and long: released, xr floats up to vdd, and
+* a low-Vt device leaked enough into x at ff, 125 C for 1.4 mV of offset.
 xmxn x hold xr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxp x rel xr vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn up, again for three cases found later by
 reading the plan against the specification (S1 to S3), and a third time on the landed circuit
 with the short benches run at crossings outside the three corners (R1 to R4 and the minor
-points). Every finding below is either closed by a change to the plan and a test that shows
+points), and once more with bg_core and bg_trim extracted (R5). Every finding below is either closed by a change to the plan and a test that shows
 it, or listed as open. The last column names the bench and the row. Its figures are from
 ``signoff run signoff/grus_wake.toml`` (2026-12-25, bg_core and bg_trim extracted, the other
 cells schematic) unless another run is named.
@@ -49,22 +49,21 @@ cells schematic) unless another run is named.
      - x is pulled to vdd in power-down. While the start-up is engaged it is held on a replica
        of the second stage (see R1), and Rz is shorted so the Miller capacitor's lower plate
        follows pg.
-     - wake bench from a settled power-down and after 200 ns off, every corner. Met: 2.8 to 4.1 us over the three corners, 5.0 us at ss, 1.62 V, 125 C (row ``wake_slow_hot``).
+     - wake bench from a settled power-down and after 200 ns off, every corner. Met: 2.9 to 3.4 us over the three corners, 4.3 us at ss, 1.62 V, 125 C (row ``wake_slow_hot``).
    * - L3
      - An unlimited pull-down drives pg near 0 V and the recovery re-triggers the start-up.
      - Medium
      - Current-limited pull-down (long nfet) and hysteresis.
      - startup bench prints ``engaged_zero`` and ``engaged_half``, rows ``startup_once_*``
-       (at most 1). Open: 1 at every corner on the schematic, but 2 to 3 with bg_core and
-       bg_trim extracted, and at tt, -40 C 3 of 20 mismatch samples hunt without settling
-       (Design failures, Start-up hunting on the extracted core). Listed in signoff/pending.
+       (at most 1). Met: 1 at every corner with bg_core and bg_trim extracted, after R5, and
+       at all 16 crossings (``make crossings``).
    * - B1
      - Three non-dominant poles and the Miller zero leave 30 to 45 degrees.
      - High
      - Amplifier bias degenerated so the local loop around the second stage stays weak. After
        R3 showed the first bench's margins to be wrong: second stage at 9 uA, Rz of 8 units,
        Cc = 7.2 pF.
-     - loop bench, row ``phase_margin`` and project row ``phase_margin_fast_cold``. Met: 68 to 77 degrees over the three corners, 60.4 degrees at ff, 1.62 V, -40 C. The margins of 58 to 64 degrees given before came from the pinned operating point of R3.
+     - loop bench, row ``phase_margin`` and project row ``phase_margin_fast_cold``. Met: 64.8 to 78.0 degrees over the three corners, 56.3 degrees at ff, 1.62 V, -40 C. The margins of 58 to 64 degrees given before came from the pinned operating point of R3.
    * - B2
      - A large head share shrinks the LSB at the low-resistor corner.
      - Low
@@ -73,7 +72,7 @@ cells schematic) unless another run is named.
    * - B3
      - PMOS source mismatch under-counted: 3 sigma plus corners reaches the trim range.
      - High
-     - MP1 to MP3 at 288 um2 each, the amplifier pair at 80 um2.
+     - MP1 to MP3 at 288 um2 each, the amplifier pair at 160 um2.
      - trim_mismatch (20 seeds), the trim bench prints the untrimmed code of each sample.
    * - B4
      - Short-channel trim gate inverters leak 220 nA at code 31 at ff, 125 C.
@@ -117,7 +116,7 @@ cells schematic) unless another run is named.
        level. The pull-down's gate is the detector output, which eases it off near the trip.
      - wake bench prints ``peak_v``, project rows ``wake_peak`` (every corner) and
        ``wake_peak_crossings`` (slow and fast at both supply and temperature ends), at most
-       0.66 V. Met: 0.603 to 0.659 V, the highest at slow_cold, -40 C, 1.62 V. The start-up still engages more than once on the extracted core, see L3.
+       0.66 V. Met: 0.599 to 0.614 V, the highest at slow_cold after 200 ns off.
    * - R2
      - The amplifier tail is in triode at every 125 C corner (29 to 48 mV of vds against a
        vdsat of 118 to 133 mV), which starves the first stage and slows the hot wake-up.
@@ -128,7 +127,9 @@ cells schematic) unless another run is named.
        the loop at vref = 1.77 V from a low pg (Design failures, Level-shift resistors latch
        the loop).
      - loop bench prints ``tail_headroom_mv``, project row ``tail_headroom`` (at least
-       50 mV). Met: 71 mV at fast_hot, up to 266 mV when cold.
+       50 mV). Met at the corners: 71 mV at fast_hot, up to 250 mV when cold. Open at the
+       crossing ss, low resistors, 125 C: 40.7 mV, with three attempts in Design failures
+       (Tail headroom at ss, low resistors, 125 C); listed in signoff/pending.
    * - R3
      - The loop bench's AC run linearises a point that no transient chose, and its guard
        reads AC data.
@@ -144,6 +145,22 @@ cells schematic) unless another run is named.
      - High
      - The model bench runs the blocks itself and compares at every code.
      - Comes with the model, which is not built yet (listed in signoff/pending).
+   * - R5
+     - With bg_core and bg_trim extracted the start-up engages two to five times per enable,
+       and at tt, -40 C 3 of 20 mismatch samples hunt near 0.32 V. At the release the
+       amplifier's bias (1 uA into 22 unit gates) has reached a tenth of its level, and Cc's
+       displacement current through the replica switch lets the second stage source 4 to
+       5 uA against a sink near zero.
+     - High
+     - While engaged, a five-fold copy of the bias branch on its own diode units is switched
+       onto ibias, which charges it six times as fast at an unchanged level. The replica's
+       gate is switched onto x, and its sink is switched at its sources. Attempts in Design
+       failures (Start-up hunting on the extracted core, Start-up aids that cost the loop or
+       the supply current).
+     - rows ``startup_once_*`` at every corner, project rows ``startup_mismatch_cold`` and
+       ``startup_mismatch_tt_cold`` (20 samples each), ``wake_peak``, ``wake_peak_crossings``
+       and ``phase_margin_fast_cold``. Met: one engagement at every corner and crossing,
+       0.588 to 0.616 V on the 40 samples.
    * - M1
      - bg_mirror's degeneration resistors have their body on vdd.
      - Low
@@ -159,7 +176,7 @@ cells schematic) unless another run is named.
      - Untrimmed spread 9.5 mV sigma at tt against the 6.3 mV budget.
      - Medium
      - The input pair's area doubled (0.4 mV sigma).
-     - trim_mismatch row prints the untrimmed code of each of 20 samples. Not measured again in the run above, whose trim rows did not run.
+     - trim_mismatch row prints the untrimmed code of each of 20 samples. Met: -0.159 to 0.203 % after trim.
    * - M4
      - The README gives the LSB as 2.5 mV where the dnl bench measures 2.44 to 2.45 mV.
      - Low

@@ -261,7 +261,6 @@ LAYERS = {
 LABEL = {"m1": (68, 5, 16), "m2": (69, 5, 16), "m3": (70, 5, 16)}
 GRID = 0.005
 
-TRIM_HEAD = 2.16
 TRIM_PITCH = 1.8
 
 FINGER_W = 5.0
@@ -305,23 +304,6 @@ def pin(cell, metal, x1, y1, x2, y2, text):
     cell.shapes(layout.layer(number, pin_type)).insert(db.DBox(x1, y1, x2, y2))
     cell.shapes(layout.layer(number, text_type)).insert(
         db.DText(text, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
-
-
-def trim_unit(cell, xc, y):
-    """One res_high_po unit (w 1.41, l 19.6), body from y up, with li and m1 on both heads.
-
-    Implants (rpm, psdm, npc) are drawn once over the whole row by the caller.
-    """
-    half = UNIT_W / 2
-    box(cell, "poly", xc - half, y - TRIM_HEAD, xc + half, y + UNIT_L + TRIM_HEAD)
-    box(cell, "polyres", xc - half, y, xc + half, y + UNIT_L)
-    for bottom in (y - TRIM_HEAD, y + UNIT_L):
-        top = bottom + TRIM_HEAD
-        for dx in (-0.355, 0.355):
-            box(cell, "licon", xc + dx - 0.095, bottom + 0.08, xc + dx + 0.095, top - 0.08)
-        box(cell, "li", xc - half, bottom, xc + half, top)
-        box(cell, "m1", xc - 0.6, bottom + 0.04, xc + 0.6, top - 0.04)
-        cut_array(cell, "mcon", xc - 0.54, bottom + 0.1, xc + 0.54, top - 0.1, 0.17, 0.19)
 
 
 def nfet_fingers(cell, x, y, fingers, up_to, down_to):
@@ -428,15 +410,15 @@ def draw_trim(layout):
     x_row = 1.0
     centre = [x_row + UNIT_W / 2 + TRIM_PITCH * i for i in range(units)]
     y_body = 10.46
-    bottom_head = (y_body - TRIM_HEAD, y_body)
-    top_head = (y_body + UNIT_L, y_body + UNIT_L + TRIM_HEAD)
+    bottom_head = (y_body - HEAD, y_body)
+    top_head = (y_body + UNIT_L, y_body + UNIT_L + HEAD)
     tracks = {  # m3 tracks under and over the row
         "vss": 1.0, "t1": 2.4, "t2": 3.8, "t3": 5.2, "t5": 6.6, "t4": 33.0, "ttop": 34.4,
     }
     track_w = 1.0
 
     for xc in centre:
-        trim_unit(cell, xc, y_body)
+        resistor_unit(cell, xc, y_body)
     left, right = centre[0] - UNIT_W / 2, centre[-1] + UNIT_W / 2
     box(cell, "rpm", left - 0.2, bottom_head[0] - 0.2, right + 0.2, top_head[1] + 0.2)
     box(cell, "psdm", left - 0.2, bottom_head[0] - 0.2, right + 0.2, top_head[1] + 0.2)

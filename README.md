@@ -12,8 +12,9 @@ error at the hot end, which maximises the smaller of the two margins. The deriva
 
 At enable the start-up pulls the PMOS gate line pg down until a copy of the core current passes
 its trip. Meanwhile the amplifier's first-stage output is held on a replica of its second stage
-that carries the sink current, so the amplifier takes over at its working point and the output
-does not overshoot (at most 0.66 V is asked, 0.659 V is the worst measured).
+that carries the sink current, and a five-fold copy of the amplifier's bias branch charges the
+bias node, so the amplifier takes over at its working point with its bias in place: the
+start-up engages once and the output does not overshoot (at most 0.66 V is asked).
 
 ```
  vdd ──┬──────────┬──────────┬───────────────┐
@@ -40,45 +41,45 @@ add at most 20 pF and 1 nA to vref.
 
 ## Results
 
-The figures below come from `signoff run signoff/grus_wake.toml` on 2026-12-25 (the run of the
-commit that drew bg_core and bg_trim) and, for the trim rows, from `signoff sim
-signoff/grus_wake.toml trim` at each corner on the same circuit. bg_core and bg_trim are
-extracted from their layout (capacitance only), and bg_mirror, bg_amp and bg_startup are
-simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C),
-slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch
-samples where a row asks.
+The figures below come from one `signoff run signoff/grus_wake.toml` on 2026-12-25, on the
+circuit of this commit (27.7 min on 8 cores). bg_core and bg_trim are extracted from their
+layout (capacitance only), and bg_mirror, bg_amp and bg_startup are simulated from their
+schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
+-40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where a row asks.
 
 | figure | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
 | error after trim, tt | within ±0.7 % | -0.075 % | tt | extracted core |
 | error after trim, corners | within ±0.7 % | -0.156 to 0.018 % | fast_hot | extracted core |
-| error after trim, mismatch | within ±0.7 % | not measured in this run | | |
+| error after trim, mismatch | within ±0.7 % | -0.159 to 0.203 % | tt sample 11 | extracted core |
 | box drift at the trimmed code | 60 ppm/C | 20.5 to 26.1 ppm/C | slow_cold | extracted core |
-| box drift, mismatch (stretch) | 45 ppm/C | 17.1 to 51.1 ppm/C on 17 samples, 3 without a figure | tt sample 18 | extracted core |
+| box drift, mismatch (stretch) | 45 ppm/C | 17.1 to 51.1 ppm/C (one of 20 over) | tt sample 18 | extracted core |
 | DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C | extracted core |
 | LSB | | 2.449 to 2.452 mV | | extracted core |
-| wake-up to 1 mV | 10 us | 2.8 to 4.1 us | slow_cold | extracted core |
+| wake-up to 1 mV | 10 us | 2.9 to 3.4 us | slow_cold | extracted core |
 | enabled current | 40 uA | 33.2 uA | tt | extracted core |
-| power-down current | 200 nA | 0.52 to 6.9 nA | fast_hot | extracted core |
-| PSRR at 10 kHz | 40 dB | 51.2 to 54.1 dB | slow_cold | extracted core |
-| phase margin | 50 deg | 68 to 77 deg | fast_hot | extracted core |
+| power-down current | 200 nA | 0.53 to 7.5 nA | fast_hot | extracted core |
+| PSRR at 10 kHz | 40 dB | 51.5 to 54.2 dB | slow_cold | extracted core |
+| phase margin | 50 deg | 64.8 to 78.0 deg | fast_hot | extracted core |
 | start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.600 to 0.602 V | tt | extracted core |
+| start-up engagements per enable | 1 | 1 at every corner | | extracted core |
 
-Project rows of the same runs, all on the extracted core:
+Project rows of the same run, all on the extracted core:
 
 | figure | limit | result |
 | --- | --- | --- |
 | untrimmed code at tt | 16 ± 1 | 15.2 |
-| peak of vref after enable, corners and both supply and temperature ends | 0.66 V | 0.603 to 0.659 V |
+| peak of vref after enable, corners and both supply and temperature ends | 0.66 V | 0.599 to 0.614 V |
 | amplifier tail above saturation | 50 mV | 71 mV or more |
 | DC loop gain | 60 dB | 77 to 81 dB |
-| phase margin at ff, 1.62 V, -40 C | 50 deg | 60.4 deg |
-| wake-up at ss, 1.62 V, 125 C | 10 us | 5.0 us |
+| phase margin at ff, 1.62 V, -40 C | 50 deg | 56.3 deg |
+| wake-up at ss, 1.62 V, 125 C | 10 us | 4.3 us |
 | start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.588 to 0.616 V |
-| start-up engagements per enable | 1 | 2 to 3 (open) |
+| start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.588 to 0.614 V |
 
-At tt, -40 C three of 20 mismatch samples hunt without settling. That and the engagement
-count stay open in `signoff/pending`, and doc/failures.md records the attempts.
+Mismatch sample 18 drifts 51.1 ppm/C, over the stretch row's 45 ppm/C, because of the
+amplifier's input offset (Design failures, Drift of mismatch sample 18); it stays listed in
+`signoff/pending`.
 
 The crossings of process, resistor corner, supply and temperature are in doc/crossings.md.
 The drawn cells have their own configurations, signoff/bg_core.toml and signoff/bg_trim.toml
@@ -109,7 +110,7 @@ and the tests (every configuration in `signoff/`, then the pending list):
 `make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
 `make crossings` runs the crossings configuration, which CI leaves out. `make bench-NAME
 CORNER=slow_cold` runs one bench at one corner while designing. The whole-circuit run took
-21 min on 8 cores on 2026-12-25.
+27.7 min on 8 cores on 2026-12-25.
 
 ## Layout of the repository
 

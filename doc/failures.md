@@ -162,14 +162,11 @@ dnl run take over 30 min.
 
 ## Start-up hunting on the extracted core
 
-With bg_core and bg_trim extracted, the start-up engages two to five times per enable at tt,
+With bg_core and bg_trim extracted, the start-up engaged two to five times per enable at tt,
 slow_cold and the crossings (schematic: once everywhere), and at tt, -40 C 3 of 20 mismatch
-samples do not start within 20 us: they sit near 0.32 V while the start-up releases and
-re-engages up to 47 times. The cause is the hand-over. While the start-up pulls pg down, Cc
-draws a displacement current of about a third of the pull-down through the replica, so the
-second stage runs that much above the sink. At the release the pull-down stops, that excess
-pushes pg back up, and the current falls under the re-engage point. Four attempts are
-recorded, none of which fixed it:
+samples did not start within 20 us: they sat near 0.32 V while the start-up released and
+re-engaged up to 47 times. The first diagnosis blamed Cc's displacement current through the
+replica alone, and four attempts on that basis did not fix it:
 
 - Hysteresis of 22 and 30 units instead of 14: still two to five engagements.
 - A slower pull-down (l = 8): two to three engagements, and 12 us of wake-up at ff, 1.62 V,
@@ -179,8 +176,80 @@ recorded, none of which fixed it:
 - Cc moved off x during the start-up onto the replica, with x held by a second replica: up to
   five engagements and peaks up to 0.77 V.
 
-The pull-down gated by the detector output (which tapers it near the trip) is kept, because
-with a plain lo gate the peak at slow_cold reached 0.661 V. The taper gives fewer hunting
-cycles on the schematic but is the reason the three samples above hang, since a detector
-output half-way between the rails leaves a weak pull-down against the amplifier. The rows
-stay open with their figures.
+The branch currents at the release (tt, all nodes from 0 V) showed two causes. The amplifier's
+bias lagged: the degenerated copy's 1 uA charges the 22 unit gates on ibias slowly, so when the
+sensed current passed the trip the second-stage sink carried 0.05 to 1 uA of its 9 uA and the
+tail a tenth of its bias. And the replica's gate was xr, behind the x-xr switch: Cc's
+displacement current (about 3 uA) crossed that switch, whose drop held x up to 45 mV below xr,
+so xm2 sourced 4 to 5 uA against the near-zero sink. At the release that excess pushed pg up,
+the unbiased amplifier could not hold it, and the current fell under the re-engage point.
+
+The fix (one engagement at every corner and at all 16 crossings, and all 20 mismatch samples
+at tt, -40 C and at slow_cold start) has three parts in bg_amp:
+
+- While engaged, a five-fold copy of the bias branch feeds its own five diode units, switched
+  onto ibias, so ibias charges six times as fast at an unchanged level.
+- The replica's gate is switched onto x, so the replica and xm2 share one gate voltage and the
+  displacement current no longer moves it; released, the replica's gate goes to vdd.
+- The replica sink is switched at its sources instead of its drain (see "Replica sink kick"
+  below).
+
+## Replica sink kick at the release
+
+With the replica sink switched at its drain, xr fell from about 1.3 V to vss at the release,
+and the gate-drain charge of the nine sink units pulled ibias down by 20 to 28 mV, a third of
+the sink current, just as the loop took over (two engagements at tt). Switched at its sources,
+the units' drains stay where they are and the kick is gone.
+
+## Start-up aids that cost the loop or the supply current
+
+Tried on the way to the fix above and dropped:
+
+- The bias doubled or tripled permanently (bias copy, resistor and diode scaled): one
+  engagement at most corners, but the local loop through the bias moved up in frequency and
+  took 8 to 24 degrees of margin, and the enabled current reached 42.3 uA at fast_hot against
+  40 uA.
+- The replica's gate tied to x directly: its 1.7 pF of gate on x, in triode with its drain and
+  source at vdd, took 24 degrees at tt (42.6 degrees). Leaving its source and drain floating
+  when released still cost 7 degrees at ff, 1.62 V, -40 C (53.5 degrees).
+- Smaller bias units (w = 3, l = 1) for a faster ibias: worse, two to three engagements,
+  because the drain-switched replica sink's kick on ibias grew with the faster node.
+- A bias kick of about 1 uA from vdd into ibias while engaged: the sink ran at twice its
+  level, xm2 followed it through the replica and the release dropped both at once (six
+  engagements).
+- A speed-up copy the size of the main bias branch: one engagement from 0 V, but after a
+  200 ns power-down at ss, 1.62 V, -40 C the sink was still near zero at the release and vref
+  peaked at 0.673 V against 0.66 V. Three times the main branch met the row at 0.642 V; five
+  times, as kept, gives 0.614 V.
+- A gate switch of w = 1: it lagged x by 40 mV while the replica's 1.7 pF charged, and the
+  start-up hung at tt and fast_hot (over 100 engagements).
+
+## Tail headroom at ss, low resistors, 125 C
+
+At that crossing the amplifier's tail keeps 40.7 mV above saturation against the 50 mV of the
+project's row (every corner and every other crossing has 62 mV or more). Three attempts, each
+run at all 16 crossings with the loop bench (extracted core):
+
+- The pair widened to w = 80: 68.8 mV, but the margin fell to 30.3 degrees at ff, low
+  resistors, 1.98 V, -40 C.
+- w = 80 with a tail of two units and loads of w = 5.34: 84.8 mV, margin 50.5 degrees at the
+  worst crossing.
+- The same with Cc = 8.2 pF: 84.8 mV and 57.9 degrees, but the start-up engaged three times at
+  ff, high resistors, 1.62 V, -40 C and at 1.98 V, 125 C.
+
+The pair stays at w = 40 with three tail units, and the row stays listed with its best figure
+of the kept design, 40.7 mV.
+
+## Drift of mismatch sample 18
+
+At tt, sample 18 drifts 51.1 ppm/C after trim, against 24.0 ppm/C for the typical part and the
+stretch row's 45 ppm/C. Its amplifier holds va and vb 1.46 mV apart (loop bench, offset_mv),
+and an input offset adds a temperature-flat Vos/R1 to the PTAT current: 1.5 mV is 2.7 % of Vt
+ln 8 at 27 C, which the trim at 27 C takes out of the level but not out of the slope. In a copy
+of that sample's drift run with a 1.52 mV source in series with the amplifier's vb input, its
+drift is 24.3 ppm/C, so the amplifier's offset sets it rather than R1 against R2, Q1 against Q2
+or MP1 against MP2. Over the 20 samples the offset has 1.22 mV sigma, about three times the 0.4
+mV estimated for the input pair alone; which of the pair, the load mirror and the second stage
+supplies the rest was not split. A wider pair was tried for the tail headroom (Tail headroom at
+ss, low resistors, 125 C) and cost phase margin, so no sizing change went in and the stretch
+row stays listed.
