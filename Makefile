@@ -7,6 +7,7 @@ BENCHES  := trim drift dnl wake supply psrr loop startup
 .PHONY: all rtl layout plot crossings test trim lock $(addprefix bench-,$(BENCHES)) clean
 
 PYTHON_EXE ?= python3
+JOBS       ?= $(shell nproc)
 GDS        := build/gds/bg_core.gds build/gds/bg_trim.gds
 
 all: rtl layout
@@ -39,7 +40,7 @@ $(addprefix bench-,$(BENCHES)): bench-%: rtl
 
 # Crossings of process, resistors, supply and temperature, outside CI; doc/crossings.md keeps the figures
 crossings: rtl layout
-	signoff run signoff/crossings/grus_wake_crossings.toml
+	signoff run -j $(JOBS) signoff/crossings/grus_wake_crossings.toml
 
 lock:
 	signoff lock
@@ -49,7 +50,7 @@ test: rtl layout
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    start=$$(date +%s); \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(JOBS) $$config || status=1; \
 	    echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	echo "Open items (signoff/pending):"; \
