@@ -420,9 +420,7 @@ def draw_trim(layout):
     for xc in centre:
         resistor_unit(cell, xc, y_body)
     left, right = centre[0] - UNIT_W / 2, centre[-1] + UNIT_W / 2
-    box(cell, "rpm", left - 0.2, bottom_head[0] - 0.2, right + 0.2, top_head[1] + 0.2)
-    box(cell, "psdm", left - 0.2, bottom_head[0] - 0.2, right + 0.2, top_head[1] + 0.2)
-    box(cell, "npc", left - 0.1, bottom_head[0] - 0.1, right + 0.1, top_head[1] + 0.1)
+    resistor_implants(cell, centre[0], centre[-1], y_body)
 
     # Head links: a stub to a track, or a bridge to the next unit
     stubs = []

@@ -205,6 +205,12 @@ the units' drains stay where they are and the kick is gone.
 
 Tried on the way to the fix above and dropped:
 
+- A stronger replica drain switch (n w = 2, p w = 8, l = 0.5) on the diode replica: its drop
+  shrank, but the bias still lagged, and tt and tt, -40 C still engaged twice (hard start-up
+  from 0 V, schematic amplifier, extracted core).
+- A replica two and three times as wide with the same nine sink units, so the second stage
+  sources less than the sink while engaged: the release then overshot, vref peaked at 0.83 to
+  1.0 V at tt and fast_hot in the same start-up runs.
 - The bias doubled or tripled permanently (bias copy, resistor and diode scaled): one
   engagement at most corners, but the local loop through the bias moved up in frequency and
   took 8 to 24 degrees of margin, and the enabled current reached 42.3 uA at fast_hot against
