@@ -1,0 +1,109 @@
+`timescale 1ns/1ps
+
+// Real-number model of the Grus-Wake reference for the microcontroller's simulations.
+// The level is vref = I(T, vdd) x (R3(T) + Rtrim(code, T)) with I = VBGeff(T)/R2(T),
+// every resistor sharing the unit's temperature coefficient and the string adding its
+// own. After enable the output waits out the start-up, then settles first-order with a
+// small overshoot, and power-down discharges it to 0 V. The defaults come from the
+// model bench at tt (bg_core and bg_trim extracted), and the bench overrides them at
+// every other corner.
+
+module grus_wake_model #(
+    // Core level, VBGeff(T) = VBG + VBG_TC1 dT + VBG_TC2 dT^2 + VBG_TC3 dT^3, dT = T - 27 C
+    parameter real VBG     = 1.2490,
+    parameter real VBG_TC1 = 0.0,
+    parameter real VBG_TC2 = 0.0,
+    parameter real VBG_TC3 = 0.0,
+
+    // Resistor unit, R(T) = R(27 C) (1 + RES_TC1 dT + RES_TC2 dT^2)
+    parameter real RES_TC1 = 0.0,
+    parameter real RES_TC2 = 0.0,
+    parameter real R2      = 239.5e3,
+    parameter real R3      = 105.4e3,
+
+    // Trim string, Rtrim = RTRIM0 (1 + ...) + code x RLSB (1 + ...), switches included
+    parameter real RTRIM0      = 2.4e3,
+    parameter real RTRIM0_TC1  = 0.0,
+    parameter real RTRIM0_TC2  = 0.0,
+    parameter real RLSB        = 479.0,
+    parameter real RLSB_TC1    = 0.0,
+    parameter real RLSB_TC2    = 0.0,
+
+    // Supply and output terms: line sensitivity of the branch current (1/V), and the
+    // output source's early voltage against vref about 0.6 V
+    parameter real SUPPLY_GAIN = 0.0,
+    parameter real EARLY_V     = 1.0e6,
+
+    // Part-to-part spread of the untrimmed level, relative
+    parameter real SPREAD = 0.0,
+
+    // Wake-up from enable: start-up delay, settling and overshoot; power-down discharge
+    parameter real WAKE_DELAY_NS  = 1500.0,
+    parameter real SETTLE_TAU_NS  = 300.0,
+    parameter real OVERSHOOT      = 0.0,
+    parameter real OVERSHOOT_NS   = 500.0,
+    parameter real OFF_TAU_NS     = 300.0,
+
+    parameter real STEP_NS = 10.0
+) (
+    input  logic       en,
+    input  logic [4:0] trim,
+    input  real        vdd,
+    input  real        temp,
+    output real        vref
+);
+
+    function automatic real poly(input real value, input real tc1, input real tc2, input real dt);
+        return value * (1.0 + tc1 * dt + tc2 * dt * dt);
+    endfunction
+
+    // Settled level at code, supply and temperature
+    function automatic real level(input logic [4:0] code, input real supply, input real celsius);
+        real dt, vbg, r2, r3, rtrim, current, rout;
+        dt    = celsius - 27.0;
+        vbg   = VBG + VBG_TC1 * dt + VBG_TC2 * dt * dt + VBG_TC3 * dt * dt * dt;
+        r2    = poly(R2, RES_TC1, RES_TC2, dt);
+        r3    = poly(R3, RES_TC1, RES_TC2, dt);
+        rtrim = poly(RTRIM0, RTRIM0_TC1, RTRIM0_TC2, dt) + code * poly(RLSB, RLSB_TC1, RLSB_TC2, dt);
+        current = (1.0 + SPREAD) * vbg / r2 * (1.0 + SUPPLY_GAIN * (supply - 1.8));
+        rout  = r3 + rtrim;
+
+        // The output source's current rises by (vref - 0.6)/EARLY_V, solved for vref
+        return current * rout * (1.0 - 0.6 / EARLY_V) / (1.0 - current * rout / EARLY_V);
+    endfunction
+
+    real enabled_at;
+    real track;
+    real since;
+
+    initial begin
+        vref       = 0.0;
+        track      = 0.0;
+        enabled_at = 0.0;
+    end
+
+    always @(posedge en)
+        enabled_at = $realtime;
+
+    // Output, stepped every STEP_NS
+    always begin
+        #(STEP_NS);
+        since = $realtime - enabled_at - WAKE_DELAY_NS;
+
+        if (en !== 1'b1 || since < 0.0) begin
+            track = track * $exp(-STEP_NS / OFF_TAU_NS);
+            vref  = track;
+        end else begin
+            track = track + (level(trim, vdd, temp) - track) * (1.0 - $exp(-STEP_NS / SETTLE_TAU_NS));
+            vref  = track + OVERSHOOT * level(trim, vdd, temp) * bump(since);
+        end
+    end
+
+    // Overshoot shape x e^(1 - x), x = t/OVERSHOOT_NS, peaking at 1
+    function automatic real bump(input real t);
+        real x;
+        x = t / OVERSHOOT_NS;
+        return x * $exp(1.0 - x);
+    endfunction
+
+endmodule
