@@ -30,7 +30,7 @@ module grus_wake_model #(
     parameter real RLSB_TC2    = 0.0,
 
     // Supply and output terms: line sensitivity of the branch current (1/V), and the
-    // output source's early voltage against vref about 0.6 V
+    // output source's early voltage, its current falling as vref rises above 0.6 V
     parameter real SUPPLY_GAIN = 0.0,
     parameter real EARLY_V     = 1.0e6,
 
@@ -68,8 +68,8 @@ module grus_wake_model #(
         current = (1.0 + SPREAD) * vbg / r2 * (1.0 + SUPPLY_GAIN * (supply - 1.8));
         rout  = r3 + rtrim;
 
-        // The output source's current rises by (vref - 0.6)/EARLY_V, solved for vref
-        return current * rout * (1.0 - 0.6 / EARLY_V) / (1.0 - current * rout / EARLY_V);
+        // current (1 - (vref - 0.6)/EARLY_V) into rout, solved for vref
+        return current * rout * (1.0 + 0.6 / EARLY_V) / (1.0 + current * rout / EARLY_V);
     endfunction
 
     real enabled_at;
