@@ -4,7 +4,7 @@ CONFIG   := signoff/grus_wake.toml
 CORNER   ?= tt
 BENCHES  := trim drift dnl wake supply psrr loop startup
 
-.PHONY: all rtl layout plot crossings test trim lock $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all rtl layout plot crossings test trim lock flow flow-check $(addprefix bench-,$(BENCHES)) clean
 
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
@@ -41,6 +41,14 @@ $(addprefix bench-,$(BENCHES)): bench-%: rtl
 # Crossings of process, resistors, supply and temperature, outside CI; doc/crossings.md keeps the figures
 crossings: rtl layout
 	signoff run -j $(JOBS) signoff/crossings/grus_wake_crossings.toml
+
+# trim_search through OpenROAD, outside sign-off; results in build/flow
+flow:
+	bash flow/run.sh
+
+# Cases for the router report reader
+flow-check:
+	bash tests/flow_route_violations.sh
 
 lock:
 	signoff lock

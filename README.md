@@ -87,7 +87,10 @@ The drawn cells have their own configurations, signoff/bg_core.toml and signoff/
 
 ![bg_core above bg_trim](doc/layout.png)
 
-The real-number model, the controller's own bench, its reset test and flow, the datasheet and
+The controller goes through the stock OpenROAD flow with no router violation and positive slack
+at both corners with a 5% derate (doc/flow.md, `make flow`).
+
+The real-number model, the controller's own bench, its reset test, the datasheet and
 three of the four planted faults are not built yet. `signoff/pending` lists them with every
 other open item.
 
@@ -95,7 +98,8 @@ other open item.
 
 The project needs `signoff`, the sign-off command installed on the machine, together with
 ngspice 45 (with its Icarus co-simulation library), Icarus Verilog, KLayout with its Python
-module, Magic, netgen and the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+module, Magic, netgen and the sky130A PDK under `$PDK_ROOT`. The controller's flow needs
+OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang built in). Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list.
 
 On a fresh machine, the main job (the co-simulated trim search at typical, printing the trimmed
@@ -119,7 +123,9 @@ CORNER=slow_cold` runs one bench at one corner while designing. The whole-circui
 | cells | one hand-written SPICE subcircuit a block, and the top `grus_wake` |
 | layout | the klayout.db script that draws bg_core and bg_trim, and the picture script |
 | rtl | trim_search |
+| flow | the OpenROAD flow of trim_search: script, ORFS configuration, SDC and timing sessions |
 | benches | ngspice testbenches, one for each group of rows |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests/cases | the planted layout fault |
-| doc | design review, design failures, crossings and the layout picture |
+| tests | the script that runs the router report cases of the flow (`make flow-check`) |
+| tests/cases | the planted layout fault, and router reports and logs under flow |
+| doc | design review, design failures, crossings, the controller flow and the layout picture |
