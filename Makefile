@@ -4,7 +4,7 @@ CONFIG   := signoff/grus_wake.toml
 CORNER   ?= tt
 BENCHES  := trim drift dnl wake supply psrr loop startup
 
-.PHONY: all rtl layout plot crossings test trim lock flow flow-check $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all rtl layout plot crossings test trim lock flow check $(addprefix bench-,$(BENCHES)) clean
 
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
@@ -46,15 +46,16 @@ crossings: rtl layout
 flow:
 	bash flow/run.sh
 
-# Cases for the router report reader
-flow-check:
+# Cases for the router report reader and the model's fit
+check:
 	bash tests/flow_route_violations.sh
+	python3 tests/model_fit_test.py
 
 lock:
 	signoff lock
 
 # Every configuration, as CI runs it
-test: rtl layout
+test: rtl layout check
 	@status=0; \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    start=$$(date +%s); \

@@ -7,12 +7,13 @@ ven en 0 {vdd}
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
 
-* Trim pins through 1 kOhm
-vt4 t4s 0 0
-vt3 t3s 0 0
-vt2 t2s 0 0
-vt1 t1s 0 0
-vt0 t0s 0 0
+* Trim pins from the code, through 1 kOhm
+vcode code 0 0
+bt4 t4s 0 v = {vdd}*(floor(v(code)/16 + 0.01) - 2*floor(v(code)/32 + 0.01))
+bt3 t3s 0 v = {vdd}*(floor(v(code)/8 + 0.01) - 2*floor(v(code)/16 + 0.01))
+bt2 t2s 0 v = {vdd}*(floor(v(code)/4 + 0.01) - 2*floor(v(code)/8 + 0.01))
+bt1 t1s 0 v = {vdd}*(floor(v(code)/2 + 0.01) - 2*floor(v(code)/4 + 0.01))
+bt0 t0s 0 v = {vdd}*(floor(v(code) + 0.01) - 2*floor(v(code)/2 + 0.01))
 rt4 t4s trim4 1k
 rt3 t3s trim3 1k
 rt2 t2s trim2 1k
@@ -22,40 +23,32 @@ rt0 t0s trim0 1k
 .control
 set num_threads=1
 
-* Operating point by a transient from power-up, so the start-up circuit picks the state
+* First point by a transient from power-up, so the start-up circuit picks the state, then
+* Newton from code to code. The levels match separate operating points to 0.1 uV.
 optran 0 0 0 200n 20u 0
 save v(vref)
-let vcorner = @vsup[dc]
-let level = vector(32)
-let code = 0
-while code < 32
-  foreach k 0 1 2 3 4
-    let pin = (floor(code/2^$k) - 2*floor(code/2^($k + 1)))*vcorner
-    alter vt$k dc = $&pin
-  end
-  op
-  if v(vref) < 0.45
-    echo reference not in its working state
-    quit 1
-  end
-  let level[code] = v(vref)
-  let code = code + 1
+dc vcode 0 31 1
+if vecmin(v(vref)) < 0.45
+  echo reference not in its working state
+  quit 1
 end
+wrdata dnl.dat v(vref)
+let level = v(vref)
 
 * Steps against the mean step
 let lsb = (level[31] - level[0])/31
 let worst = 0
 let smallest = 1
-let code = 0
-while code < 31
-  let step = (level[code + 1] - level[code])/lsb
+let k = 0
+while k < 31
+  let step = (level[k + 1] - level[k])/lsb
   if abs(step - 1) > worst
     let worst = abs(step - 1)
   end
   if step < smallest
     let smallest = step
   end
-  let code = code + 1
+  let k = k + 1
 end
 let lsb_mv = 1000*lsb
 echo lsb_mv = $&lsb_mv

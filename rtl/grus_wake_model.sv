@@ -33,6 +33,8 @@ module grus_wake_model #(
     // output source's early voltage, its current falling as vref rises above 0.6 V
     parameter real SUPPLY_GAIN = 0.0,
     parameter real EARLY_V     = 1.0e6,
+    parameter real EARLY_TC1   = 0.0,
+    parameter real EARLY_TC2   = 0.0,
 
     // Part-to-part spread of the untrimmed level, relative
     parameter real SPREAD = 0.0,
@@ -59,7 +61,7 @@ module grus_wake_model #(
 
     // Settled level at code, supply and temperature
     function automatic real level(input logic [4:0] code, input real supply, input real celsius);
-        real dt, vbg, r2, r3, rtrim, current, rout;
+        real dt, vbg, r2, r3, rtrim, current, rout, early;
         dt    = celsius - 27.0;
         vbg   = VBG + VBG_TC1 * dt + VBG_TC2 * dt * dt + VBG_TC3 * dt * dt * dt;
         r2    = poly(R2, RES_TC1, RES_TC2, dt);
@@ -67,9 +69,10 @@ module grus_wake_model #(
         rtrim = poly(RTRIM0, RTRIM0_TC1, RTRIM0_TC2, dt) + code * poly(RLSB, RLSB_TC1, RLSB_TC2, dt);
         current = (1.0 + SPREAD) * vbg / r2 * (1.0 + SUPPLY_GAIN * (supply - 1.8));
         rout  = r3 + rtrim;
+        early = poly(EARLY_V, EARLY_TC1, EARLY_TC2, dt);
 
-        // current (1 - (vref - 0.6)/EARLY_V) into rout, solved for vref
-        return current * rout * (1.0 + 0.6 / EARLY_V) / (1.0 + current * rout / EARLY_V);
+        // current (1 - (vref - 0.6)/early) into rout, solved for vref
+        return current * rout * (1.0 + 0.6 / early) / (1.0 + current * rout / early);
     endfunction
 
     real enabled_at;

@@ -14,30 +14,19 @@ vttop tmid 0 {ttop}
 
 .control
 set num_threads=1
-set numdgt=12
 optran 0 0 0 200n 20u 0
 save v(vref) i(vttop)
 
-* Level against temperature at the corner supply
-dc temp -40 125 16.5
-if vecmin(i(vttop)) < 3u
-  echo core not in its working state in the temperature sweep
-  quit 1
-end
-wrdata core_temp.dat v(vref) i(vttop)
-
-* Output source against its drain at the run temperature, by separate operating points
-* because a DC sweep of a source in this branch adds a step-dependent offset to its current
+* Level against temperature at the corner supply, with the string's drop moved by -40, 0 and
+* +40 mV for the output source's drain dependence
 foreach shift -0.04 0 0.04
   alter vshift dc = $shift
-  op
-  if i(vttop) < 3u
-    echo core not in its working state at drain shift $shift
+  dc temp -40 125 16.5
+  if vecmin(i(vttop)) < 3u
+    echo core not in its working state in the temperature sweep at drain shift $shift
     quit 1
   end
-  let vref_now = v(vref)
-  let current_now = i(vttop)
-  echo drain $shift $&vref_now $&current_now
+  wrdata core_temp_$shift v(vref) i(vttop)
 end
 alter vshift dc = 0
 

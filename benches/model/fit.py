@@ -67,28 +67,48 @@ def polyfit(x, y, degree):
     return np.polynomial.polynomial.polyfit(x, y, degree)
 
 
-def fit_core(temperature, drain, supply, vdd):
-    """Core, mirror and amplifier: VBGeff(T), the resistor unit's TC, R2, R3 and the supply and
-    output terms. Each table holds the sweep value, vref and the output current."""
-    _, vref_d, current_d = drain.T
-    slope = polyfit(vref_d, current_d, 1)[1]
-    if slope == 0:
-        raise FitError("output current does not move with its drain")
-    early_v = -current_d[len(current_d) // 2] / slope
+def fit_core(sweeps, supply, vdd, temp):
+    """Core, mirror and amplifier: VBGeff(T), the resistor unit's TC, R2, R3, and the supply and
+    output terms. sweeps maps the string drop's shift to a temperature sweep, and every table
+    holds the sweep value, vref and the output current."""
+    if len(sweeps) < 3 or 0.0 not in sweeps:
+        raise FitError("core run needs three drain shifts, one of them 0")
+    temperature = sweeps[0.0]
+    t = temperature[:, 0]
+    for shift, table in sweeps.items():
+        if not np.array_equal(table[:, 0], t):
+            raise FitError(f"core sweep at drain shift {shift} has other temperatures")
+    dt = t - 27.0
 
-    vdd_s, _, current_s = supply.T
-    line = polyfit(vdd_s, current_s, 1)
+    # Output source against its drain, at every temperature
+    vref_d = np.array([table[:, 1] for table in sweeps.values()])
+    current_d = np.array([table[:, 2] for table in sweeps.values()])
+    early = []
+    for k in range(len(t)):
+        slope = polyfit(vref_d[:, k], current_d[:, k], 1)[1]
+        early.append(-temperature[k, 2] / slope if slope else math.inf)
+    early = np.array(early)
+    if not np.all((early > 1.0) & (early < 1e4)):
+        raise FitError(f"output source early voltage of {early.min():.3g} to {early.max():.3g} V is not a measurement")
+    early_fit = polyfit(dt, early, 2)
+
+    def early_at(delta):
+        return early_fit[0] + early_fit[1] * delta + early_fit[2] * delta * delta
+
+    # Branch current against the supply at the run temperature, at vref = 0.6 V
+    vdd_s, vref_s, current_s = supply.T
+    line = polyfit(vdd_s, current_s / (1.0 - (vref_s - 0.6) / early_at(temp - 27.0)), 1)
     supply_gain = line[1] / (line[0] + line[1] * 1.8)
 
-    temp, vref_t, current_t = temperature.T
-    dt = temp - 27.0
+    # R3 is pure units, so it gives the unit's temperature coefficient
+    _, vref_t, current_t = temperature.T
     r3 = (vref_t - STRING_DROP) / current_t
     r3_fit = polyfit(dt, r3, 2)
     r3_27 = r3_fit[0]
     res_tc1, res_tc2 = r3_fit[1] / r3_27, r3_fit[2] / r3_27
 
     # Branch current at vref = 0.6 V and 1.8 V, times R2(T)
-    current_n = current_t / (1.0 - (vref_t - 0.6) / early_v) / (1.0 + supply_gain * (vdd - 1.8))
+    current_n = current_t / (1.0 - (vref_t - 0.6) / early_at(dt)) / (1.0 + supply_gain * (vdd - 1.8))
     r2 = R2_PER_R3 * r3_27 * (1.0 + res_tc1 * dt + res_tc2 * dt * dt)
     vbg = polyfit(dt, current_n * r2, 3)
 
@@ -96,7 +116,8 @@ def fit_core(temperature, drain, supply, vdd):
         "VBG": vbg[0], "VBG_TC1": vbg[1], "VBG_TC2": vbg[2], "VBG_TC3": vbg[3],
         "RES_TC1": res_tc1, "RES_TC2": res_tc2,
         "R2": R2_PER_R3 * r3_27, "R3": r3_27,
-        "SUPPLY_GAIN": supply_gain, "EARLY_V": early_v,
+        "SUPPLY_GAIN": supply_gain,
+        "EARLY_V": early_fit[0], "EARLY_TC1": early_fit[1] / early_fit[0], "EARLY_TC2": early_fit[2] / early_fit[0],
     }
 
 

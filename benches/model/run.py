@@ -25,9 +25,9 @@ def environment(name):
     return value
 
 
-def simulate(name, work, header, netlist, params):
-    """One block deck through the corner's header and netlist."""
-    with open(os.path.join(BENCH, name + ".sp")) as handle:
+def simulate(name, work, header, netlist, params, folder=BENCH):
+    """One deck through the corner's header and netlist."""
+    with open(os.path.join(folder, name + ".sp")) as handle:
         title, body = handle.readline(), handle.read()
     deck = os.path.join(work, name + ".sp")
     with open(deck, "w") as handle:
@@ -81,19 +81,19 @@ def main():
 
     # Core, then the string at the core's output current
     simulate("core", work, header, netlist, {"ttop": fit.STRING_DROP})
-    core = fit.fit_core(fit.read_table(os.path.join(work, "core_temp.dat"), 2),
-                        fit.read_echo(os.path.join(work, "core.log"), "drain", 3),
-                        fit.read_table(os.path.join(work, "core_supply.dat"), 2), vdd)
-    temperature = fit.read_table(os.path.join(work, "core_temp.dat"), 2)
+    sweeps = {float(shift): fit.read_table(os.path.join(work, f"core_temp_{shift}"), 2)
+              for shift in ("-0.04", "0", "0.04")}
+    core = fit.fit_core(sweeps, fit.read_table(os.path.join(work, "core_supply.dat"), 2), vdd, temp)
+    temperature = sweeps[0.0]
     current = float(np.interp(temp, temperature[:, 0], temperature[:, 2]))
     simulate("string", work, header, netlist, {"itop": current})
     string = fit.fit_string(fit.read_table(os.path.join(work, "string.dat"), 1), STRING_TEMPS, current)
 
-    # Wake-up and the whole circuit
+    # Wake-up, and the whole circuit at every code by the dnl bench's own deck
     simulate("wake", work, header, netlist, {})
     measured_wake = fit.wake_figures(fit.read_table(os.path.join(work, "wake.dat"), 1), ENABLE_NS)
-    simulate("whole", work, header, netlist, {})
-    whole = fit.read_table(os.path.join(work, "whole.dat"), 1)
+    simulate("dnl", work, header, netlist, {}, os.path.join(ROOT, "benches"))
+    whole = fit.read_table(os.path.join(work, "dnl.dat"), 1)
     if len(whole) != 32:
         raise fit.FitError(f"whole circuit run has {len(whole)} codes")
 

@@ -126,6 +126,6 @@ CORNER=slow_cold` runs one bench at one corner while designing. The whole-circui
 | flow | the OpenROAD flow of trim_search: script, ORFS configuration, SDC and timing sessions |
 | benches | ngspice testbenches, one for each group of rows |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests | the script that runs the router report cases of the flow (`make flow-check`) |
+| tests | the script that runs the router report cases of the flow (`make check`) |
 | tests/cases | the planted layout fault, and router reports and logs under flow |
 | doc | design review, design failures, crossings, the controller flow and the layout picture |

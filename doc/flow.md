@@ -71,5 +71,5 @@ ORFS (31 s in detailed routing and 17 s in global routing). Each timing session 
 `flow/route_violations.sh` counts the entries of the detailed router's report
 (`5_route_drc.rpt`), and refuses a report with a line it does not recognise or an entry
 without its box. The count must also equal the last `Number of violations` line of the routing
-log, so an empty or stale report cannot pass as a clean route. `make flow-check` runs it on the
+log, so an empty or stale report cannot pass as a clean route. `make check` runs it on the
 cases in `tests/cases/flow`, which include two good reports and seven that must be refused.
