@@ -4,7 +4,7 @@ CONFIG   := signoff/grus_wake.toml
 CORNER   ?= tt
 BENCHES  := trim drift dnl wake supply psrr loop startup
 
-.PHONY: all rtl layout plot crossings test trim lock $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all rtl layout plot plots crossings test trim lock $(addprefix bench-,$(BENCHES)) clean
 
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
@@ -29,6 +29,16 @@ plot: doc/layout.png
 
 doc/layout.png: $(GDS) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $@ $(GDS)
+
+# Datasheet plots, outside CI: the plot decks at the corners each plot needs, then doc/plot.py
+PLOTS_CONFIG := signoff/plots/grus_wake_plots.toml
+PLOTS_JOBS   ?= 2
+
+plots: layout
+	signoff sim $(PLOTS_CONFIG) drift trim wake psrr loop --corner tt --samples 0 -j $(PLOTS_JOBS) --out build/plots/tt
+	signoff sim $(PLOTS_CONFIG) wake psrr loop --corner slow_cold --samples 0 -j $(PLOTS_JOBS) --out build/plots/slow_cold
+	signoff sim $(PLOTS_CONFIG) wake psrr loop --corner fast_hot --samples 0 -j $(PLOTS_JOBS) --out build/plots/fast_hot
+	$(PYTHON_EXE) doc/plot.py build/plots doc
 
 # Main job: the co-simulated trim search at one corner
 trim: rtl

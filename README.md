@@ -112,6 +112,13 @@ and the tests (every configuration in `signoff/`, then the pending list):
 CORNER=slow_cold` runs one bench at one corner while designing. The whole-circuit run took
 27.7 min on 8 cores on 2026-12-25.
 
+`make plots` draws the datasheet plots doc/drift.png, doc/wake.png, doc/psrr.png, doc/trim.png
+and doc/loop.png. It runs the short decks in benches/plots with `signoff sim` on
+signoff/plots/grus_wake_plots.toml, at the corners each plot needs and with bg_core and bg_trim
+extracted, and then doc/plot.py, which needs matplotlib (`pip install matplotlib`). CI leaves it
+out, and it took 4.5 min on 2 cores. The rows of that configuration are loose bounds that show
+each deck found the working state. They are no part of the sign-off.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -119,7 +126,7 @@ CORNER=slow_cold` runs one bench at one corner while designing. The whole-circui
 | cells | one hand-written SPICE subcircuit a block, and the top `grus_wake` |
 | layout | the klayout.db script that draws bg_core and bg_trim, and the picture script |
 | rtl | trim_search |
-| benches | ngspice testbenches, one for each group of rows |
-| signoff | the sign-off configurations, the locked limits and the pending list |
+| benches | ngspice testbenches, one for each group of rows, and the plot decks in benches/plots |
+| signoff | the sign-off configurations, the locked limits, the pending list, and the crossings and plot configurations |
 | tests/cases | the planted layout fault |
-| doc | design review, design failures, crossings and the layout picture |
+| doc | design review, design failures, crossings, the layout picture, and the datasheet plots with their script |
