@@ -116,6 +116,13 @@ and the tests (every configuration in `signoff/`, then the pending list):
 CORNER=slow_cold` runs one bench at one corner while designing. The whole-circuit run took
 27.7 min on 8 cores on 2026-12-25.
 
+`make plots` draws the datasheet plots doc/drift.png, doc/wake.png, doc/psrr.png, doc/trim.png
+and doc/loop.png. It runs the short decks in benches/plots with `signoff sim` on
+signoff/plots/grus_wake_plots.toml, at the corners each plot needs and with bg_core and bg_trim
+extracted, and then doc/plot.py, which needs matplotlib (`pip install matplotlib`). CI leaves it
+out, and it took 4.5 min on 2 cores. The rows of that configuration are loose bounds that show
+each deck found the working state. They are no part of the sign-off.
+
 ## Layout of the repository
 
 | folder | contents |
@@ -124,8 +131,8 @@ CORNER=slow_cold` runs one bench at one corner while designing. The whole-circui
 | layout | the klayout.db script that draws bg_core and bg_trim, and the picture script |
 | rtl | trim_search |
 | flow | the OpenROAD flow of trim_search: script, ORFS configuration, SDC and timing sessions |
-| benches | ngspice testbenches, one for each group of rows |
-| signoff | the sign-off configurations, the locked limits and the pending list |
-| tests | the script that runs the router report cases of the flow (`make check`) |
-| tests/cases | the planted layout fault, and router reports and logs under flow |
-| doc | design review, design failures, crossings, the controller flow and the layout picture |
+| benches | ngspice testbenches, one for each group of rows, the model bench in benches/model, the controller benches, and the plot decks in benches/plots |
+| signoff | the sign-off configurations, the locked limits, the pending list, and the crossings and plot configurations |
+| tests | the fit tests of the model bench and the router report cases of the flow (`make check`) |
+| tests/cases | the planted faults, the model fit's garbled input, and router reports and logs under flow |
+| doc | design review, design failures, crossings, the controller flow, the layout picture, and the datasheet plots with their script |
