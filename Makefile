@@ -4,7 +4,7 @@ CONFIG   := signoff/grus_wake.toml
 CORNER   ?= tt
 BENCHES  := trim drift dnl wake supply psrr loop startup
 
-.PHONY: all rtl layout plot crossings test trim lock $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all rtl ctrl reset layout plot crossings test trim lock $(addprefix bench-,$(BENCHES)) clean
 
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
@@ -17,6 +17,13 @@ rtl: build/rtl/trim_search.vvp
 build/rtl/trim_search.vvp: rtl/trim_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s trim_search -o $@ $<
+
+# Controller testbench and reset test in Icarus, outside signoff
+ctrl:
+	benches/logic_bench.sh ctrl_tb cases failures
+
+reset:
+	benches/logic_bench.sh reset_tb unknown_outputs
 
 # Drawn cells, one klayout.db script
 layout: $(GDS)

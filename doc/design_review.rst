@@ -89,9 +89,11 @@ cells schematic) unless another run is named.
        trimmed to 9 comes up at 16 (2.9 % high).
      - High
      - trim_search has a ``stored_code`` input, which drives the pins after reset and until
-       a search starts. The search result drives them while busy and after done.
-     - Built into the RTL. The reset test that restores a stored code belongs to the
-       controller's bench, which is not built yet (listed).
+       a search starts. The trial code and then the result drive them from the start of a
+       search until the next reset.
+     - reset test (``reset.unknown_outputs``, a wrong trim counts too), and the ctrl cases
+       ``reset_mid_search`` and ``start_high_at_reset``. Met in ``signoff sim`` at tt: 0
+       unknown or wrong outputs in 5 reset scenarios.
    * - S2
      - A search started together with enable takes its first decision before wake-up and
        ends 15 mV high.
@@ -170,8 +172,14 @@ cells schematic) unless another run is named.
      - trim_search runs a search when start is already high at reset release, and busy and
        done change on the same edge.
      - Medium
-     - Belongs to the controller bench.
-     - Not built yet (listed in signoff/pending).
+     - start_prev resets high, so a start held through reset release is ignored until it
+       has been seen low. The trim-pin select is one register, set when a search starts and
+       cleared only by reset, in place of busy or done.
+     - ctrl cases ``start_high_at_reset`` and ``end_of_search_edge`` (every search that
+       clears bit 0 on its last edge). Met in ``signoff sim`` at tt, 72 cases with no
+       failure. Icarus does not show the old select's glitch at zero delay, so
+       ``end_of_search_edge`` passes with the old select too, and that half of the fix rests
+       on its structure.
    * - M3
      - Untrimmed spread 9.5 mV sigma at tt against the 6.3 mV budget.
      - Medium

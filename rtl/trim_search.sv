@@ -1,10 +1,11 @@
 `timescale 1ns/1ps
 
 // Successive-approximation trim search for the Grus-Wake 0.6 V reference.
-// A start holds code 16 while the reference wakes, then tries the five bits
-// MSB first and clears a bit whenever the tester comparator reports vref above
-// 0.6 V + LSB/2. The trim pins carry the trial code during the search and the
-// result after it, and stored_code until the first search after reset.
+// A rising edge of start holds code 16 while the reference wakes, then tries the
+// five bits MSB first and clears a bit whenever the tester comparator reports vref
+// above 0.6 V + LSB/2. The trim pins carry stored_code from reset until the first
+// search starts, then the trial code and the result until the next reset. A start
+// already high when reset is released is ignored until it has been seen low.
 
 module trim_search #(
     // The reference may be enabled together with start. We allow 10 us for the
@@ -34,6 +35,7 @@ module trim_search #(
 
     logic [1:0]             cmp_sync;
     logic                   start_prev;
+    logic                   searched;
     logic [4:0]             code;
     logic [4:0]             trial_bit;
     logic [COUNT_WIDTH-1:0] count;
@@ -47,11 +49,12 @@ module trim_search #(
     end
 
     // Search
-    // start_prev resets low, so a start already high when reset is released
-    // counts as a rising edge. A start held high after done will not rerun.
+    // start_prev resets high so that a start held through reset release is no edge.
+    // A start held high after done will not rerun either.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            start_prev <= 1'b0;
+            start_prev <= 1'b1;
+            searched   <= 1'b0;
             code       <= 5'd16;
             trial_bit  <= 5'd16;
             count      <= '0;
@@ -67,6 +70,7 @@ module trim_search #(
                     count     <= FIRST_COUNT;
                     busy      <= 1'b1;
                     done      <= 1'b0;
+                    searched  <= 1'b1;
                 end
             end else if (count != '0) begin
                 count <= count - 1'b1;
@@ -83,6 +87,9 @@ module trim_search #(
     end
 
     // Trim pin owner
-    assign trim = (busy || done) ? code : stored_code;
+    // The select is one register, set at the start and cleared only by reset. A
+    // select decoded from busy and done would pass stored_code for a gate delay
+    // at the end of a search, where busy falls as done rises.
+    assign trim = searched ? code : stored_code;
 
 endmodule

@@ -35,9 +35,11 @@ start-up engages once and the output does not overshoot (at most 0.66 V is asked
 
 `rtl/trim_search.sv` is the trim-search controller. It holds code 16 for WAKE_CYCLES after
 start, then runs a 5-step binary search against a tester comparator set to 0.6 V + LSB/2,
-holding each trial for SETTLE_CYCLES. Outside a search its trim outputs carry `stored_code`,
-so a part trimmed earlier gets its code back after a power cycle. The tester connection may
-add at most 20 pF and 1 nA to vref.
+holding each trial for SETTLE_CYCLES. From reset until the first search its trim outputs carry
+`stored_code`, so a part trimmed earlier gets its code back after a power cycle. A search needs
+a fresh rising edge of start after reset: a start that is already high at reset release is
+ignored until it has been seen low. The tester connection may add at most 20 pF and 1 nA to
+vref.
 
 ## Results
 
@@ -87,9 +89,20 @@ The drawn cells have their own configurations, signoff/bg_core.toml and signoff/
 
 ![bg_core above bg_trim](doc/layout.png)
 
-The real-number model, the controller's own bench, its reset test and flow, the datasheet and
-three of the four planted faults are not built yet. `signoff/pending` lists them with every
-other open item.
+The controller's testbench (ctrl) runs 65 searches against the real-number model with the
+untrimmed level moved from -8 % to +8 % in 0.25 % steps, so every final code from 0 to 31 is
+reached, and 7 further cases. Its reset test (reset) drives unknown inputs around reset in 5
+scenarios. Both were run with `signoff sim` at tt:
+
+| bench | figure | limit | result |
+| --- | --- | --- | --- |
+| ctrl | cases | at least 32 | 72 |
+| ctrl | failures | 0 | 0 |
+| reset | unknown_outputs (a trim other than stored_code counts too) | 0 | 0 |
+
+The model bench that compares the real-number model with the transistors, the controller's
+flow, the datasheet and two of the four planted faults are not built yet. `signoff/pending`
+lists them with every other open item.
 
 ## Tools
 
@@ -107,6 +120,7 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
+`make ctrl` and `make reset` run the controller's testbench and reset test in Icarus.
 `make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
 `make crossings` runs the crossings configuration, which CI leaves out. `make bench-NAME
 CORNER=slow_cold` runs one bench at one corner while designing. The whole-circuit run took
@@ -119,7 +133,7 @@ CORNER=slow_cold` runs one bench at one corner while designing. The whole-circui
 | cells | one hand-written SPICE subcircuit a block, and the top `grus_wake` |
 | layout | the klayout.db script that draws bg_core and bg_trim, and the picture script |
 | rtl | trim_search |
-| benches | ngspice testbenches, one for each group of rows |
+| benches | ngspice testbenches, one for each group of rows, and the controller's Icarus testbenches |
 | signoff | the sign-off configurations, the locked limits and the pending list |
-| tests/cases | the planted layout fault |
+| tests/cases | the planted layout and logic faults |
 | doc | design review, design failures, crossings and the layout picture |
