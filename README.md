@@ -35,9 +35,11 @@ start-up engages once and the output does not overshoot (at most 0.66 V is asked
 
 `rtl/trim_search.sv` is the trim-search controller. It holds code 16 for WAKE_CYCLES after
 start, then runs a 5-step binary search against a tester comparator set to 0.6 V + LSB/2,
-holding each trial for SETTLE_CYCLES. Outside a search its trim outputs carry `stored_code`,
-so a part trimmed earlier gets its code back after a power cycle. The tester connection may
-add at most 20 pF and 1 nA to vref.
+holding each trial for SETTLE_CYCLES. From reset until the first search its trim outputs carry
+`stored_code`, so a part trimmed earlier gets its code back after a power cycle. A search needs
+a fresh rising edge of start after reset: a start that is already high at reset release is
+ignored until it has been seen low. The tester connection may add at most 20 pF and 1 nA to
+vref.
 
 ## Results
 
@@ -90,9 +92,17 @@ The drawn cells have their own configurations, signoff/bg_core.toml and signoff/
 The controller goes through the stock OpenROAD flow with no router violation and positive slack
 at both corners with a 5% derate (doc/flow.md, `make flow`).
 
-The real-number model, the controller's own bench, its reset test, the datasheet and
-three of the four planted faults are not built yet. `signoff/pending` lists them with every
-other open item.
+The controller's testbench (ctrl) runs 65 searches against the real-number model with the
+untrimmed level moved from -8 % to +8 % in 0.25 % steps, so every final code from 0 to 31 is
+reached, and 7 further cases. Its reset test (reset) drives unknown inputs around reset in 5
+scenarios. Both were run with `signoff sim` at tt:
+
+| bench | figure | limit | result |
+| --- | --- | --- | --- |
+| ctrl | cases | at least 32 | 72 |
+| ctrl | failures | 0 | 0 |
+| reset | unknown_outputs (a trim other than stored_code counts too) | 0 | 0 |
+
 
 ## Tools
 
@@ -111,6 +121,7 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
+`make ctrl` and `make reset` run the controller's testbench and reset test in Icarus.
 `make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
 `make crossings` runs the crossings configuration, which CI leaves out. `make bench-NAME
 CORNER=slow_cold` runs one bench at one corner while designing. The whole-circuit run took
@@ -134,5 +145,5 @@ each deck found the working state. They are no part of the sign-off.
 | benches | ngspice testbenches, one for each group of rows, the model bench in benches/model, the controller benches, and the plot decks in benches/plots |
 | signoff | the sign-off configurations, the locked limits, the pending list, and the crossings and plot configurations |
 | tests | the fit tests of the model bench and the router report cases of the flow (`make check`) |
-| tests/cases | the planted faults, the model fit's garbled input, and router reports and logs under flow |
+| tests/cases | the planted circuit, layout and logic faults, the model fit's garbled input, and router reports and logs under flow |
 | doc | design review, design failures, crossings, the controller flow, the layout picture, and the datasheet plots with their script |
