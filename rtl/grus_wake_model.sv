@@ -4,47 +4,49 @@
 // The level is vref = I(T, vdd) x (R3(T) + Rtrim(code, T)) with I = VBGeff(T)/R2(T),
 // every resistor sharing the unit's temperature coefficient and the string adding its
 // own. After enable the output waits out the start-up, then settles first-order with a
-// small overshoot, and power-down discharges it to 0 V. The defaults come from the
-// model bench at tt (bg_core and bg_trim extracted), and the bench overrides them at
-// every other corner.
+// small overshoot, and power-down discharges it to 0 V through the output resistor
+// into the load. The defaults come from the model bench at tt, 27 C (bg_core and
+// bg_trim extracted), and the bench overrides them at every corner it runs.
 
 module grus_wake_model #(
     // Core level, VBGeff(T) = VBG + VBG_TC1 dT + VBG_TC2 dT^2 + VBG_TC3 dT^3, dT = T - 27 C
-    parameter real VBG     = 1.2490,
-    parameter real VBG_TC1 = 0.0,
-    parameter real VBG_TC2 = 0.0,
-    parameter real VBG_TC3 = 0.0,
+    parameter real VBG     = 1.24903e+00,
+    parameter real VBG_TC1 = -4.68666e-08,
+    parameter real VBG_TC2 = -5.64843e-07,
+    parameter real VBG_TC3 = 4.92852e-10,
 
     // Resistor unit, R(T) = R(27 C) (1 + RES_TC1 dT + RES_TC2 dT^2)
-    parameter real RES_TC1 = 0.0,
-    parameter real RES_TC2 = 0.0,
-    parameter real R2      = 239.5e3,
-    parameter real R3      = 105.4e3,
+    parameter real RES_TC1 = 4.84054e-04,
+    parameter real RES_TC2 = 1.16548e-06,
+    parameter real R2      = 2.39595e+05,
+    parameter real R3      = 1.05422e+05,
 
     // Trim string, Rtrim = RTRIM0 (1 + ...) + code x RLSB (1 + ...), switches included
-    parameter real RTRIM0      = 2.4e3,
-    parameter real RTRIM0_TC1  = 0.0,
-    parameter real RTRIM0_TC2  = 0.0,
-    parameter real RLSB        = 479.0,
-    parameter real RLSB_TC1    = 0.0,
-    parameter real RLSB_TC2    = 0.0,
+    parameter real RTRIM0      = 2405.85,
+    parameter real RTRIM0_TC1  = 4.97511e-04,
+    parameter real RTRIM0_TC2  = 1.24048e-06,
+    parameter real RLSB        = 479.059,
+    parameter real RLSB_TC1    = 4.80004e-04,
+    parameter real RLSB_TC2    = 1.04176e-06,
 
     // Supply and output terms: line sensitivity of the branch current (1/V), and the
     // output source's early voltage, its current falling as vref rises above 0.6 V
-    parameter real SUPPLY_GAIN = 0.0,
-    parameter real EARLY_V     = 1.0e6,
-    parameter real EARLY_TC1   = 0.0,
-    parameter real EARLY_TC2   = 0.0,
+    parameter real SUPPLY_GAIN = 6.98041e-04,
+    parameter real EARLY_V     = 40.5779,
+    parameter real EARLY_TC1   = 1.62524e-03,
+    parameter real EARLY_TC2   = -2.26612e-06,
 
     // Part-to-part spread of the untrimmed level, relative
     parameter real SPREAD = 0.0,
 
-    // Wake-up from enable: start-up delay, settling and overshoot; power-down discharge
-    parameter real WAKE_DELAY_NS  = 1500.0,
-    parameter real SETTLE_TAU_NS  = 300.0,
+    // Wake-up from enable: start-up delay, settling and overshoot
+    parameter real WAKE_DELAY_NS  = 789.186,
+    parameter real SETTLE_TAU_NS  = 325.903,
     parameter real OVERSHOOT      = 0.0,
-    parameter real OVERSHOOT_NS   = 500.0,
-    parameter real OFF_TAU_NS     = 300.0,
+    parameter real OVERSHOOT_NS   = 325.903,
+
+    // Load on vref for the power-down discharge
+    parameter real LOAD_F = 2.0e-12,
 
     parameter real STEP_NS = 10.0
 ) (
@@ -59,16 +61,21 @@ module grus_wake_model #(
         return value * (1.0 + tc1 * dt + tc2 * dt * dt);
     endfunction
 
+    function automatic real output_ohms(input logic [4:0] code, input real celsius);
+        real dt;
+        dt = celsius - 27.0;
+        return poly(R3, RES_TC1, RES_TC2, dt) + poly(RTRIM0, RTRIM0_TC1, RTRIM0_TC2, dt)
+             + code * poly(RLSB, RLSB_TC1, RLSB_TC2, dt);
+    endfunction
+
     // Settled level at code, supply and temperature
     function automatic real level(input logic [4:0] code, input real supply, input real celsius);
-        real dt, vbg, r2, r3, rtrim, current, rout, early;
+        real dt, vbg, r2, current, rout, early;
         dt    = celsius - 27.0;
         vbg   = VBG + VBG_TC1 * dt + VBG_TC2 * dt * dt + VBG_TC3 * dt * dt * dt;
         r2    = poly(R2, RES_TC1, RES_TC2, dt);
-        r3    = poly(R3, RES_TC1, RES_TC2, dt);
-        rtrim = poly(RTRIM0, RTRIM0_TC1, RTRIM0_TC2, dt) + code * poly(RLSB, RLSB_TC1, RLSB_TC2, dt);
         current = (1.0 + SPREAD) * vbg / r2 * (1.0 + SUPPLY_GAIN * (supply - 1.8));
-        rout  = r3 + rtrim;
+        rout  = output_ohms(code, celsius);
         early = poly(EARLY_V, EARLY_TC1, EARLY_TC2, dt);
 
         // current (1 - (vref - 0.6)/early) into rout, solved for vref
@@ -94,7 +101,7 @@ module grus_wake_model #(
         since = $realtime - enabled_at - WAKE_DELAY_NS;
 
         if (en !== 1'b1 || since < 0.0) begin
-            track = track * $exp(-STEP_NS / OFF_TAU_NS);
+            track = track * $exp(-STEP_NS / (1e9 * LOAD_F * output_ohms(trim, temp)));
             vref  = track;
         end else begin
             track = track + (level(trim, vdd, temp) - track) * (1.0 - $exp(-STEP_NS / SETTLE_TAU_NS));

@@ -170,11 +170,15 @@ def wake_figures(table, enable_ns, settle_mv=1.0):
 def fit_wake(figures, settle_mv=1.0):
     """Delay, first-order settling and overshoot of the model from the measured wake-up."""
     final = figures["final"]
-    overshoot = max(0.0, (figures["peak_v"] - final) / final)
+    overshoot = (figures["peak_v"] - final) / final
     span = math.log(final / (1e-3 * settle_mv)) - math.log(2.0)
     tau = (figures["settle_ns"] - figures["half_ns"]) / span
     if tau <= 0:
         raise FitError("wake run settles before it reaches half its level")
     delay = max(0.0, figures["half_ns"] - tau * math.log(2.0))
+
+    # A peak under 0.1 mV above the final level is no overshoot
+    if overshoot * final < 1e-4:
+        return {"WAKE_DELAY_NS": delay, "SETTLE_TAU_NS": tau, "OVERSHOOT": 0.0, "OVERSHOOT_NS": tau}
     return {"WAKE_DELAY_NS": delay, "SETTLE_TAU_NS": tau, "OVERSHOOT": overshoot,
             "OVERSHOOT_NS": max(10.0, figures["peak_ns"] - delay)}
