@@ -259,3 +259,22 @@ mV estimated for the input pair alone; which of the pair, the load mirror and th
 supplies the rest was not split. A wider pair was tried for the tail headroom (Tail headroom at
 ss, low resistors, 125 C) and cost phase margin, so no sizing change went in and the stretch
 row stays listed.
+
+## Output current read from a DC sweep
+
+The first model bench moved the string stand-in at ttop with a DC sweep of its source and took
+the output source's drain dependence from the current. At tt, -40 C the current of every
+point after the first came out about 10 nA off, with a sign that followed the sweep direction,
+while vref and pg agreed with separate operating points to six digits. The early voltage read
+that way was 19.4 V against 35.7 V from separate points, and the model's LSB came out 1.4 %
+low (0.54 mV worst error at the code ends). A second source in series, swept in its place, gave
+the same offset. The bench now alters the drop and runs a temperature sweep at each of three
+drops, whose points agree with separate operating points, and the worst error fell to 0.03 mV.
+
+## Model early voltage taken at one temperature
+
+With the drain dependence measured only at the run's temperature, the model's LSB at 27 C was
+2.456 mV from the tt run at -40 C and 2.465 mV from the run at 125 C, because the output
+source's early voltage moves from about 36 V at -40 C to 46 V at 125 C (tt fit). The bench now measures it
+at every temperature of the core sweep and the model carries it as a quadratic in temperature.
+Both tt runs then give 2.4609 mV and an untrimmed code of 15.17.
