@@ -71,25 +71,5 @@ echo vref_max_v = $&vmax
 echo vref_min_v = $&vmin
 echo box_ppm_per_c = $&box
 
-* Recorded drift at codes 0, 16 and 31 in 15 K steps, one resistor unit throughout
-foreach fixed 0 16 31
-  let c = $fixed
-  foreach k 0 1 2 3 4
-    let pin = (floor(c/2^$k) - 2*floor(c/2^($k + 1)))*vcorner
-    alter vt$k dc = $&pin
-  end
-  dc temp -40 125 15
-  let fixed_box = 1e6*(vecmax(v(vref)) - vecmin(v(vref)))/(mean(v(vref))*165)
-  if c = 0
-    echo box_code0_ppm_per_c = $&fixed_box
-  end
-  if c = 16
-    echo box_code16_ppm_per_c = $&fixed_box
-  end
-  if c = 31
-    echo box_code31_ppm_per_c = $&fixed_box
-  end
-end
-
 .endc
 .end

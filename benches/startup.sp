@@ -25,45 +25,55 @@ sprecharge pre prer pctl 0 precharge_switch
 rprecharge prer vref 1k
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
 
+* Kit's mismatch switch, 1 in a mismatch sample
+vmismatch mismatch 0 {MC_MM_SWITCH}
+
 .control
 set num_threads=1
 save v(vref) v(xdut.xstartup.lo) v(en)
 
+* Mismatch samples run from 0 V only, the case their rows judge. The precharged run is
+* judged at the corners.
+let half_runs = 1 - @vmismatch[dc]
+set last_run = $&half_runs
+
 * Engagements: the flag high when enable rises, plus each rising edge while enabled
 foreach run 0 1
-  if $run = 1
-    alter vmode dc = 1
-  end
-  tran 10n 23u uic
-  meas tran vout find v(vref) at=22u
-  meas tran vpre find v(vref) at=1.99u
-  let last = length(time) - 1
-  let count = 0
-  let was_high = 0
-  let was_enabled = 0
-  let k = 0
-  while k <= last
-    let high = v(xdut.xstartup.lo)[k] gt 0.9
-    let enabled = v(en)[k] gt 0.9
-    if enabled > was_enabled
-      let count = count + high
+  if $run <= $last_run
+    if $run = 1
+      alter vmode dc = 1
     end
-    if enabled
-      if high > was_high
-        let count = count + 1
+    tran 10n 23u uic
+    meas tran vout find v(vref) at=22u
+    meas tran vpre find v(vref) at=1.99u
+    let last = length(time) - 1
+    let count = 0
+    let was_high = 0
+    let was_enabled = 0
+    let k = 0
+    while k <= last
+      let high = v(xdut.xstartup.lo)[k] gt 0.9
+      let enabled = v(en)[k] gt 0.9
+      if enabled > was_enabled
+        let count = count + high
       end
+      if enabled
+        if high > was_high
+          let count = count + 1
+        end
+      end
+      let was_high = high
+      let was_enabled = enabled
+      let k = k + 1
     end
-    let was_high = high
-    let was_enabled = enabled
-    let k = k + 1
-  end
-  if $run = 0
-    echo from_zero_v = $&vout
-    echo engaged_zero = $&count
-  else
-    echo precharge_v = $&vpre
-    echo from_half_v = $&vout
-    echo engaged_half = $&count
+    if $run = 0
+      echo from_zero_v = $&vout
+      echo engaged_zero = $&count
+    else
+      echo precharge_v = $&vpre
+      echo from_half_v = $&vout
+      echo engaged_half = $&count
+    end
   end
 end
 .endc

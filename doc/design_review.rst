@@ -145,8 +145,12 @@ cells schematic) unless another run is named.
    * - R4
      - No block run gives the model its levels at all 32 codes at -40 and 125 C.
      - High
-     - The model bench runs the blocks itself and compares at every code.
-     - Comes with the model, which is not built yet (listed in signoff/pending).
+     - The model bench runs the blocks itself (the core with the amplifier, mirror and
+       start-up against temperature at three string drops and against the supply, bg_trim
+       alone at every code against temperature, one wake-up), fits the model and compares it
+       with the whole circuit at every code, through the dnl bench's own deck.
+     - model bench, row ``model_agreement`` at the three corners at -40 and 125 C, and the
+       project row ``model_untrimmed_code_tt``. MODEL_R4
    * - R5
      - With bg_core and bg_trim extracted the start-up engages two to five times per enable,
        and at tt, -40 C 3 of 20 mismatch samples hunt near 0.32 V. At the release the

@@ -151,10 +151,6 @@ class Inputs(unittest.TestCase):
         with self.assertRaises(fit.FitError):
             fit.read_table(os.path.join(CASES, "model_garbled.dat"), 1)
 
-    def test_echo_without_key(self):
-        with self.assertRaises(fit.FitError):
-            fit.read_echo(os.path.join(CASES, "model_garbled.dat"), "drain", 3)
-
 
 if __name__ == "__main__":
     unittest.main()

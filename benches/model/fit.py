@@ -37,29 +37,6 @@ def read_table(path, columns):
     return np.array(rows)
 
 
-def read_echo(path, key, columns):
-    """Rows of numbers that a deck echoed after a keyword into its log."""
-    rows = []
-    try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if not fields or fields[0] != key:
-                    continue
-                try:
-                    values = [float(field) for field in fields[1:]]
-                except ValueError:
-                    raise FitError(f"{path}:{number}: not a number: {line.strip()}")
-                if len(values) != columns:
-                    raise FitError(f"{path}:{number}: {len(values)} fields, expected {columns}")
-                rows.append(values)
-    except OSError as error:
-        raise FitError(f"{path}: {error.strerror}")
-    if not rows:
-        raise FitError(f"{path}: no '{key}' lines")
-    return np.array(rows)
-
-
 def polyfit(x, y, degree):
     """Least-squares coefficients, lowest order first."""
     if len(x) <= degree:

@@ -42,6 +42,8 @@ foreach code 0 16 31
   end
   let vref_v = v(vref)
   wrdata drift_code{$code}.dat vref_v
+  let code_box = 1e6*(vecmax(v(vref)) - vecmin(v(vref)))/(mean(v(vref))*165)
+  echo box_code{$code}_ppm_per_c = $&code_box
 
   if $code = 16
     meas dc cold_v find v(vref) at=-40
