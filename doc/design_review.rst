@@ -6,8 +6,9 @@ reading the plan against the specification (S1 to S3), and a third time on the l
 with the short benches run at crossings outside the three corners (R1 to R4 and the minor
 points), and once more with bg_core and bg_trim extracted (R5). Every finding below is either closed by a change to the plan and a test that shows
 it, or listed as open. The last column names the bench and the row. Its figures are from
-``signoff run signoff/grus_wake.toml`` (2026-12-25, bg_core and bg_trim extracted, the other
-cells schematic) unless another run is named.
+the release run, ``signoff run --release signoff/grus_wake.toml`` on 2026-12-25 at commit
+d9e6167 (bg_core and bg_trim extracted, the other cells schematic), unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -23,13 +24,14 @@ cells schematic) unless another run is named.
        lands 44 mV high, outside the trim range.
      - High
      - R2/R1 = 10 with one unit, R3 closed from the simulated effective VBGeff (1.249 V at tt).
-     - trim bench prints ``untrimmed_code``, row ``untrimmed_code_tt`` (16 +- 1). Met: 16.3.
+     - trim bench prints ``untrimmed_code``, row ``untrimmed_code_tt`` (16 +- 1). Met: 15.2.
    * - O2
      - Trim segments in a smaller resistor unit carry more head resistance (no TC), so the
        drift changes with code and reaches 53 to 64 ppm/C.
      - High
      - One unit (res_high_po w=1.41 l=19.6) builds every resistor of bg_core and bg_trim.
-     - drift bench prints ``box_code0/16/31``. At tt 24.1, 24.1, 23.9 ppm/C. Closed.
+     - the plot deck benches/plots/drift.sp (``make plots``) prints ``box_code0/16/31`` at
+       tt: 24.3, 24.2 and 24.1 ppm/C (``signoff sim`` on 2026-12-25). Closed.
    * - O3
      - Start-up released at 60 % of the regulated current falls inside the offset-held
        low-current region at -40 C.
@@ -92,8 +94,8 @@ cells schematic) unless another run is named.
        a search starts. The trial code and then the result drive them from the start of a
        search until the next reset.
      - reset test (``reset.unknown_outputs``, a wrong trim counts too), and the ctrl cases
-       ``reset_mid_search`` and ``start_high_at_reset``. Met in ``signoff sim`` at tt: 0
-       unknown or wrong outputs in 5 reset scenarios.
+       ``reset_mid_search`` and ``start_high_at_reset``. Met: 0 unknown or wrong outputs in 5
+       reset scenarios.
    * - S2
      - A search started together with enable takes its first decision before wake-up and
        ends 15 mV high.
@@ -150,7 +152,8 @@ cells schematic) unless another run is named.
        alone at every code against temperature, one wake-up), fits the model and compares it
        with the whole circuit at every code, through the dnl bench's own deck.
      - model bench, row ``model_agreement`` at the three corners at -40 and 125 C, and the
-       project row ``model_untrimmed_code_tt``. MODEL_R4
+       project row ``model_untrimmed_code_tt``. Met in the release run (``signoff run
+       --release``, 2026-12-25): 0.030 to 0.049 mV against 1 mV, untrimmed code 15.17.
    * - R5
      - With bg_core and bg_trim extracted the start-up engages two to five times per enable,
        and at tt, -40 C 3 of 20 mismatch samples hunt near 0.32 V. At the release the
@@ -180,8 +183,7 @@ cells schematic) unless another run is named.
        has been seen low. The trim-pin select is one register, set when a search starts and
        cleared only by reset, in place of busy or done.
      - ctrl cases ``start_high_at_reset`` and ``end_of_search_edge`` (every search that
-       clears bit 0 on its last edge). Met in ``signoff sim`` at tt, 72 cases with no
-       failure. Icarus does not show the old select's glitch at zero delay, so
+       clears bit 0 on its last edge). Met: 72 cases with no failure. Icarus does not show the old select's glitch at zero delay, so
        ``end_of_search_edge`` passes with the old select too, and that half of the fix rests
        on its structure.
    * - M3

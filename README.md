@@ -43,11 +43,14 @@ vref.
 
 ## Results
 
-The figures below come from one `signoff run signoff/grus_wake.toml` on 2026-12-25, on the
-circuit of this commit (27.7 min on 8 cores). bg_core and bg_trim are extracted from their
-layout (capacitance only), and bg_mirror, bg_amp and bg_startup are simulated from their
-schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V,
--40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where a row asks.
+The datasheet, doc/datasheet.md, gives every figure with its conditions, source and run, the
+typical curves, the trim procedure and the use of the real-number model. The summary below comes
+from `signoff run --release signoff/grus_wake.toml` on 2026-12-25 at commit d9e6167, which ended
+SIGNOFF PASS (37.1 min on 8 cores, planted faults included). bg_core and bg_trim are extracted
+from their layout (capacitance only), and bg_mirror, bg_amp and bg_startup are simulated from
+their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss,
+1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where a row
+asks.
 
 | figure | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
@@ -57,20 +60,24 @@ schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow_col
 | box drift at the trimmed code | 60 ppm/C | 20.5 to 26.1 ppm/C | slow_cold | extracted core |
 | box drift, mismatch (stretch) | 45 ppm/C | 17.1 to 51.1 ppm/C (one of 20 over) | tt sample 18 | extracted core |
 | DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C | extracted core |
-| LSB | | 2.449 to 2.452 mV | | extracted core |
 | wake-up to 1 mV | 10 us | 2.9 to 3.4 us | slow_cold | extracted core |
-| enabled current | 40 uA | 33.2 uA | tt | extracted core |
+| enabled current at tt | 40 uA | 33.2 uA | tt | extracted core |
 | power-down current | 200 nA | 0.53 to 7.5 nA | fast_hot | extracted core |
 | PSRR at 10 kHz | 40 dB | 51.5 to 54.2 dB | slow_cold | extracted core |
 | phase margin | 50 deg | 64.8 to 78.0 deg | fast_hot | extracted core |
 | start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.600 to 0.602 V | tt | extracted core |
-| start-up engagements per enable | 1 | 1 at every corner | | extracted core |
+| model against transistors, 32 codes at -40 and 125 C | 1 mV | 0.030 to 0.049 mV | slow_cold, 125 C | model and extracted core |
+| controller bench | 0 failures, at least 32 cases | 0 of 72 | | Icarus, model |
+| reset test | 0 unknown outputs | 0 | | Icarus |
+| controller flow | 0 router violations, slack at least 0 | 0; setup 9.39 ns, hold 0.16 ns worst | fast corner (hold) | OpenROAD, sky130_fd_sc_hd |
 
-Project rows of the same run, all on the extracted core:
+Project rows of the same run:
 
 | figure | limit | result |
 | --- | --- | --- |
-| untrimmed code at tt | 16 ± 1 | 15.2 |
+| untrimmed code at tt, trim bench | 16 ± 1 | 15.2 |
+| untrimmed code at tt, model | 16 ± 1 | 15.17 |
+| start-up engagements per enable | 1 | 1 at every corner |
 | peak of vref after enable, corners and both supply and temperature ends | 0.66 V | 0.599 to 0.614 V |
 | amplifier tail above saturation | 50 mV | 71 mV or more |
 | DC loop gain | 60 dB | 77 to 81 dB |
@@ -79,30 +86,35 @@ Project rows of the same run, all on the extracted core:
 | start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.588 to 0.616 V |
 | start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.588 to 0.614 V |
 
-Mismatch sample 18 drifts 51.1 ppm/C, over the stretch row's 45 ppm/C, because of the
-amplifier's input offset (Design failures, Drift of mismatch sample 18); it stays listed in
-`signoff/pending`.
+After that run two benches were made shorter without changing what they judge: the drift bench
+no longer sweeps codes 0, 16 and 31 (the plot deck benches/plots/drift.sp prints those), and the
+start-up bench runs only from 0 V on mismatch samples, which is all their rows judge.
 
-The crossings of process, resistor corner, supply and temperature are in doc/crossings.md.
-The drawn cells have their own configurations, signoff/bg_core.toml and signoff/bg_trim.toml
-(DRC in KLayout and Magic, LVS in netgen, extraction, one row on the cell alone).
+Mismatch sample 18 drifts 51.1 ppm/C, over the stretch row's 45 ppm/C, because of the
+amplifier's input offset (Design failures, Drift of mismatch sample 18). The tail headroom at
+the crossing ss, low resistors, 125 C is 40.7 mV against the project row's 50 mV. Both stay
+listed in `signoff/pending`.
+
+Four planted faults, each a patch on a copy, must turn a passing item into a failing one. The
+release runs of grus_wake.toml and bg_trim.toml caught each of them:
+
+| fault | slip | caught by |
+| --- | --- | --- |
+| mp3_narrow | output source MP3 46 um wide instead of 48 um | model_untrimmed_code_tt: 25.46 against 15 to 17 |
+| nulling_resistor_short | nulling resistor wired as two units instead of eight | phase_margin: 19.4 to 27.4 deg |
+| cmp_inverted | comparator sense inverted in trim_search | logic_bench: 72 failures |
+| switch_short (bg_trim.toml) | 1 LSB switch drawn 230 um instead of 240 um | lvs |
+
+`signoff run --release` ended SIGNOFF PASS on signoff/grus_wake.toml, signoff/bg_core.toml and
+signoff/bg_trim.toml on 2026-12-25. SIGNOFF PASS on grus_wake.toml does not cover the two items
+above: the stretch row gates nothing, and the crossings are judged outside CI. RELEASE_OTHERS
+
+The crossings of process, resistor corner, supply and temperature are in doc/crossings.md, and
+the controller's flow in doc/flow.md. The drawn cells have their own configurations,
+signoff/bg_core.toml and signoff/bg_trim.toml (DRC in KLayout and Magic, LVS in netgen,
+extraction, one row on the cell alone).
 
 ![bg_core above bg_trim](doc/layout.png)
-
-The controller goes through the stock OpenROAD flow with no router violation and positive slack
-at both corners with a 5% derate (doc/flow.md, `make flow`).
-
-The controller's testbench (ctrl) runs 65 searches against the real-number model with the
-untrimmed level moved from -8 % to +8 % in 0.25 % steps, so every final code from 0 to 31 is
-reached, and 7 further cases. Its reset test (reset) drives unknown inputs around reset in 5
-scenarios. Both were run with `signoff sim` at tt:
-
-| bench | figure | limit | result |
-| --- | --- | --- | --- |
-| ctrl | cases | at least 32 | 72 |
-| ctrl | failures | 0 | 0 |
-| reset | unknown_outputs (a trim other than stored_code counts too) | 0 | 0 |
-
 
 ## Tools
 
@@ -124,8 +136,9 @@ and the tests (every configuration in `signoff/`, then the pending list):
 `make ctrl` and `make reset` run the controller's testbench and reset test in Icarus.
 `make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
 `make crossings` runs the crossings configuration, which CI leaves out. `make bench-NAME
-CORNER=slow_cold` runs one bench at one corner while designing. The whole-circuit run took
-27.7 min on 8 cores on 2026-12-25.
+CORNER=slow_cold` runs one bench at one corner while designing. `make flow` runs the
+controller's flow, and `make check` the fit tests of the model bench and the router report
+cases of the flow, which `make test` also runs.
 
 `make plots` draws the datasheet plots doc/drift.png, doc/wake.png, doc/psrr.png, doc/trim.png
 and doc/loop.png. It runs the short decks in benches/plots with `signoff sim` on

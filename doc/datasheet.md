@@ -40,7 +40,7 @@ gates, and the tester connection must be removed after trim.
 ## Electrical characteristics
 
 Every figure below comes from one run, `signoff run --release signoff/grus_wake.toml` on
-2026-12-25 (the release run), unless another run is named. "Extracted core" means that bg_core
+2026-12-25 at commit d9e6167 (the release run), unless another run is named. "Extracted core" means that bg_core
 and bg_trim are simulated from their layout (capacitance-only extraction by Magic) and
 bg_mirror, bg_amp and bg_startup from their schematics with estimated wire loads. "Model"
 means the real-number model fitted in the same run. Min and max are taken over the corners tt
@@ -48,13 +48,52 @@ means the real-number model fitted in the same run. Min and max are taken over t
 1.98 V, 125 C) and, where a row says so, over 20 fixed-seed mismatch samples at tt. Typ is tt
 without mismatch.
 
-RESULTS_TABLE
+| parameter | conditions | min | typ | max | unit | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.59907 | 0.59955 | 0.60011 | V | extracted core |
+| error after trim | as above, corners | -0.156 | -0.075 | 0.018 | % | extracted core |
+| error after trim | as above, 20 mismatch samples | -0.159 | | 0.203 | % | extracted core |
+| untrimmed code | code that trims the part, from the level at code 16, corners | 15.01 | 15.22 | 15.41 | | extracted core |
+| untrimmed code | as above, 20 mismatch samples | 10.75 | | 19.76 | | extracted core |
+| LSB | mean step over 32 codes, -40 and 125 C | 2.449 | 2.450 | 2.452 | mV | extracted core |
+| LSB | 27 C, 1.8 V, tt (`make plots`) | | 2.459 | | mV | extracted core |
+| LSB | 27 C, 1.8 V, tt | | 2.461 | | mV | model |
+| DNL | largest magnitude, -40 and 125 C | | 0.017 | 0.020 | LSB | extracted core |
+| smallest step | -40 and 125 C | 0.991 | 0.993 | | LSB | extracted core |
+| drift, box method | -40 to 125 C at the trimmed code, corners | 20.5 | 24.0 | 26.1 | ppm/C | extracted core |
+| drift, box method | as above, 20 mismatch samples | 17.1 | | 51.1 | ppm/C | extracted core |
+| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 2.87 | 3.42 | us | extracted core |
+| wake-up | as above, after 200 ns off | | 2.48 | 2.81 | us | extracted core |
+| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.35 | us | extracted core |
+| peak of vref after enable | corners, and both supply and temperature ends of slow_cold and fast_hot | 0.599 | 0.602 | 0.614 | V | extracted core |
+| output 20 us after enable | every node from 0 V, and from a 0.3 V output, corners | 0.5996 | 0.6021 | 0.6021 | V | extracted core |
+| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.588 | | 0.616 | V | extracted core |
+| start-up engagements | per enable, corners | | 1 | 1 | | extracted core |
+| supply current, enabled | corners | 27.7 | 33.2 | 40.1 | uA | extracted core |
+| supply current, power-down | codes 0 and 31, corners | 0.26 | 0.67 | 7.5 | nA | extracted core |
+| PSRR | 10 kHz, mid code | 51.5 | 53.2 | 54.2 | dB | extracted core |
+| PSRR | 100 Hz | 64.0 | 68.1 | 73.1 | dB | extracted core |
+| PSRR | 1 MHz | 22.5 | 25.1 | 25.7 | dB | extracted core |
+| loop gain at 10 Hz | loop broken at pg | 77.3 | 80.6 | 80.6 | dB | extracted core |
+| unity-gain frequency | as above | 0.95 | 1.15 | 1.18 | MHz | extracted core |
+| phase margin | as above | 64.8 | 71.1 | 78.0 | deg | extracted core |
+| phase margin | ff, low resistors, 1.62 V, -40 C | 56.3 | | | deg | extracted core |
+| amplifier tail vds - vdsat | operating point | 71 | 186 | 250 | mV | extracted core |
+
+The specification sets the enabled current at typical only (40 uA, met with 33.2 uA). At
+fast_hot, with the low resistor corner, it is 40.1 uA, since the branch currents scale as
+VBGeff/R2.
+
+The crossings outside the three corners (slow with low resistors, fast with high, each at both
+supply and temperature ends) are in doc/crossings.md, from `make crossings` on the same day
+before the model and the controller's benches were added. The analog circuit has not changed
+since.
 
 ## Typical curves
 
 All plots come from `make plots` on 2026-12-25, with bg_core and bg_trim extracted. The decks
-are in benches/plots and the figures read off the plots are the same as in the table above to
-the digits shown.
+are in benches/plots. Where a plot shows a figure of the table (wake-up time, PSRR at 10 kHz,
+phase margin), the two agree to the digits shown.
 
 | | |
 | --- | --- |
@@ -95,7 +134,18 @@ released is ignored until it has been seen low.
 | busy | out | high during a search |
 | done | out | high after a search until the next start or reset |
 
-CONTROLLER_TABLE
+The controller's figures come from the same release run.
+
+| bench | figure | limit | result |
+| --- | --- | --- | --- |
+| ctrl | searches and cases checked (every final code 0 to 31 reached) | at least 32 | 72 |
+| ctrl | failures | 0 | 0 |
+| reset | outputs unknown after reset, or trim other than stored_code | 0 | 0 |
+| flow | router violations, stock OpenROAD flow on sky130_fd_sc_hd | 0 | 0 |
+| flow | setup slack at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, 5 % derate | at least 0 | 9.39 and 9.81 ns |
+| flow | hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.43 and 0.16 ns |
+
+The flow and its constraints are described in doc/flow.md.
 
 ## Real-number model
 
@@ -126,13 +176,29 @@ supply), bg_trim alone at every code against temperature at the core's output cu
 wake-up from a settled power-down. It then runs the model in Icarus and compares it with the
 whole circuit at all 32 codes, using the dnl bench's own deck.
 
-MODEL_TABLE
+The agreement below comes from the release run, where the model bench ran at each corner at
+-40 and 125 C and compared the model with the whole circuit at that temperature and the
+corner's supply. The settling time and peak compare the model's wake-up with the circuit's at
+code 16.
+
+| corner | temp (C) | worst difference over 32 codes (mV) | settling, model / circuit (us) | peak, model / circuit (V) | untrimmed code, model |
+| --- | --- | --- | --- | --- | --- |
+| tt | -40 | 0.030 | 2.58 / 2.59 | 0.6007 / 0.6008 | 15.17 |
+| tt | 125 | 0.038 | 3.29 / 3.29 | 0.5996 / 0.5996 | 15.17 |
+| slow_cold | -40 | 0.032 | 3.43 / 3.42 | 0.6014 / 0.6014 | 14.95 |
+| slow_cold | 125 | 0.049 | 4.35 / 4.35 | 0.5999 / 0.5999 | 14.94 |
+| fast_hot | -40 | 0.031 | 1.93 / 1.94 | 0.6001 / 0.6002 | 15.36 |
+| fast_hot | 125 | 0.043 | 3.03 / 3.02 | 0.5996 / 0.5996 | 15.39 |
+
+The specification allows 1 mV. A run at tt, 27 C (`signoff sim signoff/grus_wake.toml model
+--corner tt --at temp=27`, the source of the defaults) gave 0.031 mV. The model's untrimmed code
+at 27 C and 1.8 V agrees with the trim bench's 15.22 at tt to 0.05 codes.
 
 ## Open items
 
 Two figures are not met, and both stay listed in `signoff/pending`.
 
-- The stretch row on drift for every mismatch sample (45 ppm/C): DRIFT_STRETCH. The sample's
+- The stretch row on drift for every mismatch sample (45 ppm/C): 17.1 to 51.1 ppm/C over the 20 samples, with sample 18 at 51.1 ppm/C. The sample's
   amplifier offset sets it (Design failures, Drift of mismatch sample 18).
 - The project's tail headroom row (50 mV) at the crossing ss, low resistors, 125 C: 40.7 mV at
   1.62 V and 41.7 mV at 1.98 V (`make crossings`, doc/crossings.md). Three attempts are
