@@ -107,7 +107,11 @@ release runs of grus_wake.toml and bg_trim.toml caught each of them:
 
 `signoff run --release` ended SIGNOFF PASS on signoff/grus_wake.toml, signoff/bg_core.toml and
 signoff/bg_trim.toml on 2026-12-25. SIGNOFF PASS on grus_wake.toml does not cover the two items
-above: the stretch row gates nothing, and the crossings are judged outside CI. RELEASE_OTHERS
+above: the stretch row gates nothing, and the crossings are judged outside CI. The two
+configurations outside CI were run with `--release` on the same day as well.
+signoff/crossings/grus_wake_crossings.toml ended SIGNOFF FAIL on the one listed miss, tail
+headroom at ss, low resistors, 125 C (40.7 mV at 1.62 V against 50 mV; 11 of 12 rows met, 12.4
+min on 8 cores). signoff/plots/grus_wake_plots.toml ended SIGNOFF PASS on its loose bounds.
 
 The crossings of process, resistor corner, supply and temperature are in doc/crossings.md, and
 the controller's flow in doc/flow.md. The drawn cells have their own configurations,
