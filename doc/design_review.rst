@@ -84,8 +84,11 @@ named.
    * - B5
      - Co-simulating the controller in every trim, drift and mismatch run overruns CI.
      - Medium
-     - Only the trim rows co-simulate; drift and dnl search the code by DC steps.
-     - CI log, time of the configuration in the README.
+     - Only the trim rows co-simulate; drift and dnl search the code by DC steps. The dnl
+       bench sweeps all 32 codes in one DC run, the drift bench leaves the fixed-code sweeps to
+       the plot deck, and mismatch samples of the start-up bench run from 0 V only.
+     - CI log, time of each configuration in the README. Met: 27.0 min on 8 cores for a
+       fresh clone with the model, controller and flow benches and three planted faults.
    * - S1
      - The stored trim code has no path back to the trim pins after a power cycle, so a part
        trimmed to 9 comes up at 16 (2.9 % high).

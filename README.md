@@ -137,6 +137,10 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
+`.ci/run` on a fresh clone of commit c87eadf, with an empty HOME, took 27.0 min on 8 cores:
+12 s for bg_core.toml, 18 s for bg_trim.toml and 26.5 min for grus_wake.toml, all SIGNOFF PASS.
+The co-simulated trim bench takes the largest share, about 4 min a run over 24 runs.
+
 `make ctrl` and `make reset` run the controller's testbench and reset test in Icarus.
 `make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
 `make crossings` runs the crossings configuration, which CI leaves out. `make bench-NAME
