@@ -2,33 +2,32 @@
 
 .include $ROOT/cells/grus_wake.spice
 
-* Supply and enable, enable raised together with start
-vsup vdd 0 {vdd}
-ven enr 0 pwl(0 0 1u 0 1.003u {vdd})
-ren enr en 1k
-cen en 0 50f
-
 * Reference under test, 2 pF of ADC buffer and brown-out comparator gates
+vsup vdd 0 {vdd}
 xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
+cen en 0 50f
 
-* Tester connection: 20 pF and 1 nA at most, removed once the search is done
+* Tester connection: 20 pF and 1 nA at most (below), removed once the search is done
 stester vref tnode tconn 0 tester_relay
 .model tester_relay sw vt=0.9 vh=0.1 ron=10 roff=1e12
-btconn tconn 0 v = {vdd} - v(done)
 ctester tnode 0 20p
-itester tnode 0 1n
 
-* Tester comparator at 0.6 V + LSB/2
-acmp [tnode] [cmp_d] tester_comparator
-.model tester_comparator adc_bridge in_low=0.60125 in_high=0.60125 rise_delay=10n fall_delay=10n
+* Kit's mismatch switch, 1 in a mismatch sample
+vmismatch mismatch 0 {MC_MM_SWITCH}
 
-* Controller pins, 10 MHz clock with 3 ns edges, virgin part (stored code 0)
+* Controller pins, 10 MHz clock with 3 ns edges, virgin part (stored code 0), enable raised
+* together with start
+ven enr 0 pwl(0 0 1u 0 1.003u {vdd})
 vclk clk 0 pulse(0 {vdd} 50n 3n 3n 47n 100n)
 vrst rst_n 0 pwl(0 0 500n 0 503n {vdd})
 vstart start 0 pwl(0 0 1u 0 1.003u {vdd})
 ain [clk rst_n start] [clk_d rst_d start_d] logic_in
 .model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+
+* Tester comparator at 0.6 V + LSB/2
+acmp [tnode] [cmp_d] tester_comparator
+.model tester_comparator adc_bridge in_low=0.60125 in_high=0.60125 rise_delay=10n fall_delay=10n
 
 * trim_search in Icarus
 atrim [clk_d rst_d start_d cmp_d zero_d zero_d zero_d zero_d zero_d]
@@ -42,11 +41,28 @@ azero zero_d digital_zero
 aout [trim4_d trim3_d trim2_d trim1_d trim0_d busy_d done_d]
 + [trim4_out trim3_out trim2_out trim1_out trim0_out busy done] logic_out
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
-rtrim4 trim4_out trim4 1k
-rtrim3 trim3_out trim3 1k
-rtrim2 trim2_out trim2 1k
-rtrim1 trim1_out trim1 1k
-rtrim0 trim0_out trim0 1k
+
+* Mismatch samples search by DC steps in the control block with the comparator's rule, as
+* drift and dnl do, and only the corners co-simulate the controller, which takes most of CI's
+* time. In a mismatch sample the pins follow vcode in place of the controller: codes 0 to 31
+* with the tester's current, 32 to 63 the same codes without it.
+vcode code 0 0
+.func pick(mine, theirs) {v(mismatch) > 0.5 ? mine : theirs}
+.func bit(value, weight) {floor(value/weight + 0.01) - 2*floor(value/(2*weight) + 0.01)}
+ben en_drive 0 v = pick({vdd}, v(enr))
+btconn tconn 0 v = pick({vdd}, {vdd} - v(done))
+btester tnode 0 i = pick(v(code) < 31.5 ? 1n : 0, 1n)
+bt4 trim4_drive 0 v = pick({vdd}*bit(v(code), 16), v(trim4_out))
+bt3 trim3_drive 0 v = pick({vdd}*bit(v(code), 8), v(trim3_out))
+bt2 trim2_drive 0 v = pick({vdd}*bit(v(code), 4), v(trim2_out))
+bt1 trim1_drive 0 v = pick({vdd}*bit(v(code), 2), v(trim1_out))
+bt0 trim0_drive 0 v = pick({vdd}*bit(v(code), 1), v(trim0_out))
+ren en_drive en 1k
+rtrim4 trim4_drive trim4 1k
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
 ctrim4 trim4 0 50f
 ctrim3 trim3 0 50f
 ctrim2 trim2 0 50f
@@ -55,8 +71,37 @@ ctrim0 trim0 0 50f
 
 .control
 set num_threads=1
+
+* DC search of a mismatch sample
+if @vmismatch[dc] > 0.5
+  optran 0 0 0 200n 20u 0
+  save v(vref) v(tnode)
+  dc vcode 0 63 1
+  if vecmin(v(vref)) < 0.45
+    echo reference not in its working state during the DC search
+    quit 1
+  end
+  let code = 0
+  let bit = 16
+  while bit >= 1
+    let trial = code + bit
+    if v(tnode)[trial] <= 0.60125
+      let code = trial
+    end
+    let bit = bit/2
+  end
+  let untrimmed_code = 16 + (0.6 - v(vref)[16])/2.5m
+  let vref_final = v(vref)[32 + code]
+  let error_pct = 100*(vref_final - 0.6)/0.6
+  echo code = $&code
+  echo untrimmed_code = $&untrimmed_code
+  echo vref_v = $&vref_final
+  echo error_pct = $&error_pct
+  quit 0
+end
+
 save v(vref) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 95u
+tran 20n 120u
 let last = length(time) - 1
 
 * search must finish
@@ -73,7 +118,7 @@ if t_to > time[last]
 end
 
 * code 16 during the first trial, with the tester connected
-meas tran vref_code16 avg v(vref) from=32.5u to=32.9u
+meas tran vref_code16 avg v(vref) from=37.5u to=37.9u
 let untrimmed_code = 16 + (0.6 - vref_code16)/2.5m
 
 * final output with the tester removed
