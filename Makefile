@@ -12,11 +12,16 @@ GDS        := build/gds/bg_core.gds build/gds/bg_trim.gds
 
 all: rtl layout
 
-rtl: build/rtl/trim_search.vvp
+rtl: build/rtl/trim_search.vvp build/rtl/grus_wake_ctrl.vvp
 
 build/rtl/trim_search.vvp: rtl/trim_search.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s trim_search -o $@ $<
+
+# The digital top, for the refresh bench's d_cosim
+build/rtl/grus_wake_ctrl.vvp: rtl/grus_wake_ctrl.sv rtl/refresh_seq.sv rtl/trim_search.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s grus_wake_ctrl -o $@ $^
 
 # Controller testbench and reset test in Icarus, outside signoff
 ctrl:
@@ -59,14 +64,23 @@ $(addprefix bench-,$(BENCHES)): bench-%: rtl
 crossings: rtl layout
 	signoff run -j $(JOBS) signoff/crossings/grus_wake_crossings.toml
 
-# trim_search through OpenROAD, outside sign-off; results in build/flow
+# grus_wake_ctrl through OpenROAD, outside sign-off; results in build/flow
 flow:
 	bash flow/run.sh
 
-# Cases for the router report reader and the model's fit
+# Cases for the router report reader and the model's fit, and the model's known answers in
+# Icarus and in Verilator
+MODEL_SIM := tests/model_sim_tb.sv rtl/grus_wake_model.sv
+
 check:
 	bash tests/flow_route_violations.sh
 	python3 tests/model_fit_test.py
+	mkdir -p build/model_sim
+	iverilog -g2012 -s model_sim_tb -o build/model_sim/model_sim_tb.vvp $(MODEL_SIM)
+	vvp -n build/model_sim/model_sim_tb.vvp
+	verilator --binary --timing --quiet -j 2 -Mdir build/model_sim/verilator \
+	    --top-module model_sim_tb -o model_sim_tb $(MODEL_SIM)
+	build/model_sim/verilator/model_sim_tb
 
 lock:
 	signoff lock

@@ -12,7 +12,8 @@ out=${SIGNOFF_DIR:-build/$top}
 mkdir -p "$out"
 
 iverilog -g2012 -s "$top" -o "$out/$top.vvp" \
-    "benches/$top.sv" rtl/trim_search.sv rtl/grus_wake_model.sv
+    "benches/$top.sv" rtl/grus_wake_ctrl.sv rtl/refresh_seq.sv rtl/trim_search.sv \
+    rtl/grus_wake_model.sv
 vvp -n "$out/$top.vvp" | tee "$out/$top.log"
 
 # Each figure must be printed exactly once, as a whole number

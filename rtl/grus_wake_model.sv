@@ -5,8 +5,10 @@
 // every resistor sharing the unit's temperature coefficient and the string adding its
 // own. After enable the output waits out the start-up, then settles first-order with a
 // small overshoot, and power-down discharges it to 0 V through the output resistor
-// into the load. The defaults come from the model bench at tt, 27 C (bg_core and
-// bg_trim extracted), and the bench overrides them at every corner it runs.
+// into the load. With hold_en high the pin carries C_H as well: it tracks the core
+// while sample is high and holds, with S2's injection step and a leakage droop,
+// while sample is low. The defaults come from the model bench at tt, 27 C (bg_core
+// and bg_trim extracted), and the bench overrides them at every corner it runs.
 
 module grus_wake_model #(
     // Core level, VBGeff(T) = VBG + VBG_TC1 dT + VBG_TC2 dT^2 + VBG_TC3 dT^3, dT = T - 27 C
@@ -48,9 +50,20 @@ module grus_wake_model #(
     // Load on vref for the power-down discharge
     parameter real LOAD_F = 2.0e-12,
 
+    // Hold: C_H, tracking through the switches, S2's charge injection as it opens, and the
+    // leakage droop of the held node, DROOP(T) = DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C).
+    // The droop default puts 6.8 pA of junction leakage into 12 pF at 125 C.
+    parameter real C_HOLD_F         = 10.0e-12,
+    parameter real TRACK_TAU_NS     = 1500.0,
+    parameter real HOLD_STEP_V      = -0.1e-3,
+    parameter real DROOP_27         = 6.4e-4,
+    parameter real DROOP_DOUBLING_C = 10.0,
+
     parameter real STEP_NS = 10.0
 ) (
     input  logic       en,
+    input  logic       hold_en,
+    input  logic       sample,
     input  logic [4:0] trim,
     input  real        vdd,
     input  real        temp,
@@ -85,29 +98,71 @@ module grus_wake_model #(
     real enabled_at;
     real track;
     real since;
+    real core;
+    real held;
 
     initial begin
         vref       = 0.0;
         track      = 0.0;
+        core       = 0.0;
+        held       = 0.0;
         enabled_at = 0.0;
     end
 
     always @(posedge en)
         enabled_at = $realtime;
 
+    // Held node's droop rate in V/s
+    function automatic real droop(input real celsius);
+        return DROOP_27 * 2.0 ** ((celsius - 27.0) / DROOP_DOUBLING_C);
+    endfunction
+
     // Output, stepped every STEP_NS
     always begin
         #(STEP_NS);
         since = $realtime - enabled_at - WAKE_DELAY_NS;
 
+        // Core output
         if (en !== 1'b1 || since < 0.0) begin
             track = track * $exp(-STEP_NS / (1e9 * LOAD_F * output_ohms(trim, temp)));
-            vref  = track;
+            core  = track;
         end else begin
             track = track + (level(trim, vdd, temp) - track) * (1.0 - $exp(-STEP_NS / SETTLE_TAU_NS));
-            vref  = track + OVERSHOOT * level(trim, vdd, temp) * bump(since);
+            core  = track + OVERSHOOT * level(trim, vdd, temp) * bump(since);
+        end
+
+        // Pin
+        if (hold_en !== 1'b1) begin
+            vref = core;
+        end else begin
+            if (sample === 1'b1)
+                held = held + (core - held) * (1.0 - $exp(-STEP_NS / TRACK_TAU_NS));
+            else
+                held = held - droop(temp) * STEP_NS * 1e-9;
+
+            // Junction leakage to vss stops at 0 V
+            if (held < 0.0)
+                held = 0.0;
+            vref = held;
         end
     end
+
+    // C_H is attached empty and shares its charge with the load, and it leaves the pin to the
+    // core as it is detached
+    always @(hold_en)
+        if (hold_en === 1'b1) begin
+            held = vref * LOAD_F / (LOAD_F + C_HOLD_F);
+            vref = held;
+        end else if (hold_en === 1'b0) begin
+            vref = core;
+        end
+
+    // S2 opening
+    always @(negedge sample)
+        if (hold_en === 1'b1) begin
+            held = held + HOLD_STEP_V;
+            vref = held;
+        end
 
     // Overshoot shape x e^(1 - x), x = t/OVERSHOOT_NS, peaking at 1
     function automatic real bump(input real t);

@@ -9,15 +9,18 @@
 
 module trim_search #(
     // The reference may be enabled together with start. We allow 10 us for the
-    // core to wake and then 10 us for the pin to rise from 0 V through its
-    // 2.64 us pole, so that together with the first settle it ends within 0.1 LSB.
-    parameter int WAKE_CYCLES = 200,
+    // core to wake, then the pin rises from 0 V through its 3.8 us pole and must
+    // be within 0.1 LSB by the end of the first settle, ln(2400) tau = 29.4 us
+    // later, so the wait is 10 + 29.4 - 17 us, rounded up.
+    parameter int WAKE_CYCLES = 230,
 
-    // The output is about 120 kOhm into 2 pF on chip plus up to 20 pF of pad
-    // and tester, so tau is 2.64 us. The largest step between trials is 8 LSB
-    // (20 mV), and settling it to 0.1 LSB (0.25 mV) takes ln(80) tau = 11.6 us.
-    // The remaining 0.4 us covers the comparator and the two-flop synchroniser.
-    parameter int SETTLE_CYCLES = 120
+    // The tester sees the output through the hold switches: 127 kOhm at
+    // slow_cold plus up to 45 kOhm of switches, into 2 pF on chip and up to
+    // 20 pF of pad and tester, so tau is 172 kOhm x 22 pF = 3.8 us. The largest
+    // step between trials is 8 LSB, and settling it to 0.1 LSB takes
+    // ln(80) tau = 16.6 us. The remaining 0.4 us covers the comparator and the
+    // two-flop synchroniser.
+    parameter int SETTLE_CYCLES = 170
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -8,7 +8,9 @@ module model_tb;
     real        vdd, temp, vref;
     real        run_vdd, run_temp, enabled_at;
 
-    grus_wake_model dut (.en(en), .trim(trim), .vdd(vdd), .temp(temp), .vref(vref));
+    grus_wake_model dut (
+        .en(en), .hold_en(1'b0), .sample(1'b0), .trim(trim), .vdd(vdd), .temp(temp), .vref(vref)
+    );
 
     task automatic levels(input string label);
         for (int code = 0; code < 32; code++) begin
