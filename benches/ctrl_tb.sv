@@ -308,9 +308,15 @@ module seq_case (
     endtask
 
     // Inputs, changed between edges
+    // idle follows the mode and a request at once, so that the clock can be restarted for them.
     task automatic set_mode(input logic value);
         @(negedge clk);
         refresh_mode = value;
+        #1;
+        if (hold_en === 1'b0 && idle !== (!value && busy === 1'b0))
+            miss("idle did not follow the mode in continuous");
+        if (hold_en === 1'b1 && en === 1'b0 && !value && idle !== 1'b0)
+            miss("idle stayed high as the mode fell in hold");
     endtask
 
     task automatic set_en_in(input logic value);
@@ -327,6 +333,9 @@ module seq_case (
     task automatic request();
         @(negedge clk);
         refresh = 1'b1;
+        #1;
+        if (hold_en === 1'b1 && en === 1'b0 && idle !== 1'b0)
+            miss("idle stayed high as a request arrived in hold");
         fork
             begin
                 @(negedge clk);

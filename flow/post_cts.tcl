@@ -1,6 +1,6 @@
 # Timing repair once the clock tree is in place
 set ::clock_tree_built 1
-source $::env(TRIM_SEARCH_SDC)
+source $::env(CTRL_SDC)
 
 repair_timing_helper
 detailed_placement

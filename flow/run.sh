@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# trim_search through the stock OpenROAD flow on sky130hd, timed one corner at a time
+# grus_wake_ctrl through the stock OpenROAD flow on sky130hd, timed one corner at a time
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$(pwd)
@@ -35,9 +35,10 @@ if ! (cd "$work" && make --file="$FLOW_HOME/Makefile" \
     fail "ORFS failed, see $flow_log"
 fi
 
-results=$work/results/sky130hd/trim_search/base
-reports=$work/reports/sky130hd/trim_search/base
-logs=$work/logs/sky130hd/trim_search/base
+design=grus_wake_ctrl
+results=$work/results/sky130hd/$design/base
+reports=$work/reports/sky130hd/$design/base
+logs=$work/logs/sky130hd/$design/base
 odb=$results/6_final.odb
 test -s "$odb" || fail "no routed database $odb"
 
@@ -53,10 +54,10 @@ declare -A rc=([slow]=max [fast]=min)
 declare -A setup hold
 for corner in slow fast; do
     sta_log=$run_dir/sta_$corner.log
-    if ! FLOW_ODB=$odb FLOW_SDC=$root/flow/trim_search.sdc \
+    if ! FLOW_ODB=$odb FLOW_SDC=$root/flow/$design.sdc \
             FLOW_LIB=$lib_dir/sky130_fd_sc_hd__${lib[$corner]}.lib \
             FLOW_RCX=$rcx_dir/rules.openrcx.sky130A.${rc[$corner]}.calibre \
-            FLOW_SPEF=$run_dir/trim_search_$corner.spef \
+            FLOW_SPEF=$run_dir/${design}_$corner.spef \
             openroad -no_init -no_splash -exit "$root/flow/sta.tcl" >"$sta_log" 2>&1; then
         tail -n 20 "$sta_log" >&2
         fail "timing at the $corner corner failed, see $sta_log"

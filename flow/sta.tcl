@@ -1,4 +1,4 @@
-# Routed trim_search at one corner, with its own Liberty and RC rules
+# Routed grus_wake_ctrl at one corner, with its own Liberty and RC rules
 foreach name {FLOW_ODB FLOW_LIB FLOW_RCX FLOW_SDC} {
     if {![info exists ::env($name)] || ![file readable $::env($name)]} {
         puts stderr "missing or unreadable $name"

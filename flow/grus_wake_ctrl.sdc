@@ -1,5 +1,5 @@
-# trim_search constraints, 10 MHz clk
-current_design trim_search
+# grus_wake_ctrl constraints, 10 MHz clk
+current_design grus_wake_ctrl
 
 set clk_period 100.0
 create_clock -name clk -period $clk_period [get_ports clk]
@@ -14,11 +14,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
-# start, rst_n and stored_code come from microcontroller registers on clk.
-# We give them a fifth of the period for their clock-to-output and the route
-# across the chip. rst_n is released synchronously, so recovery and removal
-# are timed against the same budget.
-set clocked_inputs [get_ports {start rst_n stored_code[*]}]
+# start, rst_n, stored_code, refresh_mode, refresh and en_in come from
+# microcontroller registers on clk. We give them a fifth of the period for their
+# clock-to-output and the route across the chip. rst_n asserts asynchronously but
+# is released on clk, so recovery and removal are timed against the same budget.
+set clocked_inputs [get_ports {start rst_n stored_code[*] refresh_mode refresh en_in}]
 set_input_delay -clock clk -max 20.0 $clocked_inputs
 set_input_delay -clock clk -min 1.0 $clocked_inputs
 
@@ -29,8 +29,10 @@ set_input_delay -clock clk 0.0 [get_ports cmp]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports cmp]
 set_false_path -hold -from [get_ports cmp]
 
-# trim feeds the bg_trim switches and busy and done feed microcontroller
-# registers on clk. They are budgeted like the inputs.
+# trim, en, hold_en and sample feed the analog macro, and busy, done, ready and
+# idle feed microcontroller registers on clk. They are budgeted like the inputs.
+# en and idle also follow en_in, refresh_mode and refresh through gates, so those
+# paths get both budgets and keep 60 ns.
 set_output_delay -clock clk -max 20.0 [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 

@@ -114,9 +114,10 @@ resolution of the plot deck and was not looked into either.
 
 The part is trimmed once at 27 C and 1.8 V. The tester connects a comparator to vref with its
 threshold at 0.6 V + LSB/2 (0.60125 V) and raises start together with en. trim_search holds code
-16 for WAKE_CYCLES (200 cycles of its 10 MHz clock, 20 us) while the reference wakes, then tries
-the five bits from the MSB down. Each trial is held for SETTLE_CYCLES (120 cycles, 12 us, set by
-the tester's 20 pF), and a bit is cleared when the comparator reports vref above the threshold.
+16 for WAKE_CYCLES (230 cycles of its 10 MHz clock, 23 us) while the reference wakes, then tries
+the five bits from the MSB down. Each trial is held for SETTLE_CYCLES (170 cycles, 17 us, set by
+the tester's 20 pF behind the hold switches), and a bit is cleared when the comparator reports
+vref above the threshold.
 After the fifth trial done rises and the pins hold the result, which the microcontroller stores.
 
 After every reset the pins carry stored_code, so a trimmed part returns to its code without a

@@ -278,3 +278,21 @@ With the drain dependence measured only at the run's temperature, the model's LS
 source's early voltage moves from about 36 V at -40 C to 46 V at 125 C (tt fit). The bench now measures it
 at every temperature of the core sweep and the model carries it as a quadratic in temperature.
 Both tt runs then give 2.4609 mV and an untrimmed code of 15.17.
+
+## Unloaded half-adder sum in the controller flow
+
+The first flow run of grus_wake_ctrl stopped in the slow timing session with two unannotated
+drivers that have a net, `_410_/SUM` and `_413_/SUM`. Yosys's extract_fa had found half adders
+in the sequencer's counter and comparisons and mapped them to sky130_fd_sc_hd__ha_1 cells whose
+sum output drives a net with no load, so the route left it without wires and the extraction
+without parasitics. We keep the rule that every driver with a net must be annotated, and the
+flow now synthesises without the platform's adder map (`ADDER_MAP_FILE` empty), so ABC maps the
+arithmetic to plain gates. At 10 MHz the few extra cells cost no timing.
+
+## Model pin one step late at the end of exit
+
+In the first run of the sequencer cases, vref was 0.60 V low on the first sample after hold_en
+fell, whenever the pin had been held at 0 V through the exit after power-up. The model handed
+the pin back to the core only at its next time step (50 ns in the controller bench), while the
+bench looks 1 ns after the edge. The model now gives the pin the core's output as hold_en falls,
+as the closing switches do. With hold_en low throughout, the model is unchanged.
