@@ -41,6 +41,13 @@ a fresh rising edge of start after reset: a start that is already high at reset 
 ignored until it has been seen low. The tester connection may add at most 20 pF and 1 nA to
 vref.
 
+`rtl/grus_wake_ctrl.sv` is the digital top. It holds trim_search and the refresh sequencer
+`rtl/refresh_seq.sv`, which runs the refresh mode of the architecture on the same 10 MHz clock
+(continuous, enter, hold, refresh and exit) and drives en, hold_en and sample of the macro and
+ready and idle for the microcontroller. A search can start only in continuous mode with
+refresh_mode low, and a reset passes through exit, which keeps the held output until the core
+has woken.
+
 ## Results
 
 The datasheet, doc/datasheet.md, gives every figure with its conditions, source and run, the

@@ -151,7 +151,9 @@ The flow and its constraints are described in doc/flow.md.
 ## Real-number model
 
 `rtl/grus_wake_model.sv` models the reference for the microcontroller's simulations. Its ports
-are those of the reference, with vdd and temp as real inputs and vref as a real output. The
+are those of the reference, with vdd and temp as real inputs and vref as a real output. It
+builds in Icarus and in Verilator (`--binary --timing`), and `make check` runs its known-answer
+testbench in both. The
 settled level is
 
     vref = I(T, vdd) x (R3(T) + Rtrim(code, T))
@@ -165,7 +167,16 @@ source's drain dependence. After a rising edge of en the output waits WAKE_DELAY
 settles first-order with SETTLE_TAU_NS (plus an overshoot term where the circuit shows one),
 and with en low it discharges through R3 + Rtrim into LOAD_F.
 
-The defaults are the fit at tt, 27 C. For another corner, take the parameters from that
+hold_en and sample model the hold of the refresh mode. With hold_en low the pin is the core's
+output as above. As hold_en rises, the empty hold capacitor C_HOLD_F is attached beside LOAD_F
+and the pin falls to LOAD_F/(LOAD_F + C_HOLD_F) of its value. While sample is high the pin
+follows the core's output first-order with TRACK_TAU_NS. As sample falls it steps by HOLD_STEP_V
+(charge injection of the held-side switch) and then droops at
+DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C) volts a second (junction leakage). The hold
+parameters are plain defaults (a 10 pF C_H, 1.5 us, -0.1 mV, and a droop that puts 6.8 pA into
+12 pF at 125 C) until the model bench fits them from block runs of the hold.
+
+The other defaults are the fit at tt, 27 C. For another corner, take the parameters from that
 corner's model bench run (`model_fit.txt` in its run folder). SPREAD moves the untrimmed level
 of a part, for example to model the spread a trim search must cover. The model does not carry
 noise, mismatch other than SPREAD, or the load's effect on settling.
