@@ -65,7 +65,9 @@ grus_wake_ctrl, run once from a clean folder.
 
 The worst register-to-register setup path has far more slack than the cmp bound, because at
 10 MHz the logic is short compared with the period. The worst path through gates alone,
-refresh_mode to idle, keeps 57.3 ns at the slow corner. The block holds 314 cells after synthesis
+refresh_mode to idle, keeps 57.3 ns at the slow corner. en comes from a single
+sky130_fd_sc_hd__a21o_1 of en_in and the sequencer's two enable flops, so it moves monotonically
+at every change of state, as the sequencer intends. The block holds 314 cells after synthesis
 (45 flip-flops) and 344 after placement, clock tree and repair, besides 54 tap cells and 398
 fill cells, and its cells fill 63% of the core. No sky130_fd_sc_hd__conb_1 is placed, so the tie
 cell needs no extra placement padding.
