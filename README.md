@@ -41,6 +41,13 @@ a fresh rising edge of start after reset: a start that is already high at reset 
 ignored until it has been seen low. The tester connection may add at most 20 pF and 1 nA to
 vref.
 
+`rtl/grus_wake_ctrl.sv` is the digital top. It holds trim_search and the refresh sequencer
+`rtl/refresh_seq.sv`, which runs the refresh mode of the architecture on the same 10 MHz clock
+(continuous, enter, hold, refresh and exit) and drives en, hold_en and sample of the macro and
+ready and idle for the microcontroller. A search can start only in continuous mode with
+refresh_mode low, and a reset passes through exit, which keeps the held output until the core
+has woken.
+
 ## Results
 
 The datasheet, doc/datasheet.md, gives every figure with its conditions, source and run, the
@@ -161,10 +168,10 @@ each deck found the working state. They are no part of the sign-off.
 | --- | --- |
 | cells | one hand-written SPICE subcircuit a block, and the top `grus_wake` |
 | layout | the klayout.db script that draws bg_core and bg_trim, and the picture script |
-| rtl | trim_search |
-| flow | the OpenROAD flow of trim_search: script, ORFS configuration, SDC and timing sessions |
+| rtl | the digital top grus_wake_ctrl with trim_search and refresh_seq, and the real-number model |
+| flow | the OpenROAD flow of grus_wake_ctrl: script, ORFS configuration, SDC and timing sessions |
 | benches | ngspice testbenches, one for each group of rows, the model bench in benches/model, the controller benches, and the plot decks in benches/plots |
 | signoff | the sign-off configurations, the locked limits, the pending list, and the crossings and plot configurations |
-| tests | the fit tests of the model bench and the router report cases of the flow (`make check`) |
+| tests | the fit tests of the model bench, the model's known-answer testbench for Icarus and Verilator, and the router report cases of the flow (`make check`) |
 | tests/cases | the planted circuit, layout and logic faults, the model fit's garbled input, and router reports and logs under flow |
 | doc | design review, design failures, crossings, the controller flow, the layout picture, and the datasheet plots with their script |

@@ -114,9 +114,10 @@ resolution of the plot deck and was not looked into either.
 
 The part is trimmed once at 27 C and 1.8 V. The tester connects a comparator to vref with its
 threshold at 0.6 V + LSB/2 (0.60125 V) and raises start together with en. trim_search holds code
-16 for WAKE_CYCLES (200 cycles of its 10 MHz clock, 20 us) while the reference wakes, then tries
-the five bits from the MSB down. Each trial is held for SETTLE_CYCLES (120 cycles, 12 us, set by
-the tester's 20 pF), and a bit is cleared when the comparator reports vref above the threshold.
+16 for WAKE_CYCLES (230 cycles of its 10 MHz clock, 23 us) while the reference wakes, then tries
+the five bits from the MSB down. Each trial is held for SETTLE_CYCLES (170 cycles, 17 us, set by
+the tester's 20 pF behind the hold switches), and a bit is cleared when the comparator reports
+vref above the threshold.
 After the fifth trial done rises and the pins hold the result, which the microcontroller stores.
 
 After every reset the pins carry stored_code, so a trimmed part returns to its code without a
@@ -150,7 +151,9 @@ The flow and its constraints are described in doc/flow.md.
 ## Real-number model
 
 `rtl/grus_wake_model.sv` models the reference for the microcontroller's simulations. Its ports
-are those of the reference, with vdd and temp as real inputs and vref as a real output. The
+are those of the reference, with vdd and temp as real inputs and vref as a real output. It
+builds in Icarus and in Verilator (`--binary --timing`), and `make check` runs its known-answer
+testbench in both. The
 settled level is
 
     vref = I(T, vdd) x (R3(T) + Rtrim(code, T))
@@ -164,7 +167,16 @@ source's drain dependence. After a rising edge of en the output waits WAKE_DELAY
 settles first-order with SETTLE_TAU_NS (plus an overshoot term where the circuit shows one),
 and with en low it discharges through R3 + Rtrim into LOAD_F.
 
-The defaults are the fit at tt, 27 C. For another corner, take the parameters from that
+hold_en and sample model the hold of the refresh mode. With hold_en low the pin is the core's
+output as above. As hold_en rises, the empty hold capacitor C_HOLD_F is attached beside LOAD_F
+and the pin falls to LOAD_F/(LOAD_F + C_HOLD_F) of its value. While sample is high the pin
+follows the core's output first-order with TRACK_TAU_NS. As sample falls it steps by HOLD_STEP_V
+(charge injection of the held-side switch) and then droops at
+DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C) volts a second (junction leakage). The hold
+parameters are plain defaults (a 10 pF C_H, 1.5 us, -0.1 mV, and a droop that puts 6.8 pA into
+12 pF at 125 C) until the model bench fits them from block runs of the hold.
+
+The other defaults are the fit at tt, 27 C. For another corner, take the parameters from that
 corner's model bench run (`model_fit.txt` in its run folder). SPREAD moves the untrimmed level
 of a part, for example to model the spread a trim search must cover. The model does not carry
 noise, mismatch other than SPREAD, or the load's effect on settling.
