@@ -101,7 +101,7 @@ if @vmismatch[dc] > 0.5
 end
 
 save v(vref) v(done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 20n 120u
+tran 20n 125u
 let last = length(time) - 1
 
 * search must finish
@@ -118,7 +118,7 @@ if t_to > time[last]
 end
 
 * code 16 during the first trial, with the tester connected
-meas tran vref_code16 avg v(vref) from=37.5u to=37.9u
+meas tran vref_code16 avg v(vref) from=40.5u to=40.9u
 let untrimmed_code = 16 + (0.6 - vref_code16)/2.5m
 
 * final output with the tester removed

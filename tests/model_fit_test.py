@@ -137,6 +137,39 @@ class WakeFit(unittest.TestCase):
             fit.wake_figures(self.waveform(final=0.05), 2000.0)
 
 
+class HoldFit(unittest.TestCase):
+
+    # Known cell: a step of -0.12 mV at 27 C moving 1 uV/C, and 0.5 mV/s at 27 C doubling every 9 C
+    @staticmethod
+    def table(rates=None):
+        celsius = np.array([-40.0, 27.0, 85.0, 125.0])
+        step = -0.12e-3 + 1e-6 * (celsius - 27.0)
+        droop = 0.5e-3 * 2.0 ** ((celsius - 27.0) / 9.0) if rates is None else np.array(rates)
+        return np.column_stack([celsius, step, droop])
+
+    def test_known_cell(self):
+        params = fit.fit_hold(self.table(), 125.0)
+        self.assertAlmostEqual(params["HOLD_STEP_V"], -0.12e-3 + 98e-6, delta=1e-9)
+        self.assertAlmostEqual(params["DROOP_27"], 0.5e-3, delta=1e-6)
+        self.assertAlmostEqual(params["DROOP_DOUBLING_C"], 9.0, delta=0.01)
+
+    def test_cold_point_below_floor_is_left_out(self):
+        rates = [1e-6, 0.5e-3, 0.5e-3 * 2.0 ** (58.0 / 9.0), 0.5e-3 * 2.0 ** (98.0 / 9.0)]
+        self.assertAlmostEqual(fit.fit_hold(self.table(rates), 27.0)["DROOP_DOUBLING_C"], 9.0, delta=0.01)
+
+    def test_falling_droop_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_hold(self.table([0.4, 0.2, 0.1, 0.05]), 27.0)
+
+    def test_rising_held_node_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_hold(self.table([0.001, 0.002, -0.004, 0.008]), 27.0)
+
+    def test_one_measurable_point_fails(self):
+        with self.assertRaises(fit.FitError):
+            fit.fit_hold(self.table([0.0, 0.0, 0.0, 0.01]), 27.0)
+
+
 class Inputs(unittest.TestCase):
 
     def test_missing_file(self):

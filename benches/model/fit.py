@@ -159,3 +159,30 @@ def fit_wake(figures, settle_mv=1.0):
         return {"WAKE_DELAY_NS": delay, "SETTLE_TAU_NS": tau, "OVERSHOOT": 0.0, "OVERSHOOT_NS": tau}
     return {"WAKE_DELAY_NS": delay, "SETTLE_TAU_NS": tau, "OVERSHOOT": overshoot,
             "OVERSHOOT_NS": max(10.0, figures["peak_ns"] - delay)}
+
+
+# Droop rates under 0.1 mV/s are below what a 1 ms hold resolves, so they carry no slope
+DROOP_FLOOR = 1e-4
+
+
+def fit_hold(table, temp):
+    """bg_hold alone: rows of temperature, the step at S2's opening and the droop rate. The step
+    is taken at the run's temperature and the droop as an exponential in temperature."""
+    if len(table) < 3:
+        raise FitError(f"hold run has {len(table)} temperatures")
+    celsius, step, droop = table.T
+    if not np.all(np.diff(celsius) > 0):
+        raise FitError("hold run temperatures do not rise")
+    if not np.all(np.abs(step) < 0.01):
+        raise FitError(f"hold step of {np.abs(step).max():.3g} V is not a measurement")
+    if droop.min() < -DROOP_FLOOR:
+        raise FitError(f"held node rises by {-droop.min():.3g} V/s")
+    measured = droop > DROOP_FLOOR
+    if measured.sum() < 2:
+        raise FitError("fewer than two temperatures with a measurable droop")
+    line = polyfit(celsius[measured], np.log2(droop[measured]), 1)
+    if line[1] <= 0:
+        raise FitError("droop does not grow with temperature")
+    return {"HOLD_STEP_V": float(np.interp(temp, celsius, step)),
+            "DROOP_27": float(2.0 ** (line[0] + 27.0 * line[1])),
+            "DROOP_DOUBLING_C": float(1.0 / line[1])}

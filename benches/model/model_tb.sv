@@ -3,13 +3,13 @@
 // Model bench: settled levels at every code, then one wake-up
 module model_tb;
 
-    logic       en;
+    logic       en, hold_en, sample;
     logic [4:0] trim;
     real        vdd, temp, vref;
     real        run_vdd, run_temp, enabled_at;
 
     grus_wake_model dut (
-        .en(en), .hold_en(1'b0), .sample(1'b0), .trim(trim), .vdd(vdd), .temp(temp), .vref(vref)
+        .en(en), .hold_en(hold_en), .sample(sample), .trim(trim), .vdd(vdd), .temp(temp), .vref(vref)
     );
 
     task automatic levels(input string label);
@@ -25,8 +25,10 @@ module model_tb;
             $fatal(1, "model_tb needs +vdd= and +temp=");
 
         // Settled levels at the run's supply and temperature, then at 27 C and 1.8 V
-        en   = 1'b1;
-        trim = 5'd0;
+        en      = 1'b1;
+        hold_en = 1'b0;
+        sample  = 1'b0;
+        trim    = 5'd0;
         vdd  = run_vdd;
         temp = run_temp;
         #20000;
@@ -47,6 +49,22 @@ module model_tb;
             #10;
             $display("wake %.1f %.9f", $realtime - enabled_at, vref);
         end
+
+        // Entry from power-down and 1 ms of hold, timed as the model bench's refresh deck
+        en = 1'b0;
+        #20000;
+        en      = 1'b1;
+        hold_en = 1'b1;
+        #10000;
+        sample = 1'b1;
+        #19900;
+        $display("tracked %.9f", vref);
+        #100;
+        sample = 1'b0;
+        #100;
+        en = 1'b0;
+        #999900;
+        $display("held %.9f", vref);
         $finish;
     end
 

@@ -58,18 +58,20 @@ def run_model(work, params, vdd, temp):
     with open(os.path.join(work, "model_tb.log"), "w") as handle:
         handle.write(output)
 
-    levels, levels27, wake = {}, {}, []
+    levels, levels27, wake, hold = {}, {}, [], {}
     for line in output.splitlines():
         fields = line.split()
-        if not fields or fields[0] not in ("level", "level27", "wake"):
+        if not fields or fields[0] not in ("level", "level27", "wake", "tracked", "held"):
             continue
         if fields[0] == "wake":
             wake.append((1e-9 * (float(fields[1]) + ENABLE_NS), float(fields[2])))
+        elif fields[0] in ("tracked", "held"):
+            hold[fields[0]] = float(fields[1])
         else:
             (levels if fields[0] == "level" else levels27)[int(fields[1])] = float(fields[2])
-    if len(levels) != 32 or len(levels27) != 32 or len(wake) < 100:
-        raise fit.FitError("model run printed too few levels or wake points")
-    return levels, levels27, np.array(wake)
+    if len(levels) != 32 or len(levels27) != 32 or len(wake) < 100 or len(hold) != 2:
+        raise fit.FitError("model run printed too few levels, wake points or hold figures")
+    return levels, levels27, np.array(wake), hold
 
 
 def main():
@@ -97,8 +99,17 @@ def main():
     if len(whole) != 32:
         raise fit.FitError(f"whole circuit run has {len(whole)} codes")
 
-    params = {**core, **string, **fit.fit_wake(measured_wake)}
-    levels, levels27, wake = run_model(work, params, vdd, temp)
+    # Hold cell alone for the step and the droop, then the whole circuit through a 1 ms hold
+    simulate("hold", work, header, netlist, {})
+    hold = fit.fit_hold(fit.read_table(os.path.join(work, "hold.dat"), 2), temp)
+    simulate("refresh", work, header, netlist, {})
+    circuit = fit.read_table(os.path.join(work, "refresh.dat"), 1)
+    if circuit.shape != (2, 2):
+        raise fit.FitError("whole circuit hold run did not give the tracked and held levels")
+    circuit_tracked, circuit_held = circuit[:, 1]
+
+    params = {**core, **string, **fit.fit_wake(measured_wake), **hold}
+    levels, levels27, wake, model_hold = run_model(work, params, vdd, temp)
     model_wake = fit.wake_figures(wake, ENABLE_NS)
 
     error = max(abs(levels[int(code)] - level) for code, level in whole)
@@ -114,6 +125,9 @@ def main():
     print(f"circuit_settle_us = {1e-3 * measured_wake['settle_ns']:.3f}")
     print(f"peak_v = {model_wake['peak_v']:.4f}")
     print(f"circuit_peak_v = {measured_wake['peak_v']:.4f}")
+    print(f"hold_error_mv = {1e3 * abs(model_hold['held'] - circuit_held):.4f}")
+    print(f"held_mv = {1e3 * (model_hold['held'] - model_hold['tracked']):.4f}")
+    print(f"circuit_held_mv = {1e3 * (circuit_held - circuit_tracked):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,122 @@
+* Grus-Wake refresh: entry, a 1 ms hold and a second refresh, grus_wake_ctrl co-simulated, 2 pF load
+
+.include $ROOT/cells/grus_wake.spice
+
+* Second run of the bench: a reset in mid-hold with en_in high
+.param reset_case = 0
+vcase reset_case 0 {reset_case}
+
+vsup vdd 0 {vdd}
+xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
+cload vref 0 2p
+
+* 10 MHz clock in bursts with 3 ns edges: entry, then the second refresh (or the reset)
+vclock clock 0 pulse(0 {vdd} 50n 3n 3n 47n 100n)
+vgate gate 0 pwl(0 1 50u 1 50.001u 0 1025u 0 1025.001u 1)
+vgate2 gate2 0 pwl(0 1 50u 1 50.001u 0 99u 0 99.001u 1)
+bclk clk 0 v = v(clock)*(v(reset_case) > 0.5 ? v(gate2) : v(gate))
+
+* Microcontroller pins: reset released at 0.5 us, refresh mode from 12 us, after the exit, one refresh request
+* (or, in the reset case, a 300 ns reset in mid-hold)
+vrst rst_a 0 pwl(0 0 500n 0 503n {vdd})
+vrst2 rst_b 0 pwl(0 0 500n 0 503n {vdd} 100.01u {vdd} 100.013u 0 100.31u 0 100.313u {vdd})
+brst rst_n 0 v = v(reset_case) > 0.5 ? v(rst_b) : v(rst_a)
+vmode refresh_mode 0 pwl(0 0 12u 0 12.003u {vdd})
+vreq refresh 0 pwl(0 0 1026.01u 0 1026.013u {vdd} 1026.21u {vdd} 1026.213u 0)
+ben_in en_in 0 v = {vdd}*v(reset_case)
+ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d] logic_in
+.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+
+* grus_wake_ctrl in Icarus, no search (start low, stored code 16)
+actrl [clk_d rst_d zero_d zero_d one_d zero_d zero_d zero_d zero_d mode_d refresh_d en_in_d]
++ [trim4_d trim3_d trim2_d trim1_d trim0_d busy_d done_d en_d sample_d hold_en_d ready_d idle_d]
++ grus_wake_ctrl
+.model grus_wake_ctrl d_cosim simulation="ivlng" delay=100p
++ sim_args=["$ROOT/build/rtl/grus_wake_ctrl.vvp"]
+azero zero_d digital_zero
+.model digital_zero d_pulldown
+aone one_d digital_one
+.model digital_one d_pullup
+
+* Controller outputs through pad drivers of 1 kOhm with 2 ns edges
+aout [trim4_d trim3_d trim2_d trim1_d trim0_d en_d sample_d hold_en_d ready_d idle_d]
++ [trim4_out trim3_out trim2_out trim1_out trim0_out en_out sample_out hold_en_out ready idle]
++ logic_out
+.model logic_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=2n t_fall=2n
+rtrim4 trim4_out trim4 1k
+rtrim3 trim3_out trim3 1k
+rtrim2 trim2_out trim2 1k
+rtrim1 trim1_out trim1 1k
+rtrim0 trim0_out trim0 1k
+ren en_out en 1k
+rsample sample_out sample 1k
+rhold hold_en_out hold_en 1k
+cen en 0 50f
+csample sample 0 50f
+chold hold_en 0 50f
+
+.control
+set num_threads=1
+option gmin=1e-15 abstol=1e-15
+save v(vref) v(xdut.vcore) v(sample) v(ready) v(en) v(hold_en) v(refresh_mode) v(rst_n) i(vsup)
+
+* Reset in mid-hold: the held output is kept through exit and the re-entry
+if @vcase[dc] > 0.5
+  tran 10n 150u 0 1u
+  meas tran t_reset when v(rst_n)=0.9 fall=1
+  meas tran t_exit_end when v(hold_en)=0.9 fall=1
+  let from = t_reset + 9u
+  let to = t_reset + 9.9u
+  meas tran settled avg v(xdut.vcore) from=$&from to=$&to
+  meas tran vref_low min v(vref) from=$&t_reset to=150u
+  meas tran vref_high max v(vref) from=$&t_reset to=150u
+  let reset_error_mv = 1000*abs(vref_high - settled)
+  if abs(vref_low - settled) > abs(vref_high - settled)
+    let reset_error_mv = 1000*abs(vref_low - settled)
+  end
+  echo settled_v = $&settled
+  echo reset_error_mv = $&reset_error_mv
+  quit 0
+end
+
+tran 10n 1050u 0 1u
+
+* Openings of the first and second sample, and the ready edge
+meas tran t_mode when v(refresh_mode)=0.9 rise=1
+meas tran t_ready when v(ready)=0.9 rise=1
+meas tran t_open1 when v(sample)=0.9 fall=1
+meas tran t_open2 when v(sample)=0.9 fall=2
+meas tran t_close2 when v(sample)=0.9 rise=2
+if t_open2 - t_open1 < 1m
+  echo refresh interval shorter than 1 ms
+  quit 1
+end
+
+* Settled level: the core's own output with the switches open, before the second sample
+let from = t_close2 - 1u
+meas tran settled avg v(xdut.vcore) from=$&from to=$&t_close2
+meas tran vref_low min v(vref) from=$&t_open1 to=$&t_open2
+meas tran vref_high max v(vref) from=$&t_open1 to=$&t_open2
+meas tran vref_ready find v(vref) at=$&t_ready
+meas tran i_avg avg i(vsup) from=$&t_open1 to=$&t_open2
+if settled < 0.45
+  echo reference not in its working state at the second refresh
+  quit 1
+end
+
+let hold_error_mv = 1000*abs(vref_high - settled)
+if abs(vref_low - settled) > abs(vref_high - settled)
+  let hold_error_mv = 1000*abs(vref_low - settled)
+end
+let ready_error_mv = 1000*abs(vref_ready - settled)
+let entry_us = 1e6*(t_ready - t_mode)
+let interval_us = 1e6*(t_open2 - t_open1)
+let current_ua = -1e6*i_avg
+echo settled_v = $&settled
+echo interval_us = $&interval_us
+echo entry_us = $&entry_us
+echo ready_error_mv = $&ready_error_mv
+echo hold_error_mv = $&hold_error_mv
+echo current_ua = $&current_ua
+.endc
+.end
