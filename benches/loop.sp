@@ -8,16 +8,22 @@ vsup vdd 0 {vdd}
 ven enr 0 {vdd}
 ren enr en 1k
 
-xmirror pgm va vb vref ibias isense en vdd 0 bg_mirror
-xcore va vb vref ttop 0 bg_core
+xmirror pgm va vb vcore ibias isense en vdd 0 bg_mirror
+xcore va vb vcore ttop 0 bg_core
 xtrim ttop trim4 trim3 trim2 trim1 trim0 vdd 0 bg_trim
 xamp vb va pg ibias rel hold en en_b vdd 0 bg_amp
 xstartup pg isense rel hold en en_b vdd 0 bg_startup
+xhold vcore vref hold_en sample vdd 0 bg_hold
 cwpg pg 0 60f
 cwva va 0 20f
 cwvb vb 0 20f
+cwvcore vcore 0 30f
 cwvref vref 0 30f
 cload vref 0 2p
+
+* Continuous mode, output switches closed
+rhold hold_en 0 1k
+rsample sample 0 1k
 
 * Mid code
 rt4 vdd trim4 1k

@@ -7,8 +7,12 @@ vsup vdd 0 pwl(0 0 1u {vdd})
 ven enr 0 pwl(0 0 2u 0 2.003u {vdd})
 ren enr en 1k
 cen en 0 50f
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
+
+* Continuous mode, output switches closed
+rhold hold_en 0 1k
+rsample sample 0 1k
 
 * Mid code, trim4 driver follows the supply
 rt4 vdd trim4 1k

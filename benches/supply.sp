@@ -3,8 +3,12 @@
 .include $ROOT/cells/grus_wake.spice
 
 vsup vdd 0 {vdd}
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
+
+* Continuous mode, output switches closed
+rhold hold_en 0 1k
+rsample sample 0 1k
 
 * Enabled 1 to 30 us at mid code, off from 30 us at code 0, code 31 from 60 us
 ven enr 0 pwl(0 0 1u 0 1.003u {vdd} 30u {vdd} 30.003u 0)

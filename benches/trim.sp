@@ -9,8 +9,12 @@ ren enr en 1k
 cen en 0 50f
 
 * Reference under test, 2 pF of ADC buffer and brown-out comparator gates
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
+
+* Continuous mode, output switches closed
+rhold hold_en 0 1k
+rsample sample 0 1k
 
 * Tester connection: 20 pF and 1 nA at most, removed once the search is done
 stester vref tnode tconn 0 tester_relay

@@ -4,8 +4,12 @@
 
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
+
+* Continuous mode, output switches closed
+rhold hold_en 0 1k
+rsample sample 0 1k
 
 * Trim pins through 1 kOhm
 vt4 t4s 0 0

@@ -3,8 +3,12 @@
 .include $ROOT/cells/grus_wake.spice
 
 vsup vdd 0 {vdd}
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
+
+* Continuous mode, output switches closed
+rhold hold_en 0 1k
+rsample sample 0 1k
 
 * Mid code
 vt4 trim4s 0 {vdd}

@@ -278,3 +278,15 @@ With the drain dependence measured only at the run's temperature, the model's LS
 source's early voltage moves from about 36 V at -40 C to 46 V at 125 C (tt fit). The bench now measures it
 at every temperature of the core sweep and the model carries it as a quadratic in temperature.
 Both tt runs then give 2.4609 mV and an untrimmed code of 15.17.
+
+## Hold switch sized on the binned models
+
+The first balance of bg_hold's S2 took its kit figures from the binned library, where the
+on-resistance per um of nfet_01v8 with its source at 0.6 V steps down by 30 % between 0.6 and
+0.64 um fingers at ss, 1.62 V, -40 C, and where nf = 2 gave on-resistances that jumped by
+factors of three between neighbouring widths. S2 was drawn as two 0.64 um fingers to sit just
+past the step. The block run at slow_cold then gave 5.8 kOhm for S1 and S2 against 8.8 kOhm
+expected, because the benches run the kit's continuous models, which have no such step. The
+figures in bg_hold's header are now taken with the same model files the benches use. The
+balance gives 1.02 um, S2 is two separate 0.55 um instances sharing the held-side strip, and
+the block run agrees with the derivation to 2 % (7.5 kOhm, 0.54 mV of droop).
