@@ -4,9 +4,13 @@
 
 * Reference under test, 2 pF of ADC buffer and brown-out comparator gates
 vsup vdd 0 {vdd}
-xdut vdd 0 en trim4 trim3 trim2 trim1 trim0 vref grus_wake
+xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
 cen en 0 50f
+
+* Continuous mode, output switches closed
+rhold hold_en 0 1k
+rsample sample 0 1k
 
 * Tester connection: 20 pF and 1 nA at most (below), removed once the search is done
 stester vref tnode tconn 0 tester_relay
