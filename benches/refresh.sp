@@ -2,28 +2,32 @@
 
 .include $ROOT/cells/grus_wake.spice
 
-* Second run of the bench: a reset in mid-hold with en_in high
-.param reset_case = 0
-vcase reset_case 0 {reset_case}
+* Reset case: reset_after > 0 resets the controller that many us after the first sample opens
+.param reset_after = 0
+.param t_open = 41.65u
+.param t_reset = {t_open + max(reset_after, 0.01)*1u}
+vcase reset_case 0 {reset_after > 0 ? 1 : 0}
+vtreset treset 0 {t_reset}
 
 vsup vdd 0 {vdd}
 xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
 
-* 10 MHz clock in bursts with 3 ns edges: entry, then the second refresh (or the reset)
-vclock clock 0 pulse(0 {vdd} 50n 3n 3n 47n 100n)
-vgate gate 0 pwl(0 1 50u 1 50.001u 0 1025u 0 1025.001u 1)
-vgate2 gate2 0 pwl(0 1 50u 1 50.001u 0 99u 0 99.001u 1)
-bclk clk 0 v = v(clock)*(v(reset_case) > 0.5 ? v(gate2) : v(gate))
+* 10 MHz clock in two bursts with 3 ns edges, so the hold runs without clock edges: entry, then
+* the second refresh (or the reset)
+.param t_burst = {reset_after > 0 ? max(t_reset - 0.95u, 50.1u) : 1025.05u}
+vclock1 clk clock2 pulse(0 {vdd} 50n 3n 3n 47n 100n 500)
+vclock2 clock2 0 pulse(0 {vdd} {t_burst} 3n 3n 47n 100n 500)
 
-* Microcontroller pins: reset released at 0.5 us, refresh mode from 12 us, after the exit, one refresh request
-* (or, in the reset case, a 300 ns reset in mid-hold)
+* Microcontroller pins: reset released at 0.5 us, refresh mode from 12 us, one refresh request
+* 1 ms after the first (or the reset)
 vrst rst_a 0 pwl(0 0 500n 0 503n {vdd})
-vrst2 rst_b 0 pwl(0 0 500n 0 503n {vdd} 100.01u {vdd} 100.013u 0 100.31u 0 100.313u {vdd})
+vrst2 rst_b 0 pwl(0 0 500n 0 503n {vdd} {t_reset} {vdd} {t_reset + 3n} 0 {t_reset + 300n} 0
++ {t_reset + 303n} {vdd})
 brst rst_n 0 v = v(reset_case) > 0.5 ? v(rst_b) : v(rst_a)
 vmode refresh_mode 0 pwl(0 0 12u 0 12.003u {vdd})
-vreq refresh 0 pwl(0 0 1026.01u 0 1026.013u {vdd} 1026.21u {vdd} 1026.213u 0)
-ben_in en_in 0 v = {vdd}*v(reset_case)
+vreq refresh 0 pwl(0 0 1026.51u 0 1026.513u {vdd} 1026.71u {vdd} 1026.713u 0)
+ven_in en_in 0 0
 ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d] logic_in
 .model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
 
@@ -31,7 +35,7 @@ ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d
 actrl [clk_d rst_d zero_d zero_d one_d zero_d zero_d zero_d zero_d mode_d refresh_d en_in_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d busy_d done_d en_d sample_d hold_en_d ready_d idle_d]
 + grus_wake_ctrl
-.model grus_wake_ctrl d_cosim simulation="ivlng" delay=100p
+.model grus_wake_ctrl d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/grus_wake_ctrl.vvp"]
 azero zero_d digital_zero
 .model digital_zero d_pulldown
@@ -60,21 +64,24 @@ set num_threads=1
 option gmin=1e-15 abstol=1e-15
 save v(vref) v(xdut.vcore) v(sample) v(ready) v(en) v(hold_en) v(refresh_mode) v(rst_n) i(vsup)
 
-* Reset in mid-hold: the held output is kept through exit and the re-entry
+* Reset in mid-hold: exit keeps the held output while the core wakes, and with refresh_mode
+* still high the controller enters again and tracks until ready rises
 if @vcase[dc] > 0.5
-  tran 10n 150u 0 1u
+  let stop_time = @vtreset[dc] + 45u
+  tran 10n $&stop_time 0 1u
   meas tran t_reset when v(rst_n)=0.9 fall=1
-  meas tran t_exit_end when v(hold_en)=0.9 fall=1
-  let from = t_reset + 9u
-  let to = t_reset + 9.9u
-  meas tran settled avg v(xdut.vcore) from=$&from to=$&to
-  meas tran vref_low min v(vref) from=$&t_reset to=150u
-  meas tran vref_high max v(vref) from=$&t_reset to=150u
+  meas tran t_ready when v(ready)=0.9 rise=1 td=$&t_reset
+  let from = t_ready - 1u
+  meas tran settled avg v(xdut.vcore) from=$&from to=$&t_ready
+  meas tran vref_low min v(vref) from=$&t_reset to=$&t_ready
+  meas tran vref_high max v(vref) from=$&t_reset to=$&t_ready
   let reset_error_mv = 1000*abs(vref_high - settled)
   if abs(vref_low - settled) > abs(vref_high - settled)
     let reset_error_mv = 1000*abs(vref_low - settled)
   end
+  let recovery_us = 1e6*(t_ready - t_reset)
   echo settled_v = $&settled
+  echo recovery_us = $&recovery_us
   echo reset_error_mv = $&reset_error_mv
   quit 0
 end
