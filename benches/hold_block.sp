@@ -47,7 +47,10 @@ echo step_mv = $&step_mv
 echo droop_mv = $&droop_mv
 echo hold_supply_na = $&hold_supply_na
 
-* Droop rate against temperature at the run's process and supply
+* Droop rate against temperature at the run's process and supply, and the longest interval
+* that keeps 1 LSB after the opening step and the 0.25 mV tracking budget
+let allowance = 2.45e-3 - 0.25e-3 - abs(step_mv)*1e-3
+set allowance = "$&allowance"
 foreach t -40 27 85 125
   option temp=$t
   tran 10n 1.03m 0 1u
@@ -59,6 +62,8 @@ foreach t -40 27 85 125
     set tag = m40
   end
   echo droop_v_per_s_$tag = $&rate
+  let longest_ms = 1e3*$allowance/abs(rate)
+  echo longest_ms_$tag = $&longest_ms
 end
 .endc
 .end

@@ -36,9 +36,16 @@ if tracked < 0.45
   echo reference not in its working state at the end of the track
   quit 1
 end
-let result = vector(2)
-let result[0] = tracked
-let result[1] = held
-wrdata refresh.dat result
+
+* Tracked and held levels as two rows of their own plot
+setplot new
+set results = $curplot
+let row = vector(2)
+let level = vector(2)
+let {$results}.level[0] = tran1.tracked
+let {$results}.level[1] = tran1.held
+setplot $results
+setscale row
+wrdata refresh.dat level
 .endc
 .end
