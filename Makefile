@@ -47,9 +47,9 @@ PLOTS_CONFIG := signoff/plots/grus_wake_plots.toml
 PLOTS_JOBS   ?= 2
 
 plots: layout
-	signoff sim $(PLOTS_CONFIG) drift trim wake psrr loop --corner tt --samples 0 -j $(PLOTS_JOBS) --out build/plots/tt
-	signoff sim $(PLOTS_CONFIG) wake psrr loop --corner slow_cold --samples 0 -j $(PLOTS_JOBS) --out build/plots/slow_cold
-	signoff sim $(PLOTS_CONFIG) wake psrr loop --corner fast_hot --samples 0 -j $(PLOTS_JOBS) --out build/plots/fast_hot
+	signoff sim $(PLOTS_CONFIG) drift trim wake psrr loop refresh --corner tt --samples 0 -j $(PLOTS_JOBS) --out build/plots/tt
+	signoff sim $(PLOTS_CONFIG) wake psrr loop refresh --corner slow_cold --samples 0 -j $(PLOTS_JOBS) --out build/plots/slow_cold
+	signoff sim $(PLOTS_CONFIG) wake psrr loop refresh --corner fast_hot --samples 0 -j $(PLOTS_JOBS) --out build/plots/fast_hot
 	$(PYTHON_EXE) doc/plot.py build/plots doc
 
 # Main job: the co-simulated trim search at one corner

@@ -106,6 +106,9 @@ meas tran vref_low min v(vref) from=$&t_open1 to=$&t_open2
 meas tran vref_high max v(vref) from=$&t_open1 to=$&t_open2
 meas tran vref_ready find v(vref) at=$&t_ready
 meas tran i_avg avg i(vsup) from=$&t_open1 to=$&t_open2
+let from = t_open1 + 100u
+let to = t_open2 - 20u
+meas tran i_hold avg i(vsup) from=$&from to=$&to
 if settled < 0.45
   echo reference not in its working state at the second refresh
   quit 1
@@ -125,5 +128,21 @@ echo entry_us = $&entry_us
 echo ready_error_mv = $&ready_error_mv
 echo hold_error_mv = $&hold_error_mv
 echo current_ua = $&current_ua
+
+* Charge of one refresh above the hold current, and the average current it gives against the
+* interval, 0.1 to 10 ms
+let hold_current_na = -1e9*i_hold
+let refresh_charge_nc = -1e9*(i_avg - i_hold)*(t_open2 - t_open1)
+echo hold_current_na = $&hold_current_na
+echo refresh_charge_nc = $&refresh_charge_nc
+set run = $curplot
+setplot new
+set results = $curplot
+let interval_ms = 0.1*exp(2.302585*vector(21)/10)
+let average_ua = {$run}.refresh_charge_nc/interval_ms + 1e-3*{$run}.hold_current_na
+set wr_singlescale
+set wr_vecnames
+setscale interval_ms
+wrdata refresh_current.dat average_ua
 .endc
 .end

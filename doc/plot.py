@@ -138,8 +138,22 @@ def loop(runs, doc):
     save(fig, doc, "loop.png")
 
 
+def refresh(runs, doc):
+    fig, axis = figure()
+    for corner in CORNERS:
+        data = read(runs, corner, "refresh", "refresh_current.dat")
+        axis.loglog(data["interval_ms"], data["average_ua"], color=COLOURS[corner], label=corner)
+    axis.set_xlim(0.1, 10)
+    axis.set_xlabel("refresh interval (ms)")
+    axis.set_ylabel("average supply current (uA)")
+    title(axis, "Refresh mode, average current against interval, 2 pF", ALL_CORNERS)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    save(fig, doc, "refresh.png")
+
+
 def main(runs, doc):
-    for plot in (drift, wake, psrr, trim, loop):
+    for plot in (drift, wake, psrr, trim, loop, refresh):
         plot(runs, doc)
 
 

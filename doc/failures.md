@@ -308,3 +308,41 @@ expected, because the benches run the kit's continuous models, which have no suc
 figures in bg_hold's header are now taken with the same model files the benches use. The
 balance gives 1.02 um, S2 is two separate 0.55 um instances sharing the held-side strip, and
 the block run agrees with the derivation to 2 % (7.5 kOhm, 0.54 mV of droop).
+
+## Mismatch trim search in one deck
+
+The first DC version of the trim bench's mismatch search ran a second `op` after the co-simulated
+transient and branched on the sample with a netlist `.if`. The second analysis stopped the
+d_cosim instance ("VVP simulation has already run"), and the netlist `.if` broke the kit's own
+parameter expressions. The bench now runs one DC sweep of a code voltage that drives the trim
+pins through B-source multiplexers keyed on the kit's mismatch switch, and searches the levels
+with the tester comparator's rule in the control block. On samples 1 and 2 it gives the codes
+of the co-simulated search (11 and 19) and the same vref to the six digits printed.
+
+## Refresh bench clocked through the hold
+
+The first refresh bench gated a free-running 10 MHz pulse source with a B-source, and one run
+at tt took 11 min. The pulse's edges stay breakpoints while it is gated off, so the 1 ms hold
+was stepped at 50 ns whatever the maximum step. The clock is now two pulse sources with a
+pulse count each, one burst for the entry and one for the second refresh, and the run takes
+1.5 min. A reset run whose second burst overlapped the first summed the two into a level with
+no edges, and the controller stood still for 8 us.
+
+## Co-simulation time reversal at fast_hot
+
+At fast_hot the refresh bench logged "time reversal in Icarus Shim VPI" as en fell after each
+sample. ngspice had passed a time point to the co-simulated controller, rejected the analog
+step that followed, and gone back by 5 fs. The results were unchanged, but the log carries an
+error. With the controller's output delay at 1 ns in place of 100 ps, which is closer to a
+sky130_fd_sc_hd flop's clock-to-output delay anyway, the runs at every corner are clean.
+
+## Sampled noise over its budget
+
+The hold budget gives sampled noise 0.4 mV at 3 sigma, about 133 uV rms, from an estimate of
+120 uV for the core's noise up to the track bandwidth. With bg_hold in place, .noise of vref in
+track mode at tt gives 191 uV rms from 10 Hz to 10 MHz. The white floor of about 360 nV/rtHz
+above 10 kHz, up to the track pole, gives most of it, and the flicker part below 1 kHz gives
+about 50 uV. A run of the same deck with C_H at 20 pF gave 140 uV and at 40 pF 110 uV, so the
+line is met only with a hold capacitor of about 25 pF and track windows to match. C_H stays at
+10 pF for now. The hold rows close with room, since the largest held error measured is
+0.66 mV at fast_hot, and 0.66 + 3 x 0.19 = 1.23 mV is well inside 1 LSB.
