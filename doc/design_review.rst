@@ -4,11 +4,13 @@ Design review
 The plan was reviewed before any circuit was drawn up, again for three cases found later by
 reading the plan against the specification (S1 to S3), and a third time on the landed circuit
 with the short benches run at crossings outside the three corners (R1 to R4 and the minor
-points), and once more with bg_core and bg_trim extracted (R5). Every finding below is either closed by a change to the plan and a test that shows
-it, or listed as open. The last column names the bench and the row. Its figures are from
-the release run, ``signoff run --release signoff/grus_wake.toml`` on 2026-12-25 at commit
-d9e6167 (bg_core and bg_trim extracted, the other cells schematic), unless another run is
-named.
+points), and once more with bg_core and bg_trim extracted (R5). The refresh mode's plan was
+reviewed before it was built (H1 to H5), and the drawn core and the model once more (W1 and W2).
+Every finding below is either closed by a change to the plan and a test that shows it, or
+listed as open. The last column names the bench and the row. Its figures are from the release
+run, ``signoff run --release signoff/grus_wake.toml`` on 2026-12-25 at commit d9e6167 (bg_core
+and bg_trim extracted, the other cells schematic), and for H1 to H5, W1 and W2 from the CI run
+named in the README's results, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -103,14 +105,16 @@ named.
      - A search started together with enable takes its first decision before wake-up and
        ends 15 mV high.
      - High
-     - WAKE_CYCLES (200 cycles, 20 us at 10 MHz) hold code 16 before the first trial.
+     - WAKE_CYCLES hold code 16 before the first trial: 200 cycles (20 us at 10 MHz), now
+       230 cycles (23 us) with the hold switches in the output path.
      - The trim bench raises en and start together at every corner.
    * - S3
      - The tester's capacitance and input current are left out of the search: 20 pF gives
        2.6 us per step, and a 10 MOhm input shifts the result by 1.2 %.
      - High
-     - The tester connection is limited to 20 pF and 1 nA. SETTLE_CYCLES (120, 12 us) is
-       derived from 120 kOhm into 22 pF for an 8 LSB step to 0.1 LSB.
+     - The tester connection is limited to 20 pF and 1 nA. SETTLE_CYCLES was derived from
+       120 kOhm into 22 pF for an 8 LSB step to 0.1 LSB (120 cycles, 12 us), and again with
+       the hold switches' on-resistance at slow_cold in series (170 cycles, 17 us).
      - The trim bench loads vref with 20 pF and 1 nA during the search and measures the
        final error with the tester removed.
    * - R1
@@ -199,3 +203,70 @@ named.
      - Low
      - The README states the measured figure.
      - dnl bench ``lsb_mv``.
+   * - H1
+     - The hold switch first planned cannot hold. With the core off its source is at 0 V, and
+       a thick-oxide device leaks 530 pA at ff, 125 C, which droops the held node by 58 mV in
+       1 ms.
+     - High
+     - Two thin-oxide switches in series, their middle node pulled to vdd while open, so S2
+       has its gate 0.6 V below its source and only its held-side junction leaks. S2 is two
+       0.55 um fingers sharing that junction, from worst-case balancing of its on-resistance
+       at slow_cold against the leakage at fast_hot (derivation at the head of
+       cells/bg_hold.spice). C_H is 10 pF.
+     - locked row ``hold`` (2.45 mV, every corner) on the refresh bench, and the hold_block
+       bench at fast_hot, project row ``hold_droop`` (1.2 mV). Met: HOLD_ALL mV held error;
+       DROOP_FH mV of droop in 1 ms for bg_hold alone at fast_hot. The planted fault
+       ``hold_floating_middle`` (no pull-up on the middle node) fails row ``hold``.
+   * - H2
+     - The switches' on-resistance was left out of every time budget: the continuous
+       wake-up, the trim search's settling and the refresh's track.
+     - High
+     - TRACK_CYCLES (60), TRACK_FIRST_CYCLES (200), SETTLE_CYCLES (170) and trim_search's
+       WAKE_CYCLES (230) derived with S1 and S2 at slow_cold. The refresh bench also runs at
+       ss, 1.62 V, 125 C.
+     - wake, trim and every continuous row with bg_hold in the path; project row
+       ``hold_slow_hot``. Met: HOLD_SH mV at ss, 1.62 V, 125 C.
+   * - H3
+     - Mode changes taken on edges are lost: refresh_mode falling during entry or a refresh
+       leaves the sequencer in hold, and refresh_mode rising during a search or held through
+       reset leaves vref at 0 V while the microcontroller believes it held.
+     - High
+     - refresh_seq decides every transition on levels at the end of a step, latches
+       requests, and drives idle. A search starts only in continuous mode with refresh_mode
+       low.
+     - controller bench cases ``mode_fall_*`` in every state, ``mode_high_through_reset``,
+       ``mode_high_during_search``, ``mode_pulse_during_search``, ``start_in_refresh_mode``,
+       ``request_during_refresh`` and ``request_during_entry``. Met: 0 failures in 92 cases.
+       The planted fault ``sample_early`` fails row ``logic_bench``.
+   * - H4
+     - A reset during a hold returns to continuous with the switches closed onto a core that
+       is off, and vref falls to 0 V within 1 us.
+     - High
+     - Reset enters exit with en and hold_en high and sample low, and leaves after
+       WAKE_CYCLES + 1 cycles. rst_n must not come from the brown-out comparator (datasheet,
+       Refresh mode).
+     - reset test with a reset in every state (``reset.unknown_outputs``, 11 scenarios), ctrl
+       cases ``reset_in_*``, and project row ``hold_through_reset``: the refresh bench with a
+       reset 0.2, 1, 10, 100 and 900 us into the hold at tt. Met: RESET_TT mV.
+   * - H5
+     - No CI time was set aside. A hold written like the trim bench takes 55,000 steps, and
+       the 24 co-simulated trim runs already took most of the 30 min.
+     - High
+     - The hold runs with an explicit maximum step of 1 us and the clock in two bursts. The
+       20 mismatch trim searches run by one DC sweep in the deck with the tester comparator's
+       rule, and the co-simulated search stays at the three corners.
+     - CI on a clean clone, each configuration's time in the README. Met: CI_TIME min.
+   * - W1
+     - A short power-down overshoots: after en low for 10 to 150 ns vref peaked at 0.71 to
+       1.02 V, because the start-up never re-engaged while x was released from vdd.
+     - High
+     - W1_FIX
+     - wake bench with the off time swept from 10 ns to 1 us at every corner, project rows
+       ``wake_peak`` and ``wake_peak_crossings``. Met: W1_RESULT.
+   * - W2
+     - The loop and PSRR benches did not check that the start-up's flags sit at the rails
+       before their AC runs, so a flag left part-way would pass unseen.
+     - Medium
+     - Both benches check rel and hold within 10 mV of their rails on the operating point
+       and fail otherwise.
+     - loop and psrr benches at every corner. Met: W2_RESULT.

@@ -52,12 +52,12 @@ module grus_wake_model #(
 
     // Hold: C_H, tracking through the switches, S2's charge injection as it opens, and the
     // leakage droop of the held node, DROOP(T) = DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C).
-    // The droop default puts 6.8 pA of junction leakage into 12 pF at 125 C.
+    // The step and droop defaults are the model bench's fit of the bg_hold block runs at tt.
     parameter real C_HOLD_F         = 10.0e-12,
     parameter real TRACK_TAU_NS     = 1500.0,
-    parameter real HOLD_STEP_V      = -0.1e-3,
-    parameter real DROOP_27         = 6.4e-4,
-    parameter real DROOP_DOUBLING_C = 10.0,
+    parameter real HOLD_STEP_V      = -72.2e-6,
+    parameter real DROOP_27         = 1.987e-4,
+    parameter real DROOP_DOUBLING_C = 8.708,
 
     parameter real STEP_NS = 10.0
 ) (

@@ -148,6 +148,98 @@ The controller's figures come from the same release run.
 
 The flow and its constraints are described in doc/flow.md.
 
+## Refresh mode
+
+In refresh mode the core sleeps between short wake-ups while a hold capacitor keeps vref at its
+level, so the ADC reference buffer and the brown-out comparator still see 0.6 V and the average
+current falls to about half a microampere. bg_hold sits between the core's output vcore and the
+pin. Two series switches S1 and S2 connect them, and while both are open a small PMOS pulls
+their middle node to vdd, so S2's gate sits 0.6 V below its source and only its held-side
+junction leaks. C_H (cap_mim_m3_1, 10 pF at tt) hangs on vref with its bottom plate switched to
+vss by K. S2 is sized by worst-case balancing of its on-resistance at slow_cold against its
+junction leakage at fast_hot, and the derivation heads `cells/bg_hold.spice`. With hold_en low
+the switches are closed and K is open, so continuous operation sees only the switches'
+on-resistance (1.7 to 7.5 kOhm).
+
+| pin | block | direction | function |
+| --- | --- | --- | --- |
+| hold_en | grus_wake | in, vdd level | 1 attaches C_H and hands the switches to sample |
+| sample | grus_wake | in, vdd level | 1 closes the switches while hold_en is high |
+| refresh_mode | grus_wake_ctrl | in | 1 runs the refresh mode, read as a level |
+| refresh | grus_wake_ctrl | in | a rising edge requests a refresh, latched |
+| en_in | grus_wake_ctrl | in | enable in continuous mode |
+| en, hold_en, sample | grus_wake_ctrl | out | to the macro |
+| ready | grus_wake_ctrl | out | vref carries a completed track |
+| idle | grus_wake_ctrl | out | clk may stop |
+
+grus_wake_ctrl runs the mode on its 10 MHz clock. WAKE_CYCLES is 100 (10 us), TRACK_FIRST_CYCLES
+200 (20 us) and TRACK_CYCLES 60 (6 us). The track time constant at slow_cold is about 2.2 us, so
+the first track brings C_H from anywhere between 0 V and vdd to within 0.1 LSB and each later
+track takes a 1 LSB error to 0.1 LSB.
+
+| state | en | hold_en | sample | leaves for |
+| --- | --- | --- | --- | --- |
+| continuous | en_in | 0 | 0 | enter, while refresh_mode is high and no search is busy |
+| enter | 1 | 1 | 1 after WAKE_CYCLES | hold after TRACK_FIRST_CYCLES of sample, ready rises |
+| hold | 0 | 1 | 0 | refresh on a latched request, exit when refresh_mode is low |
+| refresh | 1 | 1 | 1 after WAKE_CYCLES | hold after TRACK_CYCLES of sample |
+| exit | 1 | 1, then 0 | 0 | enter or continuous after WAKE_CYCLES + 1 cycles |
+
+Enter and refresh end with one cycle of sample low and en high, so S2 opens while the core
+still drives it. Inside bg_hold the gates are phased from the close request so that S1 closes
+before S2 and S2 opens before S1 and before the pull-up acts, which keeps vdd away from the held
+node. A reset enters exit with en high, hold_en high and sample low, so vref stays held while
+the core wakes, and with refresh_mode still high the controller then enters again.
+
+The microcontroller must follow three rules:
+
+- The brown-out comparator is masked while ready is low. Attaching an empty C_H at entry pulls
+  vref down by up to C_H/(C_H + C_L) for about 20 us.
+- rst_n must not come from the brown-out comparator. The comparator would lose its reference
+  as it trips and could release the reset while vdd is still low.
+- A refresh is requested at least once per longest interval below. The clock may stop while
+  idle is high.
+
+The figures below come from `signoff sim signoff/grus_wake.toml refresh` and `hold_block` runs
+at each corner on 2026-12-25 (bg_core and bg_trim extracted, bg_hold and the other cells from
+their schematics). The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in
+bursts: entry, a 1 ms hold and a second refresh. The held error is the largest distance of vref
+from the core's settled level between the two sample openings, 1 ms apart.
+
+| figure | tt | slow_cold | fast_hot | ss, 1.62 V, 125 C | limit | unit |
+| --- | --- | --- | --- | --- | --- | --- |
+| held error over 1 ms | HOLD_TT | HOLD_SC | HOLD_FH | HOLD_SH | 2.45 | mV |
+| vref against settled level as ready rises | READY_TT | READY_SC | READY_FH | READY_SH | 2.45 | mV |
+| entry until ready | ENTRY_TT | ENTRY_SC | ENTRY_FH | ENTRY_SH | | us |
+| average supply current, 1 ms interval | CUR_TT | CUR_SC | CUR_FH | CUR_SH | 1 at tt | uA |
+| held error, reset 0.2 us to 900 us into the hold | RESET_TT | RESET_SC | RESET_FH | RESET_SH | 2.45 | mV |
+| bg_hold alone: droop over 1 ms | 0.0002 | 0.0001 | 0.54 | | 1.2 at fast_hot | mV |
+| bg_hold alone: step as S2 opens | -0.072 | -0.047 | -0.130 | | | mV |
+
+The average current is the charge of one refresh spread over the interval, plus the hold
+current. At tt one refresh takes CHARGE_TT nC and the hold draws HOLDI_TT nA, so an interval of
+T ms gives about CHARGE_TT/T uA.
+
+![average current against refresh interval](refresh.png)
+
+The longest interval that keeps 1 LSB follows from the droop rate of the bg_hold block runs,
+after the opening step and the 0.25 mV tracking budget. At 27 C and below the droop over 0.9 ms
+is below the 0.1 uV resolution of the run, so the interval is longer than a second and set by
+other parts of the system.
+
+| temperature | tt | slow_cold (ss, 1.62 V) | fast_hot (ff, 1.98 V) | unit |
+| --- | --- | --- | --- | --- |
+| 27 C and below | over 1000 | over 1000 | over 1000 | ms |
+| 85 C | 107 | 120 | 94 | ms |
+| 125 C | 4.3 | 4.8 | 3.8 | ms |
+
+Noise is an estimate from .noise at tt (`signoff sim signoff/grus_wake.toml noise`). In
+continuous operation the output noise density is 858 nV/rtHz at 1 kHz and the output noise from
+10 Hz to 100 kHz is 135 uV rms, both estimates from .noise. In track mode, with C_H attached,
+vref carries an estimated 191 uV rms from 10 Hz to 10 MHz, an estimate from .noise of what each
+sample freezes onto C_H. That is 0.57 mV at 3 sigma against the 0.4 mV the hold budget set
+aside, and it stays an open item.
+
 ## Real-number model
 
 `rtl/grus_wake_model.sv` models the reference for the microcontroller's simulations. Its ports
