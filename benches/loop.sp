@@ -35,7 +35,7 @@ set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
 optran 0 0 0 200n 20u 0
-save v(pg) v(pgm) v(va) v(vb) v(vref) vx#branch
+save v(pg) v(pgm) v(va) v(vb) v(vref) v(vdd) v(rel) v(hold) vx#branch
 save @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds]
 op
 if v(vref) < 0.45
@@ -44,6 +44,17 @@ if v(vref) < 0.45
 end
 if abs(v(va) - v(vb)) > 5m
   echo amplifier inputs not balanced at the operating point
+  quit 1
+end
+
+* Start-up released: a flag left part-way would half-short Rz and change the margin. Both
+* figures start at a failing value, so a node that cannot be read fails the bench.
+let rel_low_mv = 1000
+let hold_high_mv = 1000
+let rel_low_mv = 1000*(v(vdd) - v(rel))
+let hold_high_mv = 1000*v(hold)
+if rel_low_mv > 10 or hold_high_mv > 10
+  echo start-up flags not at the rails: rel $&rel_low_mv mV below vdd, hold $&hold_high_mv mV
   quit 1
 end
 let tail_headroom_mv = 1000*(@m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])

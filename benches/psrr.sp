@@ -20,10 +20,21 @@ set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
 optran 0 0 0 200n 20u 0
-save v(vref)
+save v(vref) v(vdd) v(xdut.rel) v(xdut.hold)
 op
 if v(vref) < 0.45
   echo reference not in its working state
+  quit 1
+end
+
+* Start-up released, flags at the rails. Both figures start at a failing value, so a node that
+* cannot be read fails the bench.
+let rel_low_mv = 1000
+let hold_high_mv = 1000
+let rel_low_mv = 1000*(v(vdd) - v(xdut.rel))
+let hold_high_mv = 1000*v(xdut.hold)
+if rel_low_mv > 10 or hold_high_mv > 10
+  echo start-up flags not at the rails: rel $&rel_low_mv mV below vdd, hold $&hold_high_mv mV
   quit 1
 end
 ac dec 10 10 10meg

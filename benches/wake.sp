@@ -1,4 +1,4 @@
-* Grus-Wake wake: enable to within 1 mV of the final output, from a settled power-down, 2 pF load
+* Grus-Wake wake: enable to within 1 mV of the final output, from a settled power-down and after power-downs of 10 ns to 1 us, 2 pF load
 
 .include $ROOT/cells/grus_wake.spice
 
@@ -14,67 +14,87 @@ rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
-* Enable at 2 us from a settled power-down, off again for 200 ns at 30 us
-ven enr 0 pwl(0 0 2u 0 2.003u {vdd} 30u {vdd} 30.003u 0 30.2u 0 30.203u {vdd})
+* Enable at 2 us from a settled power-down. From 14 us the enable falls every 13 us, for 10,
+* 20, 50, 100, 150, 200, 500 and 1000 ns, so every wake gets at least 12 us to settle.
+ven enr 0 pwl(0 0 2u 0 2.003u {vdd}
++ 14u {vdd} 14.003u 0 14.01u 0 14.013u {vdd}
++ 27u {vdd} 27.003u 0 27.02u 0 27.023u {vdd}
++ 40u {vdd} 40.003u 0 40.05u 0 40.053u {vdd}
++ 53u {vdd} 53.003u 0 53.1u 0 53.103u {vdd}
++ 66u {vdd} 66.003u 0 66.15u 0 66.153u {vdd}
++ 79u {vdd} 79.003u 0 79.2u 0 79.203u {vdd}
++ 92u {vdd} 92.003u 0 92.5u 0 92.503u {vdd}
++ 105u {vdd} 105.003u 0 106u 0 106.003u {vdd})
 ren enr en 1k
 cen en 0 50f
 
 .control
 set num_threads=1
 save v(vref)
-tran 10n 58u
-let last = length(time) - 1
-meas tran vfinal avg v(vref) from=26u to=29.9u
-meas tran vfinal2 avg v(vref) from=54u to=58u
-if vfinal < 0.45
-  echo reference did not reach its working state
-  quit 1
-end
 
-* Peak after each enable, for the downstream comparators
-meas tran vpeak1 max v(vref) from=2u to=29.9u
-meas tran vpeak2 max v(vref) from=30.2u to=58u
-let peak_v = vpeak1
-if vpeak2 > peak_v
-  let peak_v = vpeak2
-end
+* The maximum step lets the settled stretches pass quickly; edges and wake-ups still get
+* the steps they need.
+tran 10n 118u 0 40n
 
-* Last time outside 1 mV, first wake and the wake after 200 ns off
-let settle = 0
-let settle2 = 0
+* Enable edges, window ends and off times
+compose start values 2.003e-6 14.013e-6 27.023e-6 40.053e-6 53.103e-6 66.153e-6 79.203e-6 92.503e-6 106.003e-6
+compose stop values 14e-6 27e-6 40e-6 53e-6 66e-6 79e-6 92e-6 105e-6 118e-6
+compose off_ns values 0 10 20 50 100 150 200 500 1000
+
+let settle_worst = 0
+let peak_v = 0
 let k = 0
-while k <= last
-  if time[k] > 2u
-    if time[k] < 30u
-      if abs(v(vref)[k] - vfinal) > 1m
-        let settle = time[k] - 2.003u
-      end
-    end
+while k < 9
+  let t_on = start[k]
+  let t_end = stop[k]
+  let t_avg = t_end - 1.5e-6
+  let window = (time gt t_on) * (time lt t_end)
+
+  * Final output of this wake
+  * Each figure starts at a failing value, so a line that does not evaluate fails the deck
+  let vfinal = 0
+  let last = t_end
+  let peak = 10
+  let tail = (time ge t_avg) * (time le t_end)
+  let vfinal = mean(v(vref) * tail) / mean(tail)
+  if vfinal < 0.45
+    echo reference did not reach its working state after the wake at $&t_on s
+    quit 1
   end
-  if time[k] > 30.2u
-    if abs(v(vref)[k] - vfinal2) > 1m
-      let settle2 = time[k] - 30.203u
-    end
+
+  * Last time outside 1 mV, and the peak
+  let outside = abs(v(vref) - vfinal) gt 1m
+  let last = vecmax(time * window * outside)
+  let settle = last - t_on
+  if settle < 0
+    let settle = 0
+  end
+  if last > t_avg
+    echo no settling inside the window after the wake at $&t_on s
+    quit 1
+  end
+  let peak = vecmax(v(vref) * window)
+  if peak > peak_v
+    let peak_v = peak
+  end
+  if settle > settle_worst
+    let settle_worst = settle
+  end
+
+  let off = off_ns[k]
+  set off = "$&off"
+  let settle_us = 1e6*settle
+  if k = 0
+    echo from_off_us = $&settle_us
+  else
+    echo settle_off_{$off}ns_us = $&settle_us
+    echo peak_off_{$off}ns_v = $&peak
   end
   let k = k + 1
 end
-if settle > 23u
-  echo no settling inside the first window
-  quit 1
-end
-if settle2 > 23u
-  echo no settling inside the second window
-  quit 1
-end
-let settle_us = 1e6*settle
-let settle2_us = 1e6*settle2
-let worst_us = settle_us
-if settle2_us > worst_us
-  let worst_us = settle2_us
-end
-echo from_off_us = $&settle_us
-echo after_200ns_off_us = $&settle2_us
-echo settle_us = $&worst_us
+
+let settle_us = 1e6*settle_worst
+echo settle_us = $&settle_us
 echo peak_v = $&peak_v
 .endc
 .end

@@ -9,12 +9,40 @@
 *
 * While engaged, hold keeps the amplifier's x on its second-stage replica and shorts Rz, so the
 * release hands over a biased amplifier with no step on x.
+*
+* A power-down, once begun, lasts until lo is high. The internal enable on falls with en and
+* rises again only when en is high and lo shows that the core current has dropped under the
+* re-engage point, so every wake starts with the start-up engaged, as the first one does. With
+* the pin driving the power-down directly, a low of 10 to 150 ns left the core running, and the
+* re-enable released x from vdd with nothing holding it, so the kick through Cc drove vref to
+* 0.8 to 1.0 V. A low too short to set the latch (18 ns at fast_hot, 29 ns at slow_cold) is
+* ignored.
 
 .subckt bg_startup pg isense rel hold en en_b vdd vss
 
-* Enable inverter, long channel because it stays powered
-xmpe en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmne en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Power-down latch, long channel because it stays powered. up is set by en and cleared by
+* en low; with en high again it stays low until lo is high (det_b low).
+xmpe pin_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmne pin_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpk1 nl1 pin_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpk2 up down nl1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmpk3 up det_b nl1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnk1 up pin_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnk2 up down nl2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnk3 nl2 det_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpi down up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmni down up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Two buffer stages between the latch and its loads. When on itself drove the pg pull-up, a low
+* just under the set time (18.7 to 18.9 ns at fast_hot) dipped it to 0.36 V without setting
+* the latch; pg rose, the start-up fired with the core still running and vref peaked at 0.72 V.
+xmpb3 on down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnb3 on down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmpb4 en_b on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xmnb4 en_b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Power-down pull-up on pg
+xmpu pg on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sense resistor rsa, 43 units
 xrsa1 isense s1 vss bg_startup_leg5
@@ -48,7 +76,7 @@ xmnb1 det_b det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=
 xmpb2 lo det_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnb2 lo det_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Released flag, rel = en and not lo, and its complement hold
+* Released flag, rel = on and not lo, and its complement hold
 xmpr1 nr1 lo vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmpr2 rel en_b nr1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xmnr1 rel lo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -60,7 +88,7 @@ xmnh2 hold rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 * pull-down eases off as the sensed current nears the trip, and lo cuts it at the release.
 xmnl pg det npl vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmno npl lo npd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmnp npd en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnp npd on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Wire estimates until drawn
 cwdet det vss 5f
