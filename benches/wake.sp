@@ -19,16 +19,19 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 * Enable at 2 us from a settled power-down. From 14 us the enable falls every 13 us, for 10,
-* 20, 50, 100, 150, 200, 500 and 1000 ns, so every wake gets at least 12 us to settle.
+* 20, 30, 50, 100, 150, 200, 500 and 1000 ns, so every wake gets at least 12 us to settle. The
+* power-down latch in bg_startup ignores lows shorter than 14 to 30 ns, so 20 and 30 ns fall on
+* either side of it at some corners.
 ven enr 0 pwl(0 0 2u 0 2.003u {vdd}
 + 14u {vdd} 14.003u 0 14.01u 0 14.013u {vdd}
 + 27u {vdd} 27.003u 0 27.02u 0 27.023u {vdd}
-+ 40u {vdd} 40.003u 0 40.05u 0 40.053u {vdd}
-+ 53u {vdd} 53.003u 0 53.1u 0 53.103u {vdd}
-+ 66u {vdd} 66.003u 0 66.15u 0 66.153u {vdd}
-+ 79u {vdd} 79.003u 0 79.2u 0 79.203u {vdd}
-+ 92u {vdd} 92.003u 0 92.5u 0 92.503u {vdd}
-+ 105u {vdd} 105.003u 0 106u 0 106.003u {vdd})
++ 40u {vdd} 40.003u 0 40.03u 0 40.033u {vdd}
++ 53u {vdd} 53.003u 0 53.05u 0 53.053u {vdd}
++ 66u {vdd} 66.003u 0 66.1u 0 66.103u {vdd}
++ 79u {vdd} 79.003u 0 79.15u 0 79.153u {vdd}
++ 92u {vdd} 92.003u 0 92.2u 0 92.203u {vdd}
++ 105u {vdd} 105.003u 0 105.5u 0 105.503u {vdd}
++ 118u {vdd} 118.003u 0 119u 0 119.003u {vdd})
 ren enr en 1k
 cen en 0 50f
 
@@ -38,21 +41,28 @@ save v(vref)
 
 * The maximum step lets the settled stretches pass quickly; edges and wake-ups still get
 * the steps they need.
-tran 10n 118u 0 40n
+tran 10n 131u 0 40n
 
 * Enable edges, window ends and off times
-compose start values 2.003e-6 14.013e-6 27.023e-6 40.053e-6 53.103e-6 66.153e-6 79.203e-6 92.503e-6 106.003e-6
-compose stop values 14e-6 27e-6 40e-6 53e-6 66e-6 79e-6 92e-6 105e-6 118e-6
-compose off_ns values 0 10 20 50 100 150 200 500 1000
+compose start values 2.003e-6 14.013e-6 27.023e-6 40.033e-6 53.053e-6 66.103e-6 79.153e-6 92.203e-6 105.503e-6 119.003e-6
+compose stop values 14e-6 27e-6 40e-6 53e-6 66e-6 79e-6 92e-6 105e-6 118e-6 131e-6
+compose off_ns values 0 10 20 30 50 100 150 200 500 1000
 
 let settle_worst = 0
 let peak_v = 0
 let k = 0
-while k < 9
+while k < 10
   let t_on = start[k]
   let t_end = stop[k]
   let t_avg = t_end - 1.5e-6
   let window = (time gt t_on) * (time lt t_end)
+
+  * The peak is taken from the falling edge, so a rise while en is low counts too
+  let t_fall = t_on
+  if k > 0
+    let t_fall = stop[k-1]
+  end
+  let peak_window = (time gt t_fall) * (time lt t_end)
 
   * Final output of this wake
   * Each figure starts at a failing value, so a line that does not evaluate fails the deck
@@ -77,7 +87,7 @@ while k < 9
     echo no settling inside the window after the wake at $&t_on s
     quit 1
   end
-  let peak = vecmax(v(vref) * window)
+  let peak = vecmax(v(vref) * peak_window)
   if peak > peak_v
     let peak_v = peak
   end
@@ -89,7 +99,9 @@ while k < 9
   set off = "$&off"
   let settle_us = 1e6*settle
   if k = 0
+    let dip_mv = -1000*vecmin(v(vref) * window)
     echo from_off_us = $&settle_us
+    echo dip_mv = $&dip_mv
   else
     echo settle_off_{$off}ns_us = $&settle_us
     echo peak_off_{$off}ns_v = $&peak

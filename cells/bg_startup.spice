@@ -10,18 +10,16 @@
 * While engaged, hold keeps the amplifier's x on its second-stage replica and shorts Rz, so the
 * release hands over a biased amplifier with no step on x.
 *
-* A power-down, once begun, lasts until lo is high. The internal enable on falls with en and
-* rises again only when en is high and lo shows that the core current has dropped under the
-* re-engage point, so every wake starts with the start-up engaged, as the first one does. With
-* the pin driving the power-down directly, a low of 10 to 150 ns left the core running, and the
-* re-enable released x from vdd with nothing holding it, so the kick through Cc drove vref to
-* 0.8 to 1.0 V. A low too short to set the latch (18 ns at fast_hot, 29 ns at slow_cold) is
-* ignored.
+* A power-down, once begun, lasts until the start-up has re-engaged. The internal enable on
+* falls with en and rises again only when en is high and lo shows the core current under the
+* re-engage point, so every wake starts with the start-up engaged, as the first one does. A low
+* too short to set the latch (13.5 ns at ff, 1.98 V, -40 C, 29.3 ns at slow_cold) leaves on high
+* and the core untouched.
 
 .subckt bg_startup pg isense rel hold en en_b vdd vss
 
-* Power-down latch, long channel because it stays powered. up is set by en and cleared by
-* en low; with en high again it stays low until lo is high (det_b low).
+* Power-down latch. en low clears up at once. With en high again, up rises only once det_b is
+* low and then holds itself through down. Long channel because it stays powered.
 xmpe pin_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmne pin_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpk1 nl1 pin_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -41,7 +39,7 @@ xmnb3 on down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42
 xmpb4 en_b on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnb4 en_b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Power-down pull-up on pg
+* Power-down pull-up on pg, moved here from bg_mirror so that it follows on
 xmpu pg on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Sense resistor rsa, 43 units
