@@ -63,6 +63,8 @@ if rel_low_mv > 10 or hold_high_mv > 10
   echo start-up flags not at the rails: rel $&rel_low_mv mV below vdd, hold $&hold_high_mv mV
   quit 1
 end
+echo rel_low_mv = $&rel_low_mv
+echo hold_high_mv = $&hold_high_mv
 let tail_headroom_mv = 1000*(@m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
 echo tail_headroom_mv = $&tail_headroom_mv
 let offset_mv = 1000*(v(vb) - v(va))

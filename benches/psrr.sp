@@ -41,6 +41,12 @@ if rel_low_mv > 10 or hold_high_mv > 10
   echo start-up flags not at the rails: rel $&rel_low_mv mV below vdd, hold $&hold_high_mv mV
   quit 1
 end
+echo rel_low_mv = $&rel_low_mv
+echo hold_high_mv = $&hold_high_mv
+
+* Near 1.9 MHz the loop's leftover supply feed through the mirror and amplifier meets the supply
+* coupled into the trim string by the gates of its on switches, at equal size and opposite phase,
+* which gives a narrow peak in rejection there (it goes when bg_trim's supply is held quiet).
 ac dec 10 10 10meg
 let rejection = -db(v(vref))
 meas ac db_10k find rejection at=10k

@@ -62,15 +62,18 @@ xmzn z hold out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xmzp z rel out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Power-down: x to vdd so the second stage stays off, bias to vss. en_b is bg_startup's
-* internal power-down, which outlasts a short low on en, so en has no device here.
+* internal power-down, which outlasts a short low on en, so en has no device here. The local
+* inverter is long because it stays powered.
 xmpo on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmno on en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpx x on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Power-down: x shorted to pg, so Cc is empty when the start-up takes over, as after a long
-* power-down. A power-down of 50 to 150 ns leaves pg part-way up while x is already at vdd,
-* and with the working voltage still on Cc the second stage stayed off at the next wake, pg
-* fell unopposed and vref peaked at 0.74 V at slow_cold.
+* Power-down: x shorted to pg, so Cc loses the working voltage before the start-up takes over,
+* as after a long power-down. Without it, vref peaked at 0.64 V after 50 to 150 ns off at
+* slow_cold (0.60 V with it), and after 100 ns off Cc still held 0.42 V of its 0.48 V when on
+* rose. Both halves are needed because x and pg pass mid-rail while they rise. Small ones are
+* enough, because the wake cannot begin before lo rises (165 ns after en falls at slow_cold),
+* and by the time on rises Cc is down to 0.13 V.
 xmsp x on out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmsn x en_b out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnbd ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

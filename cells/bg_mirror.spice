@@ -14,6 +14,13 @@ xmp1 va   pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 
 xmp2 vb   pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
 xmp3 vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
 
+* vref dips 4 to 11 mV below vss for about 0.4 us after enable, before MP3 conducts. While the
+* start-up pulls pg down from vdd, MP3's forming channel draws part of its charge (about 0.2 pF
+* worth) from the drain, and vref has only R3 and the trim string to vss. A 0.2 pF capacitor
+* from the inverse of pg onto vref cancelled it in a copy (10.9 mV to 0.04 mV at ff, 1.98 V,
+* -40 C). It is left in, because it forward-biases no junction and sits far below anything that
+* reads vref.
+
 * Amplifier bias, about 1 uA. The 40-unit source resistor drops 0.19 V, which cuts the gm/I
 * that pg sees through the bias into the amplifier's sink.
 xmpb ibias pg sbias vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6

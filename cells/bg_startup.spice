@@ -13,8 +13,8 @@
 * A power-down, once begun, lasts until the start-up has re-engaged. The internal enable on
 * falls with en and rises again only when en is high and lo shows the core current under the
 * re-engage point, so every wake starts with the start-up engaged, as the first one does. A low
-* too short to set the latch (13.5 ns at ff, 1.98 V, -40 C, 29.3 ns at slow_cold) leaves on high
-* and the core untouched.
+* too short to set the latch (13.5 ns at ff, 1.98 V, -40 C, 18.4 ns at fast_hot, 29.3 ns at
+* slow_cold) leaves on high and the core untouched.
 
 .subckt bg_startup pg isense rel hold en en_b vdd vss
 
@@ -31,9 +31,9 @@ xmnk3 nl2 det_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.
 xmpi down up vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmni down up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Two buffer stages between the latch and its loads. When on itself drove the pg pull-up, a low
-* just under the set time (18.7 to 18.9 ns at fast_hot) dipped it to 0.36 V without setting
-* the latch; pg rose, the start-up fired with the core still running and vref peaked at 0.72 V.
+* Two buffer stages between the latch and its loads. With on and en_b taken from the latch's own
+* nodes, a low of 18.7 to 18.9 ns at fast_hot dipped on to 0.34 to 0.38 V without setting the
+* latch, the pull-ups half conducted and vref peaked at 0.69 to 0.71 V.
 xmpb3 on down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnb3 on down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpb4 en_b on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
