@@ -37,6 +37,10 @@ The benches drive en and the trim pins from vdd-level sources through 1 kOhm wit
 few ns. vref is a high-impedance output (about 115 kOhm to vss at mid code), so it must only see
 gates, and the tester connection must be removed after trim.
 
+A power-down, once begun, lasts until the start-up has re-engaged, so every wake starts as from
+a settled power-down whatever the length of the low on en. A low shorter than 13.5 ns (ff,
+1.98 V, -40 C) to 29.3 ns (slow_cold) is ignored. The wake bench tries lows from 10 ns to 1 us.
+
 ## Electrical characteristics
 
 Every figure below comes from one run, `signoff run --release signoff/grus_wake.toml` on
@@ -104,11 +108,13 @@ phase margin), the two agree to the digits shown.
 The level at codes 0, 16 and 31 peaks between 25 and 30 C, as a Banba core should, and the
 three curves run parallel because every resistor is of the one unit. After enable, vref stays
 near 0 V for 0.6 to 1.0 us while the start-up acts, rises with a kink near 0.4 V where the
-amplifier takes over, and approaches its level with no overshoot. A dip of about 5 mV below 0 V
-follows the enable edge; it was not looked into. PSRR is 64 to 73 dB at low frequency, falls
+amplifier takes over, and approaches its level with no overshoot. A dip of 4 to 11 mV below 0 V
+follows the enable edge, because MP3's channel draws part of its charge from vref as the
+start-up pulls pg down, before MP3 conducts. PSRR is 64 to 73 dB at low frequency, falls
 above about 2 kHz, and reaches its lowest, about 20 dB, near 3 MHz at tt and slow_cold and near
-0.8 MHz at fast_hot. The narrow peak near 1.9 MHz at tt and slow_cold depends on the frequency
-resolution of the plot deck and was not looked into either.
+0.8 MHz at fast_hot. The narrow peak near 1.9 MHz at tt and slow_cold is a cancellation. There the
+loop's leftover supply feed meets the supply that the gates of the on trim switches couple
+into the string, at equal size and opposite phase.
 
 ## Trim
 
