@@ -19,9 +19,9 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 * Enable at 2 us from a settled power-down. From 14 us the enable falls every 13 us, for 10,
-* 20, 30, 50, 100, 150, 200, 500 and 1000 ns, so every wake gets at least 12 us to settle. The
-* power-down latch in bg_startup ignores lows shorter than 14 to 30 ns, so 20 and 30 ns fall on
-* either side of it at some corners.
+* 20, 30, 50, 100, 150, 200, 500 and 1000 ns, so every wake gets at least 12 us to settle.
+* bg_startup ignores lows shorter than 13.5 to 34 ns, so 20, 30 and 50 ns fall on either side
+* of that at some corners.
 ven enr 0 pwl(0 0 2u 0 2.003u {vdd}
 + 14u {vdd} 14.003u 0 14.01u 0 14.013u {vdd}
 + 27u {vdd} 27.003u 0 27.02u 0 27.023u {vdd}

@@ -13,8 +13,8 @@
 * A power-down, once begun, lasts until the start-up has re-engaged. The internal enable on
 * falls with en and rises again only when en is high and lo shows the core current under the
 * re-engage point, so every wake starts with the start-up engaged, as the first one does. A low
-* too short to set the latch (13.5 ns at ff, 1.98 V, -40 C, 18.4 ns at fast_hot, 29.3 ns at
-* slow_cold) leaves on high and the core untouched.
+* too short to set the latch leaves on high and the core untouched. The latch sets from 13.5 ns
+* at ff, 1.98 V, -40 C, 18.4 ns at fast_hot, 29.3 ns at slow_cold and 34 ns at ss, 1.62 V, 125 C.
 
 .subckt bg_startup pg isense rel hold en en_b vdd vss
 

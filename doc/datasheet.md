@@ -39,7 +39,8 @@ gates, and the tester connection must be removed after trim.
 
 A power-down, once begun, lasts until the start-up has re-engaged, so every wake starts as from
 a settled power-down whatever the length of the low on en. A low shorter than 13.5 ns (ff,
-1.98 V, -40 C) to 29.3 ns (slow_cold) is ignored. The wake bench tries lows from 10 ns to 1 us.
+1.98 V, -40 C) to 34 ns (ss, high resistors, 1.62 V, 125 C) is ignored. The wake bench tries
+lows from 10 ns to 1 us.
 
 ## Electrical characteristics
 

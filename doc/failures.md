@@ -313,20 +313,21 @@ the block run agrees with the derivation to 2 % (7.5 kOhm, 0.54 mV of droop).
 
 With the reference settled and en low for 10 to 150 ns, vref peaked at 0.77 to 0.83 V at tt,
 0.75 to 0.77 V at fast_hot and 0.71 to 1.02 V at slow_cold, against the 0.66 V of row
-wake_peak. The wake bench of the time tried only 200 ns off, after which the core is fully down.
-en drove the power-down directly, so a short low sent x to vdd, ibias to vss and pg up without
-bringing the core current under the start-up's re-engage point. At the re-enable the start-up
-stayed released, nothing held x on its replica, and x falling from vdd kicked pg down through
-Cc as in "Wake-up overshoot from the Miller kick" above.
+wake_peak. The wake bench of the time tried only 200 ns off, after which the core is fully
+down. en drove the power-down directly, so a short low sent x to vdd, ibias to vss and pg up
+without bringing the core current under the start-up's re-engage point. At the re-enable the
+start-up stayed released, nothing held x on its replica, and x falling from vdd kicked pg down
+through Cc as in "Wake-up overshoot from the Miller kick" above.
 
 bg_startup now holds a power-down latch. Its internal enable (on and en_b) falls with en and
 rises again only when en is high and lo shows the current under the re-engage point, so every
 wake starts with the start-up engaged. A low shorter than the latch's set time (13.5 ns at ff,
-1.98 V, -40 C, 18.4 ns at fast_hot, 29.3 ns at slow_cold) leaves the core untouched. The pg
-pull-up moved from bg_mirror into bg_startup, and bg_amp's power-down switches take en_b. The
-wake bench now sweeps the off time from 10 ns to 1 us at every corner and crossing, and the
-highest peak is 0.616 V. Off times stepped by 0.25 ps across the set time at ff, 1.98 V, -40 C
-and by 5 ps at slow_cold gave either an untouched output or a full wake with the same peak.
+1.98 V, -40 C, 18.4 ns at fast_hot, 29.3 ns at slow_cold, 34 ns at ss, 1.62 V, 125 C) leaves
+the core untouched. The pg pull-up moved from bg_mirror into bg_startup, and bg_amp's power-
+down switches take en_b. The wake bench now sweeps the off time from 10 ns to 1 us at every
+corner and crossing, and the highest peak is 0.616 V. Off times stepped by 0.25 ps across the
+set time at ff, 1.98 V, -40 C and by 5 ps at slow_cold gave either an untouched output or a
+full wake with the same peak.
 
 ## Pull-up glitch just under the latch's set time
 
@@ -339,6 +340,6 @@ Two inverters now buffer the latch, and a low just under the set time leaves on 
 
 With the latch in place but only x pulled to vdd during the power-down, vref peaked at 0.64 V
 after 50 to 150 ns off at slow_cold. After 100 ns off, Cc still held 0.42 V of its 0.48 V
-working voltage when on rose again. bg_amp now also shorts x to pg through a small transmission gate
-while powered down, as a long power-down would leave them. Cc is then down to 0.13 V when on
-rises, and the same wakes peak at 0.604 V.
+working voltage when on rose again. bg_amp now also shorts x to pg through a small transmission
+gate while powered down, as a long power-down would leave them. Cc is then down to 0.13 V when
+on rises, and the same wakes peak at 0.604 V.
