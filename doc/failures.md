@@ -323,10 +323,10 @@ bg_startup now holds a power-down latch. Its internal enable (on and en_b) falls
 rises again only when en is high and lo shows the current under the re-engage point, so every
 wake starts with the start-up engaged. A low shorter than the latch's set time (13.5 ns at ff,
 1.98 V, -40 C, 18.4 ns at fast_hot, 29.3 ns at slow_cold, 34 ns at ss, 1.62 V, 125 C) leaves
-the core untouched. The pg pull-up moved from bg_mirror into bg_startup, and bg_amp's power-
-down switches take en_b. The wake bench now sweeps the off time from 10 ns to 1 us at every
-corner and crossing, and the highest peak is 0.616 V. Off times stepped by 0.25 ps across the
-set time at ff, 1.98 V, -40 C and by 5 ps at slow_cold gave either an untouched output or a
+the core untouched. The pg pull-up moved from bg_mirror into bg_startup, and bg_amp's
+power-down switches take en_b. The wake bench now sweeps the off time from 10 ns to 1 us at
+every corner and crossing, and the highest peak is 0.616 V. Off times stepped by 0.25 ps across
+the set time at ff, 1.98 V, -40 C and by 5 ps at slow_cold gave either an untouched output or a
 full wake with the same peak.
 
 ## Pull-up glitch just under the latch's set time
