@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn up, again for three cases found later by
 reading the plan against the specification (S1 to S3), and a third time on the landed circuit
 with the short benches run at crossings outside the three corners (R1 to R4 and the minor
-points), and once more with bg_core and bg_trim extracted (R5). Every finding below is either closed by a change to the plan and a test that shows
-it, or listed as open. The last column names the bench and the row. Its figures are from
+points), and once more with bg_core and bg_trim extracted (R5). A last round covered short
+power-downs and the start-up's flags (W1, W2). Every finding below is either closed by a
+change to the plan and a test that shows it, or listed as open. The last column names the bench and the row. Its figures are from
 the release run, ``signoff run --release signoff/grus_wake.toml`` on 2026-12-25 at commit
 d9e6167 (bg_core and bg_trim extracted, the other cells schematic), unless another run is
 named.
@@ -173,6 +174,29 @@ named.
        ``startup_mismatch_tt_cold`` (20 samples each), ``wake_peak``, ``wake_peak_crossings``
        and ``phase_margin_fast_cold``. Met: one engagement at every corner and crossing,
        0.588 to 0.616 V on the 40 samples.
+   * - W1
+     - A short power-down overshoots. With the reference settled and en low for 10 to 150 ns,
+       vref peaks at 0.71 to 1.02 V, worst at slow_cold, because the core current does not
+       fall far enough for the start-up to re-engage and the re-enable kicks pg down through
+       Cc.
+     - High
+     - A power-down latch in bg_startup. The internal enable falls with en and rises only
+       when en is high and the detector shows the current under the re-engage point, so
+       every wake starts with the start-up engaged. bg_amp shorts x to pg while powered down
+       (Design failures, Overshoot after a short power-down).
+     - wake bench with the off time swept over 10, 20, 30, 50, 100, 150, 200, 500 and
+       1000 ns, rows ``wake_peak``, ``wake_peak_crossings``, ``wake`` and ``wake_slow_hot``
+       (``signoff sim``, schematic cells with bg_core and bg_trim extracted). Met: peak
+       0.604 to 0.617 V, settling 2.0 to 4.5 us.
+   * - W2
+     - The loop and PSRR benches do not check that the start-up's flags sit at the rails. A
+       flag left part-way would half-short Rz and change the margin.
+     - Medium
+     - Both benches check rel and hold on the transient's operating point before the AC runs
+       and fail when either is more than 10 mV off its rail.
+     - loop and psrr benches print ``rel_low_mv`` and ``hold_high_mv``. Met: under 0.1 mV at
+       every corner. A copy with hold pulled 33 mV off vss, or rel 200 to 270 mV off vdd,
+       fails both benches.
    * - M1
      - bg_mirror's degeneration resistors have their body on vdd.
      - Low
