@@ -33,7 +33,8 @@ xmni down up vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 
 
 * Two buffer stages between the latch and its loads. With on and en_b taken from the latch's own
 * nodes, a low of 18.7 to 18.9 ns at fast_hot dipped on to 0.34 to 0.38 V without setting the
-* latch, the pull-ups half conducted and vref peaked at 0.69 to 0.71 V.
+* latch, the pull-ups half conducted and vref peaked at 0.69 to 0.71 V. Long channel like the
+* latch.
 xmpb3 on down vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnb3 on down vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpb4 en_b on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.24 as=0.24 pd=2.26 ps=2.26

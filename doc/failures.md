@@ -327,7 +327,8 @@ the core untouched. The pg pull-up moved from bg_mirror into bg_startup, and bg_
 power-down switches take en_b. The wake bench now sweeps the off time from 10 ns to 1 us at
 every corner and crossing, and the highest peak is 0.616 V. Off times stepped by 0.25 ps across
 the set time at ff, 1.98 V, -40 C and by 5 ps at slow_cold gave either an untouched output or a
-full wake with the same peak.
+full wake with the same peak. Lows of 20 to 200 ns placed 0.3 to 2 us into a wake, at slow_cold
+and at ff, 1.98 V, -40 C, peak at 0.615 V and settle within 5.6 us of the first enable.
 
 ## Pull-up glitch just under the latch's set time
 
