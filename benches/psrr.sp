@@ -24,12 +24,29 @@ set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
 optran 0 0 0 200n 20u 0
-save v(vref)
+save v(vref) v(vdd) v(xdut.rel) v(xdut.hold)
 op
 if v(vref) < 0.45
   echo reference not in its working state
   quit 1
 end
+
+* Start-up released, flags at the rails. Both figures start at a failing value, so a node that
+* cannot be read fails the bench.
+let rel_low_mv = 1000
+let hold_high_mv = 1000
+let rel_low_mv = 1000*(v(vdd) - v(xdut.rel))
+let hold_high_mv = 1000*v(xdut.hold)
+if rel_low_mv > 10 or hold_high_mv > 10
+  echo start-up flags not at the rails: rel $&rel_low_mv mV below vdd, hold $&hold_high_mv mV
+  quit 1
+end
+echo rel_low_mv = $&rel_low_mv
+echo hold_high_mv = $&hold_high_mv
+
+* Near 1.9 MHz the loop's leftover supply feed through the mirror and amplifier meets the supply
+* coupled into the trim string by the gates of its on switches, at equal size and opposite phase,
+* which gives a narrow peak in rejection there (it goes when bg_trim's supply is held quiet).
 ac dec 10 10 10meg
 let rejection = -db(v(vref))
 meas ac db_10k find rejection at=10k

@@ -177,6 +177,29 @@ named in the README's results, unless another run is named.
        ``startup_mismatch_tt_cold`` (20 samples each), ``wake_peak``, ``wake_peak_crossings``
        and ``phase_margin_fast_cold``. Met: one engagement at every corner and crossing,
        0.588 to 0.616 V on the 40 samples.
+   * - W1
+     - A short power-down overshoots. With the reference settled and en low for 10 to 150 ns,
+       vref peaks at 0.71 to 1.02 V, worst at slow_cold, because the core current does not
+       fall far enough for the start-up to re-engage and the re-enable kicks pg down through
+       Cc.
+     - High
+     - A power-down latch in bg_startup. The internal enable falls with en and rises only
+       when en is high and the detector shows the current under the re-engage point, so
+       every wake starts with the start-up engaged. bg_amp shorts x to pg while powered down
+       (Design failures, Overshoot after a short power-down).
+     - wake bench with the off time swept over 10, 20, 30, 50, 100, 150, 200, 500 and
+       1000 ns, rows ``wake_peak``, ``wake_peak_crossings``, ``wake`` and ``wake_slow_hot``
+       (``signoff sim``, schematic cells with bg_core and bg_trim extracted). Met: peak
+       0.604 to 0.617 V, settling 2.0 to 4.5 us.
+   * - W2
+     - The loop and PSRR benches do not check that the start-up's flags sit at the rails. A
+       flag left part-way would half-short Rz and change the margin.
+     - Medium
+     - Both benches check rel and hold on the transient's operating point before the AC runs
+       and fail when either is more than 10 mV off its rail.
+     - loop and psrr benches print ``rel_low_mv`` and ``hold_high_mv``. Met: under 0.1 mV at
+       every corner. A copy with hold pulled 33 mV off vss, or rel 200 to 270 mV off vdd,
+       fails both benches.
    * - M1
      - bg_mirror's degeneration resistors have their body on vdd.
      - Low
@@ -256,17 +279,3 @@ named in the README's results, unless another run is named.
        20 mismatch trim searches run by one DC sweep in the deck with the tester comparator's
        rule, and the co-simulated search stays at the three corners.
      - CI on a clean clone, each configuration's time in the README. Met: CI_TIME min.
-   * - W1
-     - A short power-down overshoots: after en low for 10 to 150 ns vref peaked at 0.71 to
-       1.02 V, because the start-up never re-engaged while x was released from vdd.
-     - High
-     - W1_FIX
-     - wake bench with the off time swept from 10 ns to 1 us at every corner, project rows
-       ``wake_peak`` and ``wake_peak_crossings``. Met: W1_RESULT.
-   * - W2
-     - The loop and PSRR benches did not check that the start-up's flags sit at the rails
-       before their AC runs, so a flag left part-way would pass unseen.
-     - Medium
-     - Both benches check rel and hold within 10 mV of their rails on the operating point
-       and fail otherwise.
-     - loop and psrr benches at every corner. Met: W2_RESULT.
