@@ -2,7 +2,7 @@
 
 CONFIG   := signoff/grus_wake.toml
 CORNER   ?= tt
-BENCHES  := trim drift dnl wake supply psrr loop startup hold_block
+BENCHES  := trim drift dnl wake supply psrr loop startup hold_block refresh noise
 
 .PHONY: all rtl ctrl reset layout plot plots crossings test trim lock flow check $(addprefix bench-,$(BENCHES)) clean
 
