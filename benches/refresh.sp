@@ -13,20 +13,23 @@ vsup vdd 0 {vdd}
 xdut vdd 0 en hold_en sample trim4 trim3 trim2 trim1 trim0 vref grus_wake
 cload vref 0 2p
 
-* 10 MHz clock in two bursts with 3 ns edges, so the hold runs without clock edges: entry, then
-* the second refresh (or the reset)
+* Every controller input switches in 0.5 ns, under the controller's 1 ns output delay, so
+* d_cosim never cuts an analog step short (see the trim bench)
+
+* 10 MHz clock in two bursts, so the hold runs without clock edges: entry, then the second
+* refresh (or the reset)
 .param t_burst = {reset_after > 0 ? max(t_reset - 0.95u, 50.1u) : 1025.05u}
-vclock1 clk clock2 pulse(0 {vdd} 50n 3n 3n 47n 100n 500)
-vclock2 clock2 0 pulse(0 {vdd} {t_burst} 3n 3n 47n 100n 500)
+vclock1 clk clock2 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n 500)
+vclock2 clock2 0 pulse(0 {vdd} {t_burst} 0.5n 0.5n 49.5n 100n 500)
 
 * Microcontroller pins: reset released at 0.5 us, refresh mode from 12 us, one refresh request
 * 1 ms after the first (or the reset)
-vrst rst_a 0 pwl(0 0 500n 0 503n {vdd})
-vrst2 rst_b 0 pwl(0 0 500n 0 503n {vdd} {t_reset} {vdd} {t_reset + 3n} 0 {t_reset + 300n} 0
-+ {t_reset + 303n} {vdd})
+vrst rst_a 0 pwl(0 0 500n 0 500.5n {vdd})
+vrst2 rst_b 0 pwl(0 0 500n 0 500.5n {vdd} {t_reset} {vdd} {t_reset + 0.5n} 0 {t_reset + 300n} 0
++ {t_reset + 300.5n} {vdd})
 brst rst_n 0 v = v(reset_case) > 0.5 ? v(rst_b) : v(rst_a)
-vmode refresh_mode 0 pwl(0 0 12u 0 12.003u {vdd})
-vreq refresh 0 pwl(0 0 1026.51u 0 1026.513u {vdd} 1026.71u {vdd} 1026.713u 0)
+vmode refresh_mode 0 pwl(0 0 12u 0 12.0005u {vdd})
+vreq refresh 0 pwl(0 0 1026.51u 0 1026.5105u {vdd} 1026.71u {vdd} 1026.7105u 0)
 ven_in en_in 0 0
 ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d] logic_in
 .model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p

@@ -20,12 +20,16 @@ ctester tnode 0 20p
 * Kit's mismatch switch, 1 in a mismatch sample
 vmismatch mismatch 0 {MC_MM_SWITCH}
 
-* Controller pins, 10 MHz clock with 3 ns edges, virgin part (stored code 0), enable raised
+* Controller pins, 10 MHz clock, virgin part (stored code 0), enable raised
 * together with start
 ven enr 0 pwl(0 0 1u 0 1.003u {vdd})
-vclk clk 0 pulse(0 {vdd} 50n 3n 3n 47n 100n)
-vrst rst_n 0 pwl(0 0 500n 0 503n {vdd})
-vstart start 0 pwl(0 0 1u 0 1.003u {vdd})
+* The controller's inputs switch in 0.5 ns, under its 1 ns output delay. An output then never
+* lands more than a delay before the end of the analog step that carried its input, so d_cosim
+* never cuts a step short, and a cut step that ngspice rejects would send the controller back
+* in time.
+vclk clk 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
+vrst rst_n 0 pwl(0 0 500n 0 500.5n {vdd})
+vstart start 0 pwl(0 0 1u 0 1.0005u {vdd})
 ain [clk rst_n start] [clk_d rst_d start_d] logic_in
 .model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
 
@@ -36,7 +40,7 @@ acmp [tnode] [cmp_d] tester_comparator
 * trim_search in Icarus
 atrim [clk_d rst_d start_d cmp_d zero_d zero_d zero_d zero_d zero_d]
 + [trim4_d trim3_d trim2_d trim1_d trim0_d busy_d done_d] trim_search
-.model trim_search d_cosim simulation="ivlng" delay=100p
+.model trim_search d_cosim simulation="ivlng" delay=1n
 + sim_args=["$ROOT/build/rtl/trim_search.vvp"]
 azero zero_d digital_zero
 .model digital_zero d_pulldown

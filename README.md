@@ -14,22 +14,39 @@ At enable the start-up pulls the PMOS gate line pg down until a copy of the core
 its trip. Meanwhile the amplifier's first-stage output is held on a replica of its second stage
 that carries the sink current, and a five-fold copy of the amplifier's bias branch charges the
 bias node, so the amplifier takes over at its working point with its bias in place: the
-start-up engages once and the output does not overshoot (at most 0.66 V is asked).
+start-up engages once and the output does not overshoot (at most 0.66 V is asked). A low on en
+longer than 13.5 to 34 ns (over the corners and crossings) starts a full power-down, which lasts
+until the start-up has re-engaged, so the next wake begins like the first. A shorter low is
+ignored.
+
+In refresh mode the core sleeps between wake-ups while bg_hold keeps vref on a 10 pF MIM
+capacitor. Two series switches connect the core's output vcore to the pin, and while they are
+open their middle node is pulled to vdd, so the held-side switch has its gate 0.6 V below its
+source and only its junction leaks. The held-side switch is sized by worst-case balancing like
+the trim switches, its on-resistance at slow_cold against its junction leakage at fast_hot,
+with the derivation at the head of `cells/bg_hold.spice`. With hold_en low the switches stay
+closed and continuous operation needs nothing else.
 
 ```
  vdd ──┬──────────┬──────────┬───────────────┐
-   bg_mirror   MP1 (va)   MP2 (vb)      MP3 (vref)     copies: amplifier bias, start-up sense
-       │ pg ◄──────────── bg_amp ◄── vb (+), va (-)
-   bg_core   Q1 ∥ R2a   R1 + 8 Q2 ∥ R2b   R3 (22 units)
+   bg_mirror   MP1 (va)   MP2 (vb)      MP3 (vcore) ──S1──┬──S2──┬── vref
+       │ pg ◄──────────── bg_amp ◄── vb (+), va (-)        P to vdd  C_H ── K ── vss
+   bg_core   Q1 ∥ R2a   R1 + 8 Q2 ∥ R2b   R3 (22 units)     bg_hold (hold_en, sample)
                                             │ ttop
    bg_trim                    U/2 + 1, 2, 4, 8, 16 LSB segments, nfet_01v8 switches ── vss
-   bg_startup  current-limited pull-down on pg until the sensed current passes 79 %
+   bg_startup  current-limited pull-down on pg until the sensed current passes 79 %,
+               power-down latch on en
+
+ grus_wake_ctrl (10 MHz clk)   trim_search ── trim[4:0]
+                               refresh_seq ── en, hold_en, sample, ready, idle
 ```
 
 | port | direction | function |
 | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V |
 | en | in | 1 enables, 0 powers down |
+| hold_en | in | 1 attaches C_H and hands the output switches to sample |
+| sample | in | 1 closes the output switches while hold_en is high |
 | trim[4:0] | in | output rises with the code, 1 inserts the segment |
 | vref | out | 0.6 V into 2 pF |
 

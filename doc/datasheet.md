@@ -5,7 +5,9 @@ buffer and the brown-out comparator, and it is meant to be switched on for each 
 check and off in between. From enable it settles to within 1 mV in under 5 us at every corner,
 and it draws a few nA when off. A 5-bit trim string at the ground end of the output resistor
 sets the level in 2.45 mV steps, and the on-chip controller trim_search finds the code against a
-tester comparator in one pass at production test.
+tester comparator in one pass at production test. In refresh mode the core sleeps between
+short wake-ups while a 10 pF hold capacitor keeps vref within 1 LSB, for about 0.5 uA on
+average at one refresh a millisecond.
 
 The core is a Banba current-mode bandgap with pnp_05v5 devices at 1:8 and res_high_po
 resistors, all of one resistor unit, closed by a two-stage Miller amplifier with an
@@ -21,6 +23,8 @@ hot. The derivation heads `cells/bg_trim.spice`.
 | --- | --- | --- | --- |
 | vdd, vss | supply | 1.62 to 1.98 V | one supply domain |
 | en | in | vdd | 1 enables, 0 powers down |
+| hold_en | in | vdd | 1 attaches the hold capacitor and hands the output switches to sample (refresh mode), 0 keeps them closed |
+| sample | in | vdd | 1 closes the output switches while hold_en is high |
 | trim[4:0] | in | vdd | output rises with the code, 1 inserts the segment |
 | vref | out | 0.6 V | to the ADC reference buffer and the brown-out comparator |
 
@@ -33,8 +37,8 @@ hot. The derivation heads `cells/bg_trim.spice`.
 | load on vref | | 2 | pF |
 | tester load on vref during trim | | 20 pF and 1 nA | |
 
-The benches drive en and the trim pins from vdd-level sources through 1 kOhm with edges of a
-few ns. vref is a high-impedance output (about 115 kOhm to vss at mid code), so it must only see
+The benches drive en, hold_en, sample and the trim pins from vdd-level sources through 1 kOhm
+with edges of a few ns. vref is a high-impedance output (about 115 kOhm to vss at mid code), so it must only see
 gates, and the tester connection must be removed after trim.
 
 A power-down, once begun, lasts until the start-up has re-engaged, so every wake starts as from

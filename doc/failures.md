@@ -328,13 +328,18 @@ pulse count each, one burst for the entry and one for the second refresh, and th
 1.5 min. A reset run whose second burst overlapped the first summed the two into a level with
 no edges, and the controller stood still for 8 us.
 
-## Co-simulation time reversal at fast_hot
+## Co-simulation time reversal
 
 At fast_hot the refresh bench logged "time reversal in Icarus Shim VPI" as en fell after each
-sample. ngspice had passed a time point to the co-simulated controller, rejected the analog
-step that followed, and gone back by 5 fs. The results were unchanged, but the log carries an
-error. With the controller's output delay at 1 ns in place of 100 ps, which is closer to a
-sky130_fd_sc_hd flop's clock-to-output delay anyway, the runs at every corner are clean.
+sample, and after the power-down latch went into bg_startup the trim bench did the same at
+fast_hot and the refresh bench at ss, 1.62 V, 125 C. d_cosim runs the controller only on
+accepted steps. When an output comes out more than its delay before the end of the step that
+carried the input, it cuts that step short, and if ngspice then rejects the shortened step it
+goes back before the time the controller has already reached. A controller delay of 1 ns in
+place of 100 ps cleared the first case only. The controller's inputs (clock, reset, start,
+mode and request) now switch in 0.5 ns, under the 1 ns delay, so the step that carries an
+input edge ends within the delay and is never cut. Both failing runs are clean with the same
+figures (0.515 mV held error, trim code 15).
 
 ## Sampled noise over its budget
 
