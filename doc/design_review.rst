@@ -189,8 +189,7 @@ named in the README's results, unless another run is named.
        (Design failures, Overshoot after a short power-down).
      - wake bench with the off time swept over 10, 20, 30, 50, 100, 150, 200, 500 and
        1000 ns, rows ``wake_peak``, ``wake_peak_crossings``, ``wake`` and ``wake_slow_hot``
-       (``signoff sim``, schematic cells with bg_core and bg_trim extracted). Met: peak
-       0.604 to 0.617 V, settling 2.0 to 4.5 us.
+       Met: peak 0.603 to 0.616 V, settling 2.0 to 4.5 us.
    * - W2
      - The loop and PSRR benches do not check that the start-up's flags sit at the rails. A
        flag left part-way would half-short Rz and change the margin.
@@ -237,9 +236,10 @@ named in the README's results, unless another run is named.
        at slow_cold against the leakage at fast_hot (derivation at the head of
        cells/bg_hold.spice). C_H is 10 pF.
      - locked row ``hold`` (2.45 mV, every corner) on the refresh bench, and the hold_block
-       bench at fast_hot, project row ``hold_droop`` (1.2 mV). Met: HOLD_ALL mV held error;
-       DROOP_FH mV of droop in 1 ms for bg_hold alone at fast_hot. The planted fault
-       ``hold_floating_middle`` (no pull-up on the middle node) fails row ``hold``.
+       bench at fast_hot, project row ``hold_droop`` (1.2 mV). Met: 0.23, 0.15 and 0.66 mV of
+       held error at tt, slow_cold and fast_hot, and 0.54 mV of droop in 1 ms for bg_hold
+       alone at fast_hot. The planted fault ``hold_floating_middle`` (no pull-up on the middle
+       node) fails row ``hold``.
    * - H2
      - The switches' on-resistance was left out of every time budget: the continuous
        wake-up, the trim search's settling and the refresh's track.
@@ -248,7 +248,7 @@ named in the README's results, unless another run is named.
        WAKE_CYCLES (230) derived with S1 and S2 at slow_cold. The refresh bench also runs at
        ss, 1.62 V, 125 C.
      - wake, trim and every continuous row with bg_hold in the path; project row
-       ``hold_slow_hot``. Met: HOLD_SH mV at ss, 1.62 V, 125 C.
+       ``hold_slow_hot``. Met: 0.52 mV at ss, 1.62 V, 125 C.
    * - H3
      - Mode changes taken on edges are lost: refresh_mode falling during entry or a refresh
        leaves the sequencer in hold, and refresh_mode rising during a search or held through
@@ -268,9 +268,9 @@ named in the README's results, unless another run is named.
      - Reset enters exit with en and hold_en high and sample low, and leaves after
        WAKE_CYCLES + 1 cycles. rst_n must not come from the brown-out comparator (datasheet,
        Refresh mode).
-     - reset test with a reset in every state (``reset.unknown_outputs``, 11 scenarios), ctrl
-       cases ``reset_in_*``, and project row ``hold_through_reset``: the refresh bench with a
-       reset 0.2, 1, 10, 100 and 900 us into the hold at tt. Met: RESET_TT mV.
+     - reset test (``reset.unknown_outputs``, 11 scenarios), ctrl cases ``reset_in_*`` in
+       every state, and project row ``hold_through_reset``: the refresh bench with a reset
+       0.2, 1, 10, 100 and 900 us into the hold at tt. Met: 0.23 mV at most.
    * - H5
      - No CI time was set aside. A hold written like the trim bench takes 55,000 steps, and
        the 24 co-simulated trim runs already took most of the 30 min.
@@ -278,4 +278,4 @@ named in the README's results, unless another run is named.
      - The hold runs with an explicit maximum step of 1 us and the clock in two bursts. The
        20 mismatch trim searches run by one DC sweep in the deck with the tester comparator's
        rule, and the co-simulated search stays at the three corners.
-     - CI on a clean clone, each configuration's time in the README. Met: CI_TIME min.
+     - CI on a clean clone, each configuration's time in the README. Met: 13.5 min on 8 cores for commit d5d9840.

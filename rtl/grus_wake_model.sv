@@ -13,7 +13,7 @@
 module grus_wake_model #(
     // Core level, VBGeff(T) = VBG + VBG_TC1 dT + VBG_TC2 dT^2 + VBG_TC3 dT^3, dT = T - 27 C
     parameter real VBG     = 1.24903e+00,
-    parameter real VBG_TC1 = -4.68666e-08,
+    parameter real VBG_TC1 = -8.82814e-08,
     parameter real VBG_TC2 = -5.64843e-07,
     parameter real VBG_TC3 = 4.92852e-10,
 
@@ -33,19 +33,19 @@ module grus_wake_model #(
 
     // Supply and output terms: line sensitivity of the branch current (1/V), and the
     // output source's early voltage, its current falling as vref rises above 0.6 V
-    parameter real SUPPLY_GAIN = 6.98041e-04,
-    parameter real EARLY_V     = 40.5779,
-    parameter real EARLY_TC1   = 1.62524e-03,
-    parameter real EARLY_TC2   = -2.26612e-06,
+    parameter real SUPPLY_GAIN = 6.99908e-04,
+    parameter real EARLY_V     = 40.5781,
+    parameter real EARLY_TC1   = 1.62427e-03,
+    parameter real EARLY_TC2   = -2.28679e-06,
 
     // Part-to-part spread of the untrimmed level, relative
     parameter real SPREAD = 0.0,
 
     // Wake-up from enable: start-up delay, settling and overshoot
-    parameter real WAKE_DELAY_NS  = 789.186,
-    parameter real SETTLE_TAU_NS  = 325.903,
+    parameter real WAKE_DELAY_NS  = 855.364,
+    parameter real SETTLE_TAU_NS  = 334.664,
     parameter real OVERSHOOT      = 0.0,
-    parameter real OVERSHOOT_NS   = 325.903,
+    parameter real OVERSHOOT_NS   = 334.664,
 
     // Load on vref for the power-down discharge
     parameter real LOAD_F = 2.0e-12,

@@ -15,9 +15,9 @@ its trip. Meanwhile the amplifier's first-stage output is held on a replica of i
 that carries the sink current, and a five-fold copy of the amplifier's bias branch charges the
 bias node, so the amplifier takes over at its working point with its bias in place: the
 start-up engages once and the output does not overshoot (at most 0.66 V is asked). A low on en
-longer than 13.5 to 34 ns (over the corners and crossings) starts a full power-down, which lasts
-until the start-up has re-engaged, so the next wake begins like the first. A shorter low is
-ignored.
+of 50 ns or more starts a full power-down, which lasts until the start-up has re-engaged, so the
+next wake begins like the first, and a low of 10 ns is ignored (the wake bench's off-time sweep
+at every corner and crossing).
 
 In refresh mode the core sleeps between wake-ups while bg_hold keeps vref on a 10 pF MIM
 capacitor. Two series switches connect the core's output vcore to the pin, and while they are
@@ -68,31 +68,33 @@ has woken.
 ## Results
 
 The datasheet, doc/datasheet.md, gives every figure with its conditions, source and run, the
-typical curves, the trim procedure and the use of the real-number model. The summary below comes
-from `signoff run --release signoff/grus_wake.toml` on 2026-12-25 at commit d9e6167, which ended
-SIGNOFF PASS (37.1 min on 8 cores, planted faults included). bg_core and bg_trim are extracted
-from their layout (capacitance only), and bg_mirror, bg_amp and bg_startup are simulated from
-their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold (ss,
-1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where a row
-asks.
+typical curves, the trim procedure, the refresh mode and the use of the real-number model. The
+summary below comes from CI's `signoff run signoff/grus_wake.toml` on a clean clone of commit
+d5d9840 on 2026-12-25, which ended SIGNOFF OPEN with one listed miss, the sampled-noise
+estimate (13.2 min on 8 cores, planted faults included). bg_core and bg_trim are extracted from
+their layout (capacitance only), and bg_mirror, bg_amp, bg_startup and bg_hold are simulated
+from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold
+(ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where
+a row asks.
 
 | figure | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
 | error after trim, tt | within ±0.7 % | -0.075 % | tt | extracted core |
-| error after trim, corners | within ±0.7 % | -0.156 to 0.018 % | fast_hot | extracted core |
-| error after trim, mismatch | within ±0.7 % | -0.159 to 0.203 % | tt sample 11 | extracted core |
-| box drift at the trimmed code | 60 ppm/C | 20.5 to 26.1 ppm/C | slow_cold | extracted core |
-| box drift, mismatch (stretch) | 45 ppm/C | 17.1 to 51.1 ppm/C (one of 20 over) | tt sample 18 | extracted core |
+| error after trim, corners | within ±0.7 % | -0.156 to 0.017 % | fast_hot | extracted core |
+| error after trim, mismatch | within ±0.7 % | -0.172 to 0.239 % | tt sample 4 | extracted core |
+| box drift at the trimmed code | 60 ppm/C | 20.8 to 26.3 ppm/C | slow_cold | extracted core |
+| box drift, mismatch (stretch) | 45 ppm/C | 15.4 to 46.3 ppm/C (one of 20 over) | tt sample 18 | extracted core |
 | DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C | extracted core |
-| wake-up to 1 mV | 10 us | 2.9 to 3.4 us | slow_cold | extracted core |
+| wake-up to 1 mV | 10 us | 3.0 to 3.6 us | slow_cold | extracted core |
 | enabled current at tt | 40 uA | 33.2 uA | tt | extracted core |
-| power-down current | 200 nA | 0.53 to 7.5 nA | fast_hot | extracted core |
-| PSRR at 10 kHz | 40 dB | 51.5 to 54.2 dB | slow_cold | extracted core |
-| phase margin | 50 deg | 64.8 to 78.0 deg | fast_hot | extracted core |
-| start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.600 to 0.602 V | tt | extracted core |
-| model against transistors, 32 codes at -40 and 125 C | 1 mV | 0.030 to 0.049 mV | slow_cold, 125 C | model and extracted core |
-| controller bench | 0 failures, at least 32 cases | 0 of 72 | | Icarus, model |
-| reset test | 0 unknown outputs | 0 | | Icarus |
+| power-down current | 200 nA | 0.58 to 7.9 nA | fast_hot | extracted core |
+| PSRR at 10 kHz | 40 dB | 51.4 to 53.9 dB | slow_cold | extracted core |
+| phase margin | 50 deg | 67.5 to 74.8 deg | fast_hot | extracted core |
+| start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.600 to 0.602 V | fast_hot | extracted core |
+| model against transistors, 32 codes at -40 and 125 C | 1 mV | 0.031 to 0.075 mV | fast_hot, 125 C | model and extracted core |
+| refresh mode: held error over 1 ms | 2.45 mV | 0.15 to 0.66 mV | fast_hot | extracted core |
+| controller bench | 0 failures, at least 32 cases | 0 of 92 | | Icarus, model |
+| reset test | 0 unknown outputs | 0 in 11 scenarios | | Icarus |
 | controller flow | 0 router violations, slack at least 0 | 0; setup 9.39 ns, hold 0.16 ns worst | fast corner (hold) | OpenROAD, sky130_fd_sc_hd |
 
 Project rows of the same run:
@@ -102,40 +104,44 @@ Project rows of the same run:
 | untrimmed code at tt, trim bench | 16 ± 1 | 15.2 |
 | untrimmed code at tt, model | 16 ± 1 | 15.17 |
 | start-up engagements per enable | 1 | 1 at every corner |
-| peak of vref after enable, corners and both supply and temperature ends | 0.66 V | 0.599 to 0.614 V |
+| peak of vref after enable and after 10 ns to 1 us off, corners and both supply and temperature ends | 0.66 V | 0.603 to 0.616 V |
 | amplifier tail above saturation | 50 mV | 71 mV or more |
 | DC loop gain | 60 dB | 77 to 81 dB |
-| phase margin at ff, 1.62 V, -40 C | 50 deg | 56.3 deg |
-| wake-up at ss, 1.62 V, 125 C | 10 us | 4.3 us |
-| start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.588 to 0.616 V |
-| start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.588 to 0.614 V |
+| phase margin at ff, 1.62 V, -40 C | 50 deg | 56.5 deg |
+| wake-up at ss, 1.62 V, 125 C | 10 us | 4.5 us |
+| start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.585 to 0.628 V |
+| start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.585 to 0.625 V |
+| refresh: held error at ss, 1.62 V, 125 C | 2.45 mV | 0.52 mV |
+| refresh: vref against its settled level as ready rises | 2.45 mV | 0.02 mV or less |
+| refresh: average current at tt, 1 ms interval | 1 uA | 0.52 uA |
+| refresh: held error through a reset 0.2 to 900 us into the hold, tt | 2.45 mV | 0.23 mV |
+| bg_hold alone: droop over 1 ms at fast_hot | 1.2 mV | 0.54 mV |
+| model against the whole circuit, held level after 1 ms | 0.5 mV | 0.27 mV or less |
+| sampled noise in track mode, estimate from .noise, tt | 133 uV | 193 uV (missed) |
 
-After that run two benches were made shorter without changing what they judge: the drift bench
-no longer sweeps codes 0, 16 and 31 (the plot deck benches/plots/drift.sp prints those), and the
-start-up bench runs only from 0 V on mismatch samples, which is all their rows judge.
-
-Mismatch sample 18 drifts 51.1 ppm/C, over the stretch row's 45 ppm/C, because of the
+Mismatch sample 18 drifts 46.3 ppm/C, over the stretch row's 45 ppm/C, because of the
 amplifier's input offset (Design failures, Drift of mismatch sample 18). The tail headroom at
-the crossing ss, low resistors, 125 C is 40.7 mV against the project row's 50 mV. Both stay
-listed in `signoff/pending`.
+the crossing ss, low resistors, 125 C is 40.7 mV against the project row's 50 mV. The sampled
+noise estimate is 193 uV rms against the 133 uV the hold budget set aside (Design failures,
+Sampled noise over its budget). All three stay listed in `signoff/pending`.
 
-Four planted faults, each a patch on a copy, must turn a passing item into a failing one. The
-release runs of grus_wake.toml and bg_trim.toml caught each of them:
+Six planted faults, each a patch on a copy, must turn a passing item into a failing one. The
+CI run caught each of them, five in grus_wake.toml and one in bg_trim.toml:
 
 | fault | slip | caught by |
 | --- | --- | --- |
-| mp3_narrow | output source MP3 46 um wide instead of 48 um | model_untrimmed_code_tt: 25.46 against 15 to 17 |
-| nulling_resistor_short | nulling resistor wired as two units instead of eight | phase_margin: 19.4 to 27.4 deg |
-| cmp_inverted | comparator sense inverted in trim_search | logic_bench: 72 failures |
+| mp3_narrow | output source MP3 46 um wide instead of 48 um | model_untrimmed_code_tt |
+| nulling_resistor_short | nulling resistor wired as two units instead of eight | phase_margin |
+| cmp_inverted | comparator sense inverted in trim_search | logic_bench |
+| sample_early | refresh_seq raises sample 40 cycles before the wake-up count ends | logic_bench |
+| hold_floating_middle | bg_hold's middle-node pull-up left out | hold (3.17 mV at fast_hot, 125 C in a `signoff sim` run of the patched copy) |
 | switch_short (bg_trim.toml) | 1 LSB switch drawn 230 um instead of 240 um | lvs |
 
-`signoff run --release` ended SIGNOFF PASS on signoff/grus_wake.toml, signoff/bg_core.toml and
-signoff/bg_trim.toml on 2026-12-25. SIGNOFF PASS on grus_wake.toml does not cover the two items
-above: the stretch row gates nothing, and the crossings are judged outside CI. The two
-configurations outside CI were run with `--release` on the same day as well.
-signoff/crossings/grus_wake_crossings.toml ended SIGNOFF FAIL on the one listed miss, tail
-headroom at ss, low resistors, 125 C (40.7 mV at 1.62 V against 50 mV; 11 of 12 rows met, 12.4
-min on 8 cores). signoff/plots/grus_wake_plots.toml ended SIGNOFF PASS on its loose bounds.
+No `signoff run --release` was made after the refresh mode went in, and one would end SIGNOFF
+FAIL on the listed sampled-noise miss. The earlier release runs of 2026-12-25 at commit d9e6167
+ended SIGNOFF PASS on grus_wake.toml, bg_core.toml and bg_trim.toml. The crossings
+configuration, signoff/crossings/grus_wake_crossings.toml, was last run before bg_hold and the
+power-down latch were added.
 
 The crossings of process, resistor corner, supply and temperature are in doc/crossings.md, and
 the controller's flow in doc/flow.md. The drawn cells have their own configurations,
@@ -161,9 +167,12 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
-`.ci/run` on a fresh clone of commit c87eadf, with an empty HOME, took 27.0 min on 8 cores:
-12 s for bg_core.toml, 18 s for bg_trim.toml and 26.5 min for grus_wake.toml, all SIGNOFF PASS.
-The co-simulated trim bench takes the largest share, about 4 min a run over 24 runs.
+`.ci/run` on a fresh clone of commit d5d9840, with an empty HOME, took 13.5 min on 8 cores:
+5 s for bg_core.toml and 7 s for bg_trim.toml (both SIGNOFF PASS), and 13.2 min for
+grus_wake.toml (SIGNOFF OPEN on the listed sampled-noise miss), including the tool checks and
+builds. Of grus_wake.toml's time the rows took 8.5 min and the planted faults 4.7 min. The
+co-simulated trim search runs at the three corners only, and the 20 mismatch samples search by
+one DC sweep each.
 
 `make ctrl` and `make reset` run the controller's testbench and reset test in Icarus.
 `make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
@@ -172,11 +181,11 @@ CORNER=slow_cold` runs one bench at one corner while designing. `make flow` runs
 controller's flow, and `make check` the fit tests of the model bench and the router report
 cases of the flow, which `make test` also runs.
 
-`make plots` draws the datasheet plots doc/drift.png, doc/wake.png, doc/psrr.png, doc/trim.png
-and doc/loop.png. It runs the short decks in benches/plots with `signoff sim` on
-signoff/plots/grus_wake_plots.toml, at the corners each plot needs and with bg_core and bg_trim
-extracted, and then doc/plot.py, which needs matplotlib (`pip install matplotlib`). CI leaves it
-out, and it took 4.5 min on 2 cores. The rows of that configuration are loose bounds that show
+`make plots` draws the datasheet plots doc/drift.png, doc/wake.png, doc/psrr.png, doc/trim.png,
+doc/loop.png and doc/refresh.png. It runs the short decks in benches/plots and the refresh bench
+with `signoff sim` on signoff/plots/grus_wake_plots.toml, at the corners each plot needs and
+with bg_core and bg_trim extracted, and then doc/plot.py, which needs matplotlib (`pip install
+matplotlib`). CI leaves it out, and it took 5.2 min with `PLOTS_JOBS=4`. The rows of that configuration are loose bounds that show
 each deck found the working state. They are no part of the sign-off.
 
 ## Layout of the repository

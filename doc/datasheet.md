@@ -48,46 +48,50 @@ lows from 10 ns to 1 us.
 
 ## Electrical characteristics
 
-Every figure below comes from one run, `signoff run --release signoff/grus_wake.toml` on
-2026-12-25 at commit d9e6167 (the release run), unless another run is named. "Extracted core" means that bg_core
-and bg_trim are simulated from their layout (capacitance-only extraction by Magic) and
-bg_mirror, bg_amp and bg_startup from their schematics with estimated wire loads. "Model"
-means the real-number model fitted in the same run. Min and max are taken over the corners tt
-(1.8 V, 27 C), slow_cold (ss, high resistors, 1.62 V, -40 C) and fast_hot (ff, low resistors,
-1.98 V, 125 C) and, where a row says so, over 20 fixed-seed mismatch samples at tt. Typ is tt
-without mismatch.
+Every figure below comes from one run, CI's `signoff run signoff/grus_wake.toml` on a clean
+clone of commit d5d9840 on 2026-12-25 (the CI run), unless another run is named. "Extracted core"
+means that bg_core and bg_trim are simulated from their layout (capacitance-only extraction by
+Magic) and bg_mirror, bg_amp, bg_startup and bg_hold from their schematics with estimated wire
+loads. "Model" means the real-number model fitted in the same run. Min and max are taken over
+the corners tt (1.8 V, 27 C), slow_cold (ss, high resistors, 1.62 V, -40 C) and fast_hot (ff,
+low resistors, 1.98 V, 125 C) and, where a row says so, over 20 fixed-seed mismatch samples at
+tt. Typ is tt without mismatch. Continuous operation is measured with hold_en low, so the hold
+switches sit in the output path.
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
 | output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.59907 | 0.59955 | 0.60011 | V | extracted core |
-| error after trim | as above, corners | -0.156 | -0.075 | 0.018 | % | extracted core |
-| error after trim | as above, 20 mismatch samples | -0.159 | | 0.203 | % | extracted core |
+| error after trim | as above, corners | -0.156 | -0.075 | 0.017 | % | extracted core |
+| error after trim | as above, 20 mismatch samples | -0.172 | | 0.239 | % | extracted core |
 | untrimmed code | code that trims the part, from the level at code 16, corners | 15.01 | 15.22 | 15.41 | | extracted core |
-| untrimmed code | as above, 20 mismatch samples | 10.75 | | 19.76 | | extracted core |
+| untrimmed code | as above, 20 mismatch samples | 6.26 | | 20.97 | | extracted core |
 | LSB | mean step over 32 codes, -40 and 125 C | 2.449 | 2.450 | 2.452 | mV | extracted core |
 | LSB | 27 C, 1.8 V, tt (`make plots`) | | 2.459 | | mV | extracted core |
 | LSB | 27 C, 1.8 V, tt | | 2.461 | | mV | model |
 | DNL | largest magnitude, -40 and 125 C | | 0.017 | 0.020 | LSB | extracted core |
-| smallest step | -40 and 125 C | 0.991 | 0.993 | | LSB | extracted core |
-| drift, box method | -40 to 125 C at the trimmed code, corners | 20.5 | 24.0 | 26.1 | ppm/C | extracted core |
-| drift, box method | as above, 20 mismatch samples | 17.1 | | 51.1 | ppm/C | extracted core |
-| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 2.87 | 3.42 | us | extracted core |
-| wake-up | as above, after 200 ns off | | 2.48 | 2.81 | us | extracted core |
-| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.35 | us | extracted core |
-| peak of vref after enable | corners, and both supply and temperature ends of slow_cold and fast_hot | 0.599 | 0.602 | 0.614 | V | extracted core |
+| smallest step | -40 and 125 C | 0.991 | 0.992 | | LSB | extracted core |
+| drift, box method | -40 to 125 C at the trimmed code, corners | 20.8 | 24.2 | 26.3 | ppm/C | extracted core |
+| drift, box method | as above, 20 mismatch samples | 15.4 | | 46.3 | ppm/C | extracted core |
+| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 2.97 | 3.58 | us | extracted core |
+| wake-up | as above, after 20 ns to 1 us off | | 2.98 | 3.54 | us | extracted core |
+| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.51 | us | extracted core |
+| low on en that powers down | wake bench's off-time sweep, corners and crossings; 10 ns is ignored everywhere | | | 50 | ns | extracted core |
+| peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.603 | 0.609 | 0.616 | V | extracted core |
 | output 20 us after enable | every node from 0 V, and from a 0.3 V output, corners | 0.5996 | 0.6021 | 0.6021 | V | extracted core |
-| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.588 | | 0.616 | V | extracted core |
+| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.585 | | 0.628 | V | extracted core |
 | start-up engagements | per enable, corners | | 1 | 1 | | extracted core |
 | supply current, enabled | corners | 27.7 | 33.2 | 40.1 | uA | extracted core |
-| supply current, power-down | codes 0 and 31, corners | 0.26 | 0.67 | 7.5 | nA | extracted core |
-| PSRR | 10 kHz, mid code | 51.5 | 53.2 | 54.2 | dB | extracted core |
-| PSRR | 100 Hz | 64.0 | 68.1 | 73.1 | dB | extracted core |
-| PSRR | 1 MHz | 22.5 | 25.1 | 25.7 | dB | extracted core |
-| loop gain at 10 Hz | loop broken at pg | 77.3 | 80.6 | 80.6 | dB | extracted core |
-| unity-gain frequency | as above | 0.95 | 1.15 | 1.18 | MHz | extracted core |
-| phase margin | as above | 64.8 | 71.1 | 78.0 | deg | extracted core |
-| phase margin | ff, low resistors, 1.62 V, -40 C | 56.3 | | | deg | extracted core |
+| supply current, power-down | codes 0 and 31, corners | 0.31 | 0.72 | 7.9 | nA | extracted core |
+| PSRR | 10 kHz, mid code | 51.4 | 53.1 | 53.9 | dB | extracted core |
+| PSRR | 100 Hz | 63.9 | 68.2 | 78.5 | dB | extracted core |
+| PSRR | 1 MHz | 22.5 | 25.3 | 26.1 | dB | extracted core |
+| loop gain at 10 Hz | loop broken at pg | 76.8 | 80.1 | 80.6 | dB | extracted core |
+| unity-gain frequency | as above | 0.86 | 1.04 | 1.30 | MHz | extracted core |
+| phase margin | as above | 67.5 | 74.8 | 74.8 | deg | extracted core |
+| phase margin | ff, low resistors, 1.62 V, -40 C | 56.5 | | | deg | extracted core |
 | amplifier tail vds - vdsat | operating point | 71 | 186 | 250 | mV | extracted core |
+| output noise density | 1 kHz, continuous, tt | | 859 | | nV/rtHz | extracted core, estimate from .noise |
+| output noise | 10 Hz to 100 kHz, continuous, tt | | 135 | | uV rms | extracted core, estimate from .noise |
 
 The specification sets the enabled current at typical only (40 uA, met with 33.2 uA). At
 fast_hot, with the low resistor corner, it is 40.1 uA, since the branch currents scale as
@@ -95,8 +99,10 @@ VBGeff/R2.
 
 The crossings outside the three corners (slow with low resistors, fast with high, each at both
 supply and temperature ends) are in doc/crossings.md, from `make crossings` on the same day
-before the model and the controller's benches were added. The analog circuit has not changed
-since.
+before bg_hold and the power-down latch were added, and they have not been run again since.
+CI's project rows cover the crossings where a figure was found low before: the wake-up at ss,
+1.62 V, 125 C, the phase margin at ff, 1.62 V, -40 C, the peak at both supply and temperature
+ends, and the hold at ss, 1.62 V, 125 C.
 
 ## Typical curves
 
@@ -146,16 +152,16 @@ released is ignored until it has been seen low.
 | busy | out | high during a search |
 | done | out | high after a search until the next start or reset |
 
-The controller's figures come from the same release run.
+The controller's figures come from the CI run.
 
 | bench | figure | limit | result |
 | --- | --- | --- | --- |
-| ctrl | searches and cases checked (every final code 0 to 31 reached) | at least 32 | 72 |
+| ctrl | searches and cases checked (every final code 0 to 31 reached, every refresh state and mode change) | at least 32 | 92 |
 | ctrl | failures | 0 | 0 |
-| reset | outputs unknown after reset, or trim other than stored_code | 0 | 0 |
+| reset | outputs unknown after reset, or trim other than stored_code, in 11 reset scenarios | 0 | 0 |
 | flow | router violations, stock OpenROAD flow on sky130_fd_sc_hd | 0 | 0 |
 | flow | setup slack at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners, 5 % derate | at least 0 | 9.39 and 9.81 ns |
-| flow | hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.43 and 0.16 ns |
+| flow | hold slack at the slow and fast corners, 5 % derate | at least 0 | 0.63 and 0.16 ns |
 
 The flow and its constraints are described in doc/flow.md.
 
@@ -211,25 +217,26 @@ The microcontroller must follow three rules:
 - A refresh is requested at least once per longest interval below. The clock may stop while
   idle is high.
 
-The figures below come from `signoff sim signoff/grus_wake.toml refresh` and `hold_block` runs
-at each corner on 2026-12-25 (bg_core and bg_trim extracted, bg_hold and the other cells from
-their schematics). The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in
-bursts: entry, a 1 ms hold and a second refresh. The held error is the largest distance of vref
-from the core's settled level between the two sample openings, 1 ms apart.
+The figures below come from the CI run (extracted core), except the bg_hold-alone figures at
+tt and slow_cold, which come from `signoff sim signoff/grus_wake.toml hold_block` runs on the
+same day. The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in bursts:
+entry, a 1 ms hold and a second refresh. The held error is the largest distance of vref from
+the core's settled level between the two sample openings, 1 ms apart. The reset case runs at tt
+only, with the reset 0.2, 1, 10, 100 and 900 us into the hold.
 
 | figure | tt | slow_cold | fast_hot | ss, 1.62 V, 125 C | limit | unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| held error over 1 ms | HOLD_TT | HOLD_SC | HOLD_FH | HOLD_SH | 2.45 | mV |
-| vref against settled level as ready rises | READY_TT | READY_SC | READY_FH | READY_SH | 2.45 | mV |
-| entry until ready | ENTRY_TT | ENTRY_SC | ENTRY_FH | ENTRY_SH | | us |
-| average supply current, 1 ms interval | CUR_TT | CUR_SC | CUR_FH | CUR_SH | 1 at tt | uA |
-| held error, reset 0.2 us to 900 us into the hold | RESET_TT | RESET_SC | RESET_FH | RESET_SH | 2.45 | mV |
+| held error over 1 ms | 0.233 | 0.151 | 0.658 | 0.516 | 2.45 | mV |
+| vref against settled level as ready rises | 0.002 | 0.009 | 0.003 | 0.020 | 2.45 | mV |
+| entry until ready | 29.95 | 29.95 | 29.95 | 29.85 | | us |
+| average supply current, 1 ms interval | 0.521 | 0.430 | 0.641 | 0.441 | 1 at tt | uA |
+| held error from a reset in mid-hold until ready rises again | 0.232 | | | | 2.45 | mV |
 | bg_hold alone: droop over 1 ms | 0.0002 | 0.0001 | 0.54 | | 1.2 at fast_hot | mV |
 | bg_hold alone: step as S2 opens | -0.072 | -0.047 | -0.130 | | | mV |
 
 The average current is the charge of one refresh spread over the interval, plus the hold
-current. At tt one refresh takes CHARGE_TT nC and the hold draws HOLDI_TT nA, so an interval of
-T ms gives about CHARGE_TT/T uA.
+current. At tt one refresh takes 0.52 nC and the hold draws 0.054 nA, so an interval of
+T ms gives about 0.52/T uA. The plot comes from `make plots` (the refresh bench at each corner).
 
 ![average current against refresh interval](refresh.png)
 
@@ -244,12 +251,13 @@ other parts of the system.
 | 85 C | 107 | 120 | 94 | ms |
 | 125 C | 4.3 | 4.8 | 3.8 | ms |
 
-Noise is an estimate from .noise at tt (`signoff sim signoff/grus_wake.toml noise`). In
-continuous operation the output noise density is 858 nV/rtHz at 1 kHz and the output noise from
-10 Hz to 100 kHz is 135 uV rms, both estimates from .noise. In track mode, with C_H attached,
-vref carries an estimated 191 uV rms from 10 Hz to 10 MHz, an estimate from .noise of what each
-sample freezes onto C_H. That is 0.57 mV at 3 sigma against the 0.4 mV the hold budget set
-aside, and it stays an open item.
+Noise is an estimate from .noise at tt (the noise bench). In
+continuous operation the output noise density is 859 nV/rtHz at 1 kHz and the output noise from
+10 Hz to 100 kHz is 135 uV rms, both estimates from .noise (CI run). In track mode, with C_H
+attached, vref carries an estimated 193 uV rms from 10 Hz to 10 MHz, an estimate from .noise of
+what each sample freezes onto C_H. That is 0.58 mV at 3 sigma against the 0.4 mV the hold budget
+set aside, and it stays an open item. Added to the largest held error (0.66 mV at fast_hot) it
+gives 1.24 mV, inside 1 LSB.
 
 ## Real-number model
 
@@ -275,9 +283,10 @@ output as above. As hold_en rises, the empty hold capacitor C_HOLD_F is attached
 and the pin falls to LOAD_F/(LOAD_F + C_HOLD_F) of its value. While sample is high the pin
 follows the core's output first-order with TRACK_TAU_NS. As sample falls it steps by HOLD_STEP_V
 (charge injection of the held-side switch) and then droops at
-DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C) volts a second (junction leakage). The hold
-parameters are plain defaults (a 10 pF C_H, 1.5 us, -0.1 mV, and a droop that puts 6.8 pA into
-12 pF at 125 C) until the model bench fits them from block runs of the hold.
+DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C) volts a second (junction leakage). The model bench
+fits HOLD_STEP_V, DROOP_27 and DROOP_DOUBLING_C from bg_hold block runs at -40, 27, 85 and
+125 C. C_HOLD_F and TRACK_TAU_NS keep their defaults (10 pF and 1.5 us), because the microcontroller
+only uses vref once ready has risen and the track has ended.
 
 The other defaults are the fit at tt, 27 C. For another corner, take the parameters from that
 corner's model bench run (`model_fit.txt` in its run folder). SPREAD moves the untrimmed level
@@ -288,33 +297,44 @@ The model bench (`benches/model/run.py`, bench `model`) fits the model at the co
 at. It simulates the core with the amplifier, mirror and start-up and the string replaced by a
 source (the level and output current against temperature at three string drops, and against the
 supply), bg_trim alone at every code against temperature at the core's output current, and one
-wake-up from a settled power-down. It then runs the model in Icarus and compares it with the
-whole circuit at all 32 codes, using the dnl bench's own deck.
+wake-up from a settled power-down, and bg_hold alone through 1 ms of hold at four temperatures.
+It then runs the model in Icarus and compares it with the whole circuit at all 32 codes, using
+the dnl bench's own deck, and with the whole circuit through entry and a 1 ms hold at code 16.
 
-The agreement below comes from the release run, where the model bench ran at each corner at
--40 and 125 C and compared the model with the whole circuit at that temperature and the
-corner's supply. The settling time and peak compare the model's wake-up with the circuit's at
-code 16.
+The agreement below comes from the CI run, where the model bench ran at each corner at -40 and
+125 C and compared the model with the whole circuit at that temperature and the corner's
+supply. The settling time and peak compare the model's wake-up with the circuit's at code 16,
+and the held change is the move of vref from the end of the track to 1 ms after the sample
+opened.
 
-| corner | temp (C) | worst difference over 32 codes (mV) | settling, model / circuit (us) | peak, model / circuit (V) | untrimmed code, model |
-| --- | --- | --- | --- | --- | --- |
-| tt | -40 | 0.030 | 2.58 / 2.59 | 0.6007 / 0.6008 | 15.17 |
-| tt | 125 | 0.038 | 3.29 / 3.29 | 0.5996 / 0.5996 | 15.17 |
-| slow_cold | -40 | 0.032 | 3.43 / 3.42 | 0.6014 / 0.6014 | 14.95 |
-| slow_cold | 125 | 0.049 | 4.35 / 4.35 | 0.5999 / 0.5999 | 14.94 |
-| fast_hot | -40 | 0.031 | 1.93 / 1.94 | 0.6001 / 0.6002 | 15.36 |
-| fast_hot | 125 | 0.043 | 3.03 / 3.02 | 0.5996 / 0.5996 | 15.39 |
+| corner | temp (C) | worst difference over 32 codes (mV) | settling, model / circuit (us) | peak, model / circuit (V) | held change, model / circuit (mV) | untrimmed code, model |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | -40 | 0.031 | 2.70 / 2.70 | 0.6007 / 0.6008 | -0.065 / -0.060 | 15.17 |
+| tt | 125 | 0.060 | 3.40 / 3.41 | 0.5996 / 0.5996 | -0.571 / -0.564 | 15.17 |
+| slow_cold | -40 | 0.031 | 3.58 / 3.58 | 0.6014 / 0.6014 | -0.047 / -0.036 | 14.95 |
+| slow_cold | 125 | 0.071 | 4.52 / 4.52 | 0.5999 / 0.5999 | -0.241 / -0.491 | 14.94 |
+| fast_hot | -40 | 0.031 | 2.02 / 2.02 | 0.6001 / 0.6002 | -0.108 / -0.096 | 15.36 |
+| fast_hot | 125 | 0.075 | 3.09 / 3.09 | 0.5996 / 0.5996 | -0.670 / -0.642 | 15.39 |
+
+The project row model_hold asks for the held levels to agree within 0.5 mV, and the worst is
+0.27 mV at slow_cold, 125 C. There the whole circuit droops about twice as fast as bg_hold
+alone behind its ideal source, and the cause has not been looked into.
 
 The specification allows 1 mV. A run at tt, 27 C (`signoff sim signoff/grus_wake.toml model
---corner tt --at temp=27`, the source of the defaults) gave 0.031 mV. The model's untrimmed code
-at 27 C and 1.8 V agrees with the trim bench's 15.22 at tt to 0.05 codes.
+--corner tt --at temp=27` on 2026-12-25, the source of the defaults) gave 0.031 mV over the
+codes, 3.00 / 3.00 us of settling and 0.019 mV between the held levels. The model's untrimmed
+code at 27 C and 1.8 V agrees with the trim bench's 15.22 at tt to 0.05 codes.
 
 ## Open items
 
-Two figures are not met, and both stay listed in `signoff/pending`.
+Three figures are not met, and all stay listed in `signoff/pending`.
 
-- The stretch row on drift for every mismatch sample (45 ppm/C): 17.1 to 51.1 ppm/C over the 20 samples, with sample 18 at 51.1 ppm/C. The sample's
-  amplifier offset sets it (Design failures, Drift of mismatch sample 18).
+- The stretch row on drift for every mismatch sample (45 ppm/C): 15.4 to 46.3 ppm/C over the 20
+  samples, with sample 18 at 46.3 ppm/C. The sample's amplifier offset sets it (Design failures,
+  Drift of mismatch sample 18).
 - The project's tail headroom row (50 mV) at the crossing ss, low resistors, 125 C: 40.7 mV at
   1.62 V and 41.7 mV at 1.98 V (`make crossings`, doc/crossings.md). Three attempts are
   recorded in Design failures (Tail headroom at ss, low resistors, 125 C).
+- The project's sampled-noise row (133 uV rms, the hold budget's 0.4 mV at 3 sigma): 193 uV rms,
+  an estimate from .noise in track mode (Design failures, Sampled noise over its budget). A
+  hold capacitor of about 25 pF would meet it.

@@ -345,12 +345,12 @@ figures (0.515 mV held error, trim code 15).
 
 The hold budget gives sampled noise 0.4 mV at 3 sigma, about 133 uV rms, from an estimate of
 120 uV for the core's noise up to the track bandwidth. With bg_hold in place, .noise of vref in
-track mode at tt gives 191 uV rms from 10 Hz to 10 MHz. The white floor of about 360 nV/rtHz
+track mode at tt gives 191 to 193 uV rms from 10 Hz to 10 MHz. The white floor of about 360 nV/rtHz
 above 10 kHz, up to the track pole, gives most of it, and the flicker part below 1 kHz gives
 about 50 uV. A run of the same deck with C_H at 20 pF gave 140 uV and at 40 pF 110 uV, so the
 line is met only with a hold capacitor of about 25 pF and track windows to match. C_H stays at
 10 pF for now. The hold rows close with room, since the largest held error measured is
-0.66 mV at fast_hot, and 0.66 + 3 x 0.19 = 1.23 mV is well inside 1 LSB.
+0.66 mV at fast_hot, and 0.66 + 3 x 0.193 = 1.24 mV is well inside 1 LSB.
 
 ## Overshoot after a short power-down
 
