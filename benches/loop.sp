@@ -8,10 +8,10 @@ vsup vdd 0 {vdd}
 ven enr 0 {vdd}
 ren enr en 1k
 
-xmirror pgm va vb vcore ibias isense en vdd 0 bg_mirror
+xmirror pgm va vb vcore ibias isense vdd 0 bg_mirror
 xcore va vb vcore ttop 0 bg_core
 xtrim ttop trim4 trim3 trim2 trim1 trim0 vdd 0 bg_trim
-xamp vb va pg ibias rel hold en en_b vdd 0 bg_amp
+xamp vb va pg ibias rel hold en_b vdd 0 bg_amp
 xstartup pg isense rel hold en en_b vdd 0 bg_startup
 xhold vcore vref hold_en sample vdd 0 bg_hold
 cwpg pg 0 60f

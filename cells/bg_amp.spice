@@ -12,7 +12,7 @@
 * gates of 22 units, follows the core; while the start-up is engaged a five-fold copy of the
 * bias branch speeds it up further (below).
 
-.subckt bg_amp inp inn out ibias rel hold en en_b vdd vss
+.subckt bg_amp inp inn out ibias rel hold en_b vdd vss
 
 * Bias diode and a tail of three units, 3 uA at tt
 xmnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -62,8 +62,9 @@ xmzn z hold out vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 xmzp z rel out vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Power-down: x to vdd so the second stage stays off, bias to vss. en_b is bg_startup's
-* internal power-down, which outlasts a short low on en, so en has no device here. The local
-* inverter is long because it stays powered.
+* internal power-down, which outlasts a short low on en. x's switches keep this local inverter:
+* driven from bg_startup's on, which also drives the pg pull-up, they took the loop bench's
+* phase margin at tt from 74.8 to 70.1 deg. Long because it stays powered.
 xmpo on en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmno on en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmpx x on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -4,10 +4,10 @@
 * 0.25 % sigma (5.86 mV um pfet Vth matching). L = 6 um leaves 0.36 V on pg at ss, 1.62 V, -40 C
 * for the amplifier's sink, where a 12 um device left only 0.23 V.
 *
-* en has no device here. The pg pull-up sits in bg_startup on the internal enable, which
-* outlasts a short low on the pin.
+* The pg pull-up sits in bg_startup on the internal enable, which outlasts a short low on the
+* en pin.
 
-.subckt bg_mirror pg va vb vref ibias isense en vdd vss
+.subckt bg_mirror pg va vb vref ibias isense vdd vss
 
 * Core sources, equal drains near 0.6 to 0.7 V
 xmp1 va   pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6

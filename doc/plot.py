@@ -70,11 +70,16 @@ def drift(runs, doc):
     save(fig, doc, "drift.png")
 
 
+def curves(axis, runs, bench, name, x, y):
+    """One curve a corner from the bench's wrdata file."""
+    for corner in CORNERS:
+        data = read(runs, corner, bench, name)
+        axis.plot(data[x], data[y], color=COLOURS[corner], label=corner)
+
+
 def wake(runs, doc):
     fig, axis = figure()
-    for corner in CORNERS:
-        data = read(runs, corner, "wake", "wake.dat")
-        axis.plot(data["after_enable_us"], data["vref_v"], color=COLOURS[corner], label=corner)
+    curves(axis, runs, "wake", "wake.dat", "after_enable_us", "vref_v")
     axis.set_xlim(0, 10)
     axis.set_xlabel("time after enable (us)")
     axis.set_ylabel("vref (V)")
@@ -86,9 +91,8 @@ def wake(runs, doc):
 
 def psrr(runs, doc):
     fig, axis = figure()
-    for corner in CORNERS:
-        data = read(runs, corner, "psrr", "psrr.dat")
-        axis.semilogx(data["frequency"], data["rejection_db"], color=COLOURS[corner], label=corner)
+    curves(axis, runs, "psrr", "psrr.dat", "frequency", "rejection_db")
+    axis.set_xscale("log")
     axis.set_xlim(10, 10e6)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("PSRR (dB)")
@@ -140,9 +144,9 @@ def loop(runs, doc):
 
 def refresh(runs, doc):
     fig, axis = figure()
-    for corner in CORNERS:
-        data = read(runs, corner, "refresh", "refresh_current.dat")
-        axis.loglog(data["interval_ms"], data["average_ua"], color=COLOURS[corner], label=corner)
+    curves(axis, runs, "refresh", "refresh_current.dat", "interval_ms", "average_ua")
+    axis.set_xscale("log")
+    axis.set_yscale("log")
     axis.set_xlim(0.1, 10)
     axis.set_xlabel("refresh interval (ms)")
     axis.set_ylabel("average supply current (uA)")

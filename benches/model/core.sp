@@ -2,9 +2,9 @@
 
 vsup vdd 0 {vdd}
 ren vdd en 1k
-xmirror pg va vb vref ibias isense en vdd 0 bg_mirror
+xmirror pg va vb vref ibias isense vdd 0 bg_mirror
 xcore va vb vref ttop 0 bg_core
-xamp vb va pg ibias rel hold en en_b vdd 0 bg_amp
+xamp vb va pg ibias rel hold en_b vdd 0 bg_amp
 xstartup pg isense rel hold en en_b vdd 0 bg_startup
 cload vref 0 2p
 

@@ -17,7 +17,7 @@ bias node, so the amplifier takes over at its working point with its bias in pla
 start-up engages once and the output does not overshoot (at most 0.66 V is asked). A low on en
 of 50 ns or more starts a full power-down, which lasts until the start-up has re-engaged, so the
 next wake begins like the first, and a low of 10 ns is ignored (the wake bench's off-time sweep
-at every corner and crossing).
+at every corner and crossing, extracted core, in the CI run named under Results).
 
 In refresh mode the core sleeps between wake-ups while bg_hold keeps vref on a 10 pF MIM
 capacitor. Two series switches connect the core's output vcore to the pin, and while they are

@@ -217,9 +217,9 @@ The microcontroller must follow three rules:
 - A refresh is requested at least once per longest interval below. The clock may stop while
   idle is high.
 
-The figures below come from the CI run (extracted core), except the bg_hold-alone figures at
-tt and slow_cold, which come from `signoff sim signoff/grus_wake.toml hold_block` runs on the
-same day. The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in bursts:
+The figures below come from the CI run (extracted core), except the bg_hold-alone rows, which
+are bg_hold's schematic with an ideal source: at fast_hot from the CI run, at tt and slow_cold
+from `signoff sim signoff/grus_wake.toml hold_block` runs on the same day. The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in bursts:
 entry, a 1 ms hold and a second refresh. The held error is the largest distance of vref from
 the core's settled level between the two sample openings, 1 ms apart. The reset case runs at tt
 only, with the reset 0.2, 1, 10, 100 and 900 us into the hold.
@@ -240,8 +240,8 @@ T ms gives about 0.52/T uA. The plot comes from `make plots` (the refresh bench 
 
 ![average current against refresh interval](refresh.png)
 
-The longest interval that keeps 1 LSB follows from the droop rate of the bg_hold block runs,
-after the opening step and the 0.25 mV tracking budget. At 27 C and below the droop over 0.9 ms
+The longest interval that keeps 1 LSB follows from the droop rate of the same bg_hold block
+runs (schematic), after the opening step and the 0.25 mV tracking budget. At 27 C and below the droop over 0.9 ms
 is below the 0.1 uV resolution of the run, so the interval is longer than a second and set by
 other parts of the system.
 
@@ -253,7 +253,7 @@ other parts of the system.
 
 Noise is an estimate from .noise at tt (the noise bench). In
 continuous operation the output noise density is 859 nV/rtHz at 1 kHz and the output noise from
-10 Hz to 100 kHz is 135 uV rms, both estimates from .noise (CI run). In track mode, with C_H
+10 Hz to 100 kHz is 135 uV rms, both estimates from .noise (CI run, extracted core). In track mode, with C_H
 attached, vref carries an estimated 193 uV rms from 10 Hz to 10 MHz, an estimate from .noise of
 what each sample freezes onto C_H. That is 0.58 mV at 3 sigma against the 0.4 mV the hold budget
 set aside, and it stays an open item. Added to the largest held error (0.66 mV at fast_hot) it

@@ -387,3 +387,18 @@ after 50 to 150 ns off at slow_cold. After 100 ns off, Cc still held 0.42 V of i
 working voltage when on rose again. bg_amp now also shorts x to pg through a small transmission
 gate while powered down, as a long power-down would leave them. Cc is then down to 0.13 V when
 on rises, and the same wakes peak at 0.604 V.
+
+## Model bench's hold levels written against time
+
+The first model bench run with the hold failed at its refresh step at tt. The deck
+wrote the tracked and held levels with `wrdata` while the transient was the current plot, so
+the two values were printed against the transient's time axis, with stray values after them, and
+the fit rejected the file. The deck now puts them in a plot of their own with a row index as its
+scale.
+
+## Shared enable for the amplifier's power-down switches
+
+bg_amp makes its own copy of bg_startup's internal enable with a local inverter from en_b.
+Driving x's power-down switches straight from bg_startup's on, which also drives the pg
+pull-up, saves that inverter, but the loop bench's phase margin at tt fell from 74.8 to
+70.1 deg. The local inverter stays.
