@@ -2,9 +2,10 @@
 
 .include $ROOT/cells/grus_wake.spice
 
-* Reset case: reset_after > 0 resets the controller that many us after the first sample opens
+* Reset case: reset_after > 0 resets the controller that many us after the first sample opens,
+* which the run checks
 .param reset_after = 0
-.param t_open = 41.65u
+.param t_open = 41.95u
 .param t_reset = {t_open + max(reset_after, 0.01)*1u}
 vcase reset_case 0 {reset_after > 0 ? 1 : 0}
 vtreset treset 0 {t_reset}
@@ -73,6 +74,15 @@ if @vcase[dc] > 0.5
   let stop_time = @vtreset[dc] + 45u
   tran 10n $&stop_time 0 1u
   meas tran t_reset when v(rst_n)=0.9 fall=1
+  meas tran t_open1 when v(sample)=0.9 fall=1
+
+  * en falls one cycle after sample, so a reset sooner than that is not in the hold
+  let into_hold_us = 1e6*(t_reset - t_open1)
+  if into_hold_us < 0.15
+    echo reset $&into_hold_us us after the sample opened, not inside the hold
+    quit 1
+  end
+  echo into_hold_us = $&into_hold_us
   meas tran t_ready when v(ready)=0.9 rise=1 td=$&t_reset
   let from = t_ready - 1u
   meas tran settled avg v(xdut.vcore) from=$&from to=$&t_ready

@@ -270,7 +270,7 @@ named in the README's results, unless another run is named.
        Refresh mode).
      - reset test (``reset.unknown_outputs``, 11 scenarios), ctrl cases ``reset_in_*`` in
        every state, and project row ``hold_through_reset``: the refresh bench with a reset
-       0.2, 1, 10, 100 and 900 us into the hold at tt. Met: 0.23 mV at most.
+       0.3, 1, 10, 100 and 900 us after the sample opens, at tt. Met: 0.23 mV at most.
    * - H5
      - No CI time was set aside. A hold written like the trim bench takes 55,000 steps, and
        the 24 co-simulated trim runs already took most of the 30 min.

@@ -114,7 +114,7 @@ Project rows of the same run:
 | refresh: held error at ss, 1.62 V, 125 C | 2.45 mV | 0.52 mV |
 | refresh: vref against its settled level as ready rises | 2.45 mV | 0.02 mV or less |
 | refresh: average current at tt, 1 ms interval | 1 uA | 0.52 uA |
-| refresh: held error through a reset 0.2 to 900 us into the hold, tt | 2.45 mV | 0.23 mV |
+| refresh: held error through a reset 0.3 to 900 us into the hold, tt | 2.45 mV | 0.23 mV |
 | bg_hold alone: droop over 1 ms at fast_hot | 1.2 mV | 0.54 mV |
 | model against the whole circuit, held level after 1 ms | 0.5 mV | 0.27 mV or less |
 | sampled noise in track mode, estimate from .noise, tt | 133 uV | 193 uV (missed) |

@@ -222,7 +222,7 @@ are bg_hold's schematic with an ideal source: at fast_hot from the CI run, at tt
 from `signoff sim signoff/grus_wake.toml hold_block` runs on the same day. The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in bursts:
 entry, a 1 ms hold and a second refresh. The held error is the largest distance of vref from
 the core's settled level between the two sample openings, 1 ms apart. The reset case runs at tt
-only, with the reset 0.2, 1, 10, 100 and 900 us into the hold.
+only, with the reset 0.3, 1, 10, 100 and 900 us after the sample opens.
 
 | figure | tt | slow_cold | fast_hot | ss, 1.62 V, 125 C | limit | unit |
 | --- | --- | --- | --- | --- | --- | --- |

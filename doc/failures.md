@@ -402,3 +402,13 @@ bg_amp makes its own copy of bg_startup's internal enable with a local inverter 
 Driving x's power-down switches straight from bg_startup's on, which also drives the pg
 pull-up, saves that inverter, but the loop bench's phase margin at tt fell from 74.8 to
 70.1 deg. The local inverter stays.
+
+## Reset case landing before the hold
+
+The refresh bench places its reset at a fixed time after the first sample's nominal opening.
+After the controller's inputs were given faster edges, the opening moved 0.3 us later, and the
+case named 0.2 us into the hold reset the controller 0.1 us before sample fell, in the last
+cycle of entry. The run measured the held error all the same, and nothing showed the slip. The
+bench now measures the opening and fails when the reset comes less than 0.15 us after it, before
+en has fallen. The sweep starts at 0.3 us, which lands 0.2 us into the hold at 125 C, where the
+opening comes one cycle later than at 27 C.
