@@ -278,4 +278,4 @@ named in the README's results, unless another run is named.
      - The hold runs with an explicit maximum step of 1 us and the clock in two bursts. The
        20 mismatch trim searches run by one DC sweep in the deck with the tester comparator's
        rule, and the co-simulated search stays at the three corners.
-     - CI on a clean clone, each configuration's time in the README. Met: 13.5 min on 8 cores for commit d5d9840.
+     - CI on a clean clone, each configuration's time in the README. Met: 14.0 min on 8 cores for commit 83422a7.

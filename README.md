@@ -70,8 +70,8 @@ has woken.
 The datasheet, doc/datasheet.md, gives every figure with its conditions, source and run, the
 typical curves, the trim procedure, the refresh mode and the use of the real-number model. The
 summary below comes from CI's `signoff run signoff/grus_wake.toml` on a clean clone of commit
-d5d9840 on 2026-12-25, which ended SIGNOFF OPEN with one listed miss, the sampled-noise
-estimate (13.2 min on 8 cores, planted faults included). bg_core and bg_trim are extracted from
+83422a7 on 2026-12-25, which ended SIGNOFF OPEN with one listed miss, the sampled-noise
+estimate (13.7 min on 8 cores, planted faults included). bg_core and bg_trim are extracted from
 their layout (capacitance only), and bg_mirror, bg_amp, bg_startup and bg_hold are simulated
 from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), slow_cold
 (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where
@@ -167,10 +167,10 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
-`.ci/run` on a fresh clone of commit d5d9840, with an empty HOME, took 13.5 min on 8 cores:
-5 s for bg_core.toml and 7 s for bg_trim.toml (both SIGNOFF PASS), and 13.2 min for
+`.ci/run` on a fresh clone of commit 83422a7, with an empty HOME, took 14.0 min on 8 cores:
+4 s for bg_core.toml and 7 s for bg_trim.toml (both SIGNOFF PASS), and 13.7 min for
 grus_wake.toml (SIGNOFF OPEN on the listed sampled-noise miss), including the tool checks and
-builds. Of grus_wake.toml's time the rows took 8.5 min and the planted faults 4.7 min. The
+builds. Of grus_wake.toml's time the rows took 8.7 min and the planted faults 4.9 min. The
 co-simulated trim search runs at the three corners only, and the 20 mismatch samples search by
 one DC sweep each.
 

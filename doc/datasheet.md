@@ -49,7 +49,7 @@ lows from 10 ns to 1 us.
 ## Electrical characteristics
 
 Every figure below comes from one run, CI's `signoff run signoff/grus_wake.toml` on a clean
-clone of commit d5d9840 on 2026-12-25 (the CI run), unless another run is named. "Extracted core"
+clone of commit 83422a7 on 2026-12-25 (the CI run), unless another run is named. "Extracted core"
 means that bg_core and bg_trim are simulated from their layout (capacitance-only extraction by
 Magic) and bg_mirror, bg_amp, bg_startup and bg_hold from their schematics with estimated wire
 loads. "Model" means the real-number model fitted in the same run. Min and max are taken over
