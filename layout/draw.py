@@ -8,22 +8,6 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PNP_GDS = (f"{PDK_ROOT}/sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/"
            "sky130_fd_pr__pnp_05v5_W3p40L3p40.gds")
 
-# GDS layers
-TAP = (65, 44)
-POLY = (66, 20)
-POLY_RES = (66, 13)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-MET1_TEXT = (68, 5)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-MET2_TEXT = (69, 5)
-RPM = (86, 20)
-PSDM = (94, 20)
-NPC = (95, 20)
-
 # Resistor unit, res_high_po w=1.41 l=19.6
 UNIT_W = 1.41
 UNIT_L = 19.6
@@ -33,32 +17,54 @@ TRACK = 0.8         # metal2 track pitch in the channels
 PNP_PITCH = 6.44    # collector rings abut, wells 1.27 apart
 PNP_SIZE = 6.7
 
+# GDS layers
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
+    "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
+}
+LABEL = {"m1": (68, 5, 16), "m2": (69, 5, 16), "m3": (70, 5, 16)}
+GRID = 0.005
 
-def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(cell.layout().layer(*layer)).insert(
-        db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+def snap(value):
+    return round(value / GRID) * GRID
 
 
-def label(cell, layer, text, x, y):
-    cell.shapes(cell.layout().layer(*layer)).insert(db.DText(text, db.DTrans(x, y)))
+def box(cell, layer, x1, y1, x2, y2):
+    index = cell.layout().layer(*LAYERS[layer])
+    cell.shapes(index).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                      snap(max(x1, x2)), snap(max(y1, y2))))
 
 
-def cuts(cell, layer, x1, y1, x2, y2, size, pitch):
-    """Centred array of square cuts inside a box."""
-    columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
-    left = round(((x1 + x2) - (columns - 1) * pitch - size) / 2 / 0.005) * 0.005
-    bottom = round(((y1 + y2) - (rows - 1) * pitch - size) / 2 / 0.005) * 0.005
+def cut_array(cell, layer, x1, y1, x2, y2, size, space):
+    """Fill a region with a centred array of square cuts."""
+    columns = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
+    rows = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
+    x0 = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
+    y0 = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
     for i in range(columns):
         for j in range(rows):
-            x, y = left + i * pitch, bottom + j * pitch
-            rect(cell, layer, x, y, x + size, y + size)
+            x = x0 + i * (size + space)
+            y = y0 + j * (size + space)
+            box(cell, layer, x, y, x + size, y + size)
+
+
+def pin(cell, metal, x1, y1, x2, y2, text):
+    """A port: its pin shape and its label, on one metal."""
+    layout = cell.layout()
+    number, text_type, pin_type = LABEL[metal]
+    cell.shapes(layout.layer(number, pin_type)).insert(db.DBox(x1, y1, x2, y2))
+    cell.shapes(layout.layer(number, text_type)).insert(
+        db.DText(text, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
+
 
 
 def via1(cell, x, y):
-    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect(cell, MET1, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect(cell, MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "m1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(cell, "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
 def head_span(y, end):
@@ -75,49 +81,49 @@ def head_tip(y, end):
 def resistor_unit(cell, x, y):
     """One unit centred on x, body from y up; heads carry li and metal1."""
     half = UNIT_W / 2
-    rect(cell, POLY, x - half, y - HEAD, x + half, y + UNIT_L + HEAD)
-    rect(cell, POLY_RES, x - half, y, x + half, y + UNIT_L)
+    box(cell, "poly", x - half, y - HEAD, x + half, y + UNIT_L + HEAD)
+    box(cell, "polyres", x - half, y, x + half, y + UNIT_L)
     for end in ("bottom", "top"):
         low, high = head_span(y, end)
         for side in (-1, 1):
-            rect(cell, LICON, x + side * 0.26, low + 0.1, x + side * 0.45, low + 2.1)
-        rect(cell, LI, x - half, low, x + half, high)
-        cuts(cell, MCON, x - 0.5, low + 0.2, x + 0.5, high - 0.2, 0.17, 0.6)
-        rect(cell, MET1, x - 0.65, low, x + 0.65, high)
+            box(cell, "licon", x + side * 0.26, low + 0.1, x + side * 0.45, low + 2.1)
+        box(cell, "li", x - half, low, x + half, high)
+        cut_array(cell, "mcon", x - 0.5, low + 0.2, x + 0.5, high - 0.2, 0.17, 0.43)
+        box(cell, "m1", x - 0.65, low, x + 0.65, high)
 
 
 def resistor_implants(cell, x_first, x_last, y):
     """RPM, PSDM and NPC over a row of units with centres from x_first to x_last."""
     half = UNIT_W / 2
-    for layer, margin in ((RPM, 0.2), (PSDM, 0.11), (NPC, 0.1)):
-        rect(cell, layer, x_first - half - margin, y - HEAD - margin,
+    for layer, margin in (("rpm", 0.2), ("psdm", 0.11), ("npc", 0.1)):
+        box(cell, layer, x_first - half - margin, y - HEAD - margin,
              x_last + half + margin, y + UNIT_L + HEAD + margin)
 
 
 def jumper(cell, x, y, end):
     """Joins the heads of the units at x and x + PITCH."""
     low, high = head_span(y, end)
-    rect(cell, LI, x - UNIT_W / 2, low, x + PITCH + UNIT_W / 2, high)
-    rect(cell, MET1, x - 0.65, low, x + PITCH + 0.65, high)
+    box(cell, "li", x - UNIT_W / 2, low, x + PITCH + UNIT_W / 2, high)
+    box(cell, "m1", x - 0.65, low, x + PITCH + 0.65, high)
 
 
 def stub(cell, x, y_from, y_to):
-    rect(cell, MET1, x - 0.2, y_from, x + 0.2, y_to)
+    box(cell, "m1", x - 0.2, y_from, x + 0.2, y_to)
 
 
 def track(cell, x1, x2, y):
-    rect(cell, MET2, x1, y - 0.2, x2, y + 0.2)
+    box(cell, "m2", x1, y - 0.2, x2, y + 0.2)
 
 
 def tap_strip(cell, x1, y1, x2, y2, contacts=True):
     """Substrate tap with li and metal1."""
-    rect(cell, TAP, x1, y1, x2, y2)
-    rect(cell, PSDM, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    rect(cell, LI, x1, y1, x2, y2)
-    rect(cell, MET1, x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    box(cell, "li", x1, y1, x2, y2)
+    box(cell, "m1", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
     if contacts:
-        cuts(cell, LICON, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.5)
-        cuts(cell, MCON, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.5)
+        cut_array(cell, "licon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.33)
+        cut_array(cell, "mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.33)
 
 
 # bg_core resistor row, left half from the row end inward; the right half mirrors it.
@@ -219,15 +225,15 @@ def draw_core(layout):
             x, y = array_x + i * PNP_PITCH, array_y + j * PNP_PITCH
             cell.insert(db.DCellInstArray(pnp.cell_index(), db.DTrans(x, y)))
             for left in (0.4, 5.6):
-                rect(cell, LI, x + left, y + 2.5, x + left + 0.7, y + 4.2)
+                box(cell, "li", x + left, y + 2.5, x + left + 0.7, y + 4.2)
             emitter[i, j] = (x + PNP_SIZE / 2, y + PNP_SIZE / 2)
 
     # Q2 emitters joined by a metal1 ring through the outer units, then down to the e2 track
     (x_left, y_low), (x_right, y_high) = emitter[0, 0], emitter[2, 2]
-    rect(cell, MET1, x_left - 0.5, y_low - 0.5, x_right + 0.5, y_low + 0.5)
-    rect(cell, MET1, x_left - 0.5, y_high - 0.5, x_right + 0.5, y_high + 0.5)
-    rect(cell, MET1, x_left - 0.5, y_low - 0.5, x_left + 0.5, y_high + 0.5)
-    rect(cell, MET1, x_right - 0.5, y_low - 0.5, x_right + 0.5, y_high + 0.5)
+    box(cell, "m1", x_left - 0.5, y_low - 0.5, x_right + 0.5, y_low + 0.5)
+    box(cell, "m1", x_left - 0.5, y_high - 0.5, x_right + 0.5, y_high + 0.5)
+    box(cell, "m1", x_left - 0.5, y_low - 0.5, x_left + 0.5, y_high + 0.5)
+    box(cell, "m1", x_right - 0.5, y_low - 0.5, x_right + 0.5, y_high + 0.5)
     y_e2 = channel["bottom"](CORE_TRACK["e2"])
     stub(cell, x_right, y_e2 - 0.2, y_low)
     via1(cell, x_right, y_e2)
@@ -235,31 +241,25 @@ def draw_core(layout):
 
     # Q1 emitter down to the va track in metal2
     x_q1, y_q1 = emitter[1, 1]
-    cuts(cell, VIA1, x_q1 - 0.6, y_q1 - 0.6, x_q1 + 0.6, y_q1 + 0.6, 0.15, 0.5)
-    rect(cell, MET2, x_q1 - 0.8, y_q1 - 0.8, x_q1 + 0.8, y_q1 + 0.8)
-    rect(cell, MET2, x_q1 - 0.3, channel["bottom"](CORE_TRACK["va"]) - 0.2, x_q1 + 0.3, y_q1)
+    cut_array(cell, "via", x_q1 - 0.6, y_q1 - 0.6, x_q1 + 0.6, y_q1 + 0.6, 0.15, 0.35)
+    box(cell, "m2", x_q1 - 0.8, y_q1 - 0.8, x_q1 + 0.8, y_q1 + 0.8)
+    box(cell, "m2", x_q1 - 0.3, channel["bottom"](CORE_TRACK["va"]) - 0.2, x_q1 + 0.3, y_q1)
 
     # Ports, and e2 for probes
-    label(cell, MET2_TEXT, "va", 0.5, channel["bottom"](CORE_TRACK["va"]))
-    label(cell, MET2_TEXT, "vb", 0.5, channel["top"](CORE_TRACK["vb"]))
-    label(cell, MET2_TEXT, "vref", 0.5, channel["top"](CORE_TRACK["r3"]))
-    label(cell, MET2_TEXT, "ttop", width - 0.5, channel["top"](CORE_TRACK["r3"]))
-    label(cell, MET1_TEXT, "vss", 2.0, rail["bottom"])
-    label(cell, MET2_TEXT, "e2", x_right + 2.0, y_e2)
+    def port(metal, x, y, text):
+        pin(cell, metal, x - 0.5, y - 0.2, x + 0.5, y + 0.2, text)
+
+    port("m2", 0.5, channel["bottom"](CORE_TRACK["va"]), "va")
+    port("m2", 0.5, channel["top"](CORE_TRACK["vb"]), "vb")
+    port("m2", 0.5, channel["top"](CORE_TRACK["r3"]), "vref")
+    port("m2", width - 0.5, channel["top"](CORE_TRACK["r3"]), "ttop")
+    port("m1", 2.0, rail["bottom"], "vss")
+    port("m2", x_right + 2.0, y_e2, "e2")
     return cell
 
 
 
 # bg_trim: resistor row, shunt switch stack and gate inverters
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
-    "licon": (66, 44), "polyres": (66, 13), "li": (67, 20), "mcon": (67, 44),
-    "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-}
-LABEL = {"m1": (68, 5, 16), "m2": (69, 5, 16), "m3": (70, 5, 16)}
-GRID = 0.005
 
 TRIM_PITCH = 1.8
 
@@ -269,41 +269,11 @@ STRIP = 0.29
 FINGER_PITCH = GATE_L + STRIP
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def box(cell, layer, x1, y1, x2, y2):
-    index = cell.layout().layer(*LAYERS[layer])
-    cell.shapes(index).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def cut_array(cell, layer, x1, y1, x2, y2, size, space):
-    """Fill a region with a centred array of square cuts."""
-    columns = max(1, int((x2 - x1 + space + 1e-6) // (size + space)))
-    rows = max(1, int((y2 - y1 + space + 1e-6) // (size + space)))
-    x0 = snap((x1 + x2 - columns * size - (columns - 1) * space) / 2)
-    y0 = snap((y1 + y2 - rows * size - (rows - 1) * space) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x = x0 + i * (size + space)
-            y = y0 + j * (size + space)
-            box(cell, layer, x, y, x + size, y + size)
-
-
 def via_stack(cell, x1, y1, x2, y2):
     """m1 to m3 cuts in a region that m1 and m3 already cover."""
     box(cell, "m2", x1, y1, x2, y2)
     cut_array(cell, "via", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
     cut_array(cell, "via2", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.2, 0.2)
-
-
-def pin(cell, metal, x1, y1, x2, y2, text):
-    layout = cell.layout()
-    number, text_type, pin_type = LABEL[metal]
-    cell.shapes(layout.layer(number, pin_type)).insert(db.DBox(x1, y1, x2, y2))
-    cell.shapes(layout.layer(number, text_type)).insert(
-        db.DText(text, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2))))
 
 
 def nfet_fingers(cell, x, y, fingers, up_to, down_to):
