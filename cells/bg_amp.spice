@@ -20,13 +20,21 @@ xmnt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 xmnt2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnt3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Input pair, 160 um2 each for about 0.4 mV sigma of its own (the loop bench measures 1.2 mV
-* sigma for the whole amplifier over 20 samples at tt). Wide so it runs in weak inversion,
-* where its Vgs leaves the tail 60 mV out of triode at 125 C with va down at 0.52 V.
-xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* Input pair, 160 um2 each, wide so it runs in weak inversion, where its Vgs leaves the tail
+* 60 mV out of triode at 125 C with va down at 0.52 V.
+* The inn side is 1.25 % wider on purpose. In weak inversion that is an offset of n Ut ln(1.0125),
+* about 0.4 mV and proportional to temperature, which moves the peak of the output's temperature
+* curve from 25 C to 40 C, near the middle of -40 to 125 C. Mismatch tilts the curve both ways,
+* and the worst of 20 samples drifted 46 ppm/C with the peak at 25 C against 36 ppm/C centred.
+* Of the amplifier's 1.15 mV offset sigma, 1.1 mV comes from the load mirror and 0.56 mV from
+* the pair; the second stage and the bias add under 0.02 mV.
+xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40.5 l=4 ad=11.745 as=11.745 pd=81.6 ps=81.6
 xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
-* Mirror load, low Vt so x stays 0.5 V above the tail at ss, 1.62 V, -40 C
+* Mirror load, low Vt so x stays 0.5 V above the tail at ss, 1.62 V, -40 C. A longer load would
+* cut its share of the offset (l = 8 gave 0.78 mV sigma in all), but its gates then pull the mirror
+* pole down to the loop's unity gain: 49.6 deg at ff, 1.62 V, -40 C. Standard Vt left the pair
+* near triode at -40 C.
 xml1 xm xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xml2 x  xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
