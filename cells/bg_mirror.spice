@@ -67,8 +67,5 @@ xrsb40 rsb39 sbias vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 
 * Start-up sense, one branch so its resistor stays short
 xmps isense pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
-
-* Wire estimates until drawn
-cwpg pg vdd 40f
 .ends bg_mirror
 

@@ -486,6 +486,182 @@ def draw_trim(layout):
     return cell
 
 
+# bg_mirror: matched PMOS sources, bias copy and its source resistor
+
+SOURCE_W = 12.0     # finger width; four fingers make each 48 um source
+SOURCE_L = 6.0
+BIAS_W = 8.0
+BIAS_L = 0.5
+INNER = 0.29        # shared source strip between two gates
+OUTER = 0.33        # strip at an island end
+ISLAND_GAP = 0.4
+
+
+def pfet_island(cell, x, y, width, gate_lengths):
+    """pfet_01v8 diffusion island from (x, y), outer strips at both ends.
+
+    Draws the diffusion and the strip contacts in li and mcon; the caller draws the
+    gate poly. Returns the x centre of every strip, the x range of every gate and the
+    right end of the island.
+    """
+    strips, gates = [], []
+    edge = x + OUTER
+    strips.append(edge - 0.145)
+    for k, length in enumerate(gate_lengths):
+        gates.append((edge, edge + length))
+        edge += length
+        if k < len(gate_lengths) - 1:
+            strips.append(edge + INNER / 2)
+            edge += INNER
+    strips.append(edge + 0.145)
+    box(cell, "diff", x, y, edge + OUTER, y + width)
+    for centre in strips:
+        cut_array(cell, "licon", centre - 0.085, y + 0.06, centre + 0.085, y + width - 0.06, 0.17, 0.17)
+        box(cell, "li", centre - 0.085, y + 0.04, centre + 0.085, y + width - 0.04)
+        cut_array(cell, "mcon", centre - 0.085, y + 0.25, centre + 0.085, y + width - 0.25, 0.17, 0.19)
+    return strips, gates, edge + OUTER
+
+
+def ntap_strip(cell, x1, y1, x2, y2, x_contact1, x_contact2):
+    """n+ well tap with li over it; mcon only between x_contact1 and x_contact2."""
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    box(cell, "li", x1, y1, x2, y2)
+    cut_array(cell, "licon", x1 + 0.12, y1 + 0.08, x2 - 0.12, y2 - 0.08, 0.17, 0.33)
+    cut_array(cell, "mcon", x_contact1, y1 + 0.08, x_contact2, y2 - 0.08, 0.17, 0.33)
+
+
+def draw_mirror(layout):
+    cell = layout.create_cell("bg_mirror")
+
+    # Source row, one island per pair of fingers, drains at the island ends. Every
+    # device gets two fingers with the drain on the left and two with it on the right.
+    # A = MP1 (va), B = MP2 (vb), C = MP3 (vref), D = sense copy (isense)
+    islands = "AB CD DC BA AB CD DC BA".split()
+    drain_net = {"A": "va", "B": "vb", "C": "vref", "D": "isense"}
+    track_of = {"va": 0, "vb": 1, "vref": 2, "isense": 3}
+
+    # Floor plan: resistor row at the bottom in its substrate ring, the well with the
+    # source row above it, and the drain tracks on top
+    row_y = 4.4
+    ring_top = (27.6, 28.02)
+    well_bottom = 28.8
+    ntap_y = (29.1, 29.6)
+    bus_y = (29.0, 29.7)
+    y0 = 30.8
+    bar_y = (y0 + SOURCE_W + 0.25, y0 + SOURCE_W + 0.6)
+    well_top = y0 + SOURCE_W + 1.0
+    track_y = lambda k: well_top + 0.6 + TRACK * k
+    height = track_y(3) + 1.0
+    x_bias = 2.0
+
+    # Bias copy MPB: ibias left, sbias right, top aligned with the row
+    bias_y = y0 + SOURCE_W - BIAS_W
+    (x_ibias, x_sbias), ((gate1, gate2),), bias_end = pfet_island(cell, x_bias, bias_y, BIAS_W, [BIAS_L])
+    box(cell, "poly", gate1, bias_y - 0.15, gate2, bar_y[1])
+
+    # Dummy, eight islands, dummy
+    x = bias_end + 1.0
+    dummy_left, (dummy_gate_left,), x = pfet_island(cell, x, y0, SOURCE_W, [SOURCE_L])
+    row_start = dummy_left[0]
+    drains = []
+    sources = list(dummy_left)
+    active = []
+    for pair in islands:
+        x += ISLAND_GAP
+        strips, gates, x = pfet_island(cell, x, y0, SOURCE_W, [SOURCE_L, SOURCE_L])
+        drains += [(strips[0], drain_net[pair[0]]), (strips[2], drain_net[pair[1]])]
+        sources.append(strips[1])
+        active += gates
+    x += ISLAND_GAP
+    dummy_right, (dummy_gate_right,), row_end = pfet_island(cell, x, y0, SOURCE_W, [SOURCE_L])
+    sources += dummy_right
+    width = row_end + 1.0
+
+    box(cell, "psdm", x_bias - 0.125, y0 - 0.125, row_end + 0.125, y0 + SOURCE_W + 0.125)
+    box(cell, "nwell", x_bias - 1.0, well_bottom, row_end + 1.0, well_top)
+
+    # Gates: active ones into the pg bar, dummies down to the vdd bus
+    for left, right in active:
+        box(cell, "poly", left, y0 - 0.15, right, bar_y[1])
+    box(cell, "poly", active[0][0], bar_y[0], active[-1][1], bar_y[1])
+    box(cell, "npc", gate1 - 0.1, bar_y[0] - 0.05, active[-1][1] + 0.1, bar_y[1] + 0.05)
+    cut_array(cell, "licon", gate1 + 0.1, bar_y[0] + 0.09, gate2 - 0.1, bar_y[1] - 0.09, 0.17, 0.17)
+    cut_array(cell, "licon", active[0][0] + 0.1, bar_y[0] + 0.09, active[-1][1] - 0.1, bar_y[1] - 0.09,
+              0.17, 0.25)
+    box(cell, "li", gate1, bar_y[0] + 0.01, active[-1][1], bar_y[1] - 0.01)
+    for left, right in (dummy_gate_left, dummy_gate_right):
+        centre = (left + right) / 2
+        box(cell, "poly", left, y0 - 0.6, right, y0 + SOURCE_W + 0.15)
+        box(cell, "npc", left, y0 - 0.65, right, y0 - 0.2)
+        cut_array(cell, "licon", left + 0.4, y0 - 0.51, right - 0.4, y0 - 0.34, 0.17, 0.25)
+        box(cell, "li", left + 0.3, y0 - 0.59, right - 0.3, y0 - 0.26)
+        cut_array(cell, "mcon", left + 0.4, y0 - 0.51, right - 0.4, y0 - 0.34, 0.17, 0.25)
+        box(cell, "m1", left + 0.3, bus_y[0], right - 0.3, y0 - 0.22)
+
+    # Well tap and vdd bus under the row; the bus stops short of the sbias riser
+    bus_x = (row_start - 0.6, row_end)
+    ntap_strip(cell, x_bias, ntap_y[0], row_end, ntap_y[1], bus_x[0] + 0.1, bus_x[1] - 0.1)
+    box(cell, "m1", bus_x[0], bus_y[0], bus_x[1], bus_y[1])
+    for centre in sources:
+        box(cell, "m1", centre - 0.115, bus_y[1] - 0.1, centre + 0.115, y0 + SOURCE_W - 0.19)
+
+    # Drains up to their own m2 tracks, all tracks the same length
+    track_end = max(centre for centre, _ in drains) + 0.2
+    for k in range(4):
+        track(cell, 0.0, track_end, track_y(k))
+    for centre, net in drains:
+        y_track = track_y(track_of[net])
+        box(cell, "m1", centre - 0.115, y0 + 0.19, centre + 0.115, y_track + 0.2)
+        via1(cell, centre, y_track)
+
+    # pg taken up over the left dummy, ibias straight up from MPB
+    x_pg = (dummy_gate_left[0] + dummy_gate_left[1]) / 2
+    box(cell, "mcon", x_pg - 0.085, bar_y[0] + 0.09, x_pg + 0.085, bar_y[1] - 0.09)
+    box(cell, "m1", x_pg - 0.2, bar_y[0] + 0.03, x_pg + 0.2, height)
+    box(cell, "m1", x_ibias - 0.115, bias_y + 0.19, x_ibias + 0.115, well_top)
+    box(cell, "m1", x_ibias - 0.2, well_top - 0.4, x_ibias + 0.2, height)
+
+    # Bias resistor row: dummy, 40 units in series, dummy. Chain ends on top heads,
+    # sbias at column 1 and vdd at column 40.
+    columns = 42
+    row_x = (bus_x[0] + bus_x[1]) / 2 - (columns - 1) * PITCH / 2
+    x_of = lambda column: row_x + column * PITCH
+    for column in range(columns):
+        resistor_unit(cell, x_of(column), row_y)
+    resistor_implants(cell, x_of(0), x_of(columns - 1), row_y)
+    for column in range(1, columns - 2):
+        jumper(cell, x_of(column), row_y, "bottom" if column % 2 else "top")
+
+    # Substrate ring; its top side is li only, so the chain ends cross it in m1
+    ring_left = x_of(0) - 3.0
+    ring_right = x_of(columns - 1) + 3.0
+    tap_strip(cell, ring_left, 0.3, ring_right, 0.805)
+    tap_strip(cell, ring_left, 0.805, ring_left + 0.505, ring_top[0])
+    tap_strip(cell, ring_right - 0.505, 0.805, ring_right, ring_top[0])
+    ptap(cell, ring_left, ring_top[0], ring_right, ring_top[1])
+    for column in (0, columns - 1):
+        x = x_of(column)
+        box(cell, "m1", x - 0.6, row_y - HEAD + 0.04, x + 0.6, row_y + UNIT_L + HEAD - 0.04)
+        stub(cell, x, 0.805, head_tip(row_y, "bottom"))
+
+    top_tip = head_tip(row_y, "top")
+    stub(cell, x_of(40), top_tip, bus_y[1])
+    jog = (ring_top[1] + 0.2, ring_top[1] + 0.6)
+    stub(cell, x_of(1), top_tip, jog[1])
+    box(cell, "m1", x_sbias - 0.2, jog[0], x_of(1) + 0.2, jog[1])
+    box(cell, "m1", x_sbias - 0.115, jog[0], x_sbias + 0.115, y0 + SOURCE_W - 0.19)
+
+    # Ports
+    for net, k in track_of.items():
+        pin(cell, "m2", 0.0, track_y(k) - 0.2, 1.0, track_y(k) + 0.2, net)
+    pin(cell, "m1", x_pg - 0.2, height - 0.6, x_pg + 0.2, height, "pg")
+    pin(cell, "m1", x_ibias - 0.2, height - 0.6, x_ibias + 0.2, height, "ibias")
+    pin(cell, "m1", bus_x[1] - 1.0, bus_y[0], bus_x[1], bus_y[1], "vdd")
+    pin(cell, "m1", ring_left + 1.0, 0.3, ring_left + 2.0, 0.805, "vss")
+    return cell
+
+
 def main(folder):
     os.makedirs(folder, exist_ok=True)
 
@@ -499,6 +675,11 @@ def main(folder):
     trim.dbu = 0.001
     draw_trim(trim)
     trim.write(os.path.join(folder, "bg_trim.gds"))
+
+    mirror = db.Layout()
+    mirror.dbu = 0.001
+    draw_mirror(mirror)
+    mirror.write(os.path.join(folder, "bg_mirror.gds"))
 
 
 if __name__ == "__main__":

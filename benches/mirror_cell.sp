@@ -1,0 +1,48 @@
+* bg_mirror alone: systematic matching of MP1 to MP3 and the sense copy at 5 uA a branch
+
+vsup vdd 0 {vdd}
+xdut pg va vb vref ibias isense vdd 0 bg_mirror
+
+* Drains held at equal voltage; each source reads its branch current
+vva va 0 0.65
+vvb vb 0 0.65
+vvref vref 0 0.65
+vvis isense 0 0.65
+vib ibias 0 0.6
+vpg pg 0 0.9
+
+.control
+set num_threads=1
+save v(pg) i(vva) i(vvb) i(vvref) i(vvis) i(vib)
+
+* pg for 5 uA in MP1, from a sweep over the whole supply
+let vcorner = @vsup[dc]
+let pg_v = -1
+dc vpg 0 $&vcorner 2m
+meas dc pg_v find v(pg) when i(vva)=5u cross=1
+if pg_v < 0
+  echo no pg between 0 V and the supply gives 5 uA
+  quit 1
+end
+
+alter vpg dc = $&pg_v
+op
+let branch = vector(4)
+let branch[0] = i(vva)
+let branch[1] = i(vvb)
+let branch[2] = i(vvref)
+let branch[3] = i(vvis)
+let mean = mean(branch)
+if mean < 4u
+  echo branch current too low: $&mean
+  quit 1
+end
+let match_pct = 100*vecmax(abs(branch - mean))/mean
+let branch_ua = mean*1e6
+let bias_ua = i(vib)*1e6
+echo pg_v = $&pg_v
+echo branch_ua = $&branch_ua
+echo bias_ua = $&bias_ua
+echo match_pct = $&match_pct
+.endc
+.end
