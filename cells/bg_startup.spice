@@ -88,10 +88,6 @@ xmnh2 hold rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xmnl pg det npl vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmno npl lo npd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnp npd on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire estimates until drawn
-cwdet det vss 5f
-cwis isense vss 10f
 .ends bg_startup
 
 * Five units in series, body on vss

@@ -486,6 +486,206 @@ def draw_trim(layout):
     return cell
 
 
+# bg_startup: one row of sense and hysteresis units, transistor block below it
+
+# Groups of devices left to right. Each group is one poly column set shared by an nfet chain
+# below and a pfet chain above the track channel; a node is a net, a rail, "" (diffusion with no
+# contact) or None (no diffusion on that side). Entries: gates (net, L), nfet nodes, pfet
+# nodes, nfet W, pfet W.
+STARTUP_GROUPS = [
+    ([("isense", 2)], ["det", "vss"], ["det", "vdd"], 0.5, 1.5),
+    ([("det", 0.5), ("det_b", 0.5)], ["det_b", "vss", "lo"], ["det_b", "vdd", "lo"], 0.42, 0.84),
+    ([("det", 4)], ["pg", "npl"], [None, None], 0.42, 0),
+    ([("lo", 0.5), ("on", 0.5)], ["npl", "", "vss"], [None, "pg", "vdd"], 1.0, 1.0),
+    ([("lo", 0.5), ("en_b", 0.5)], ["vss", "rel", "vss"], ["vdd", "", "rel"], 0.42, 1.68),
+    ([("rel", 0.5)], ["hold", "vss"], ["hold", "vdd"], 0.42, 0.84),
+    ([("on", 4)], ["en_b", "vss"], ["en_b", "vdd"], 0.42, 0.84),
+    ([("down", 4), ("up", 4)], ["on", "vss", "down"], ["on", "vdd", "down"], 0.42, 0.84),
+    ([("pin_b", 4), ("down", 4), ("det_b", 4)], ["vss", "up", "", "vss"],
+     ["vdd", "nl1", "up", "nl1"], 0.42, 0.84),
+    ([("en", 4)], ["pin_b", "vss"], ["pin_b", "vdd"], 0.42, 0.42),
+    ([("lo", 0.5)], ["vss", "nh"], [None, None], 1.0, 0),
+]
+# Channel track of each net, counted up from the nfet row. Nets on one track do not overlap
+# in x. Where an nfet node and a pfet node of different nets share a column (up and nl1),
+# the nfet's net must lie on the lower track.
+STARTUP_TRACK = {
+    "isense": 0, "npl": 0, "en_b": 0, "up": 0, "en": 0,
+    "det": 1, "on": 1, "nl1": 1, "nh": 1,
+    "lo": 2, "det_b": 3,
+    "pg": 4, "rel": 4, "down": 4,
+    "hold": 5, "pin_b": 5,
+}
+STARTUP_NODE = 0.6      # diffusion from gate to gate, contact centred
+STARTUP_GAP = 0.5
+
+
+def startup_node_contact(cell, x, y1, y2):
+    """licon and mcon column on a node, centred on x. Returns the mcon span."""
+    count = max(1, int((y2 - y1 - 0.12 + 0.17 + 1e-6) // 0.34))
+    start = (y1 + y2 - (2 * count - 1) * 0.17) / 2
+    for k in range(count):
+        y = start + k * 0.34
+        box(cell, "licon", x - 0.085, y, x + 0.085, y + 0.17)
+    box(cell, "li", x - 0.085, start - 0.08, x + 0.085, start + (2 * count - 1) * 0.17 + 0.08)
+    cuts = max(1, int(((2 * count - 1) * 0.17 + 0.19 + 1e-6) // 0.36))
+    low = (y1 + y2 - cuts * 0.17 - (cuts - 1) * 0.19) / 2
+    for k in range(cuts):
+        y = low + k * 0.36
+        box(cell, "mcon", x - 0.085, y, x + 0.085, y + 0.17)
+    return low, low + cuts * 0.17 + (cuts - 1) * 0.19
+
+
+def startup_gate_contact(cell, x, y):
+    box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    via1(cell, x, y)
+
+
+def draw_startup(layout):
+    cell = layout.create_cell("bg_startup")
+
+    # Rows and channel, bottom up
+    y_n = 1.3                   # nfet diffusion bottoms
+    track_y = [3.0 + 0.6 * k for k in range(6)]
+    y_p = 8.28                  # pfet diffusion tops
+    y_ntap = y_p + 0.4
+    row_y = 12.7
+    row_x = 2.6
+    units = 59
+    width = row_x + (units - 1) * PITCH + 2.6
+    height = row_y + UNIT_L + HEAD + 1.6
+    x_of = lambda column: row_x + column * PITCH
+    vss_top = 0.905
+    vdd_rail = (y_ntap - 0.1, y_ntap + 0.52)
+
+    # Transistor block
+    x_block = x_of(1) + 1.2
+    x = x_block
+    spans = {}
+    p_bottoms = []
+
+    def reach(net, position):
+        low, high = spans.get(net, (position, position))
+        spans[net] = (min(low, position), max(high, position))
+
+    for gates, n_nodes, p_nodes, wn, wp in STARTUP_GROUPS:
+        node_x = [x + STARTUP_NODE / 2]
+        for _, length in gates:
+            node_x.append(node_x[-1] + STARTUP_NODE + length)
+        sides = [(n_nodes, y_n, y_n + wn, "vss"), (p_nodes, y_p - wp, y_p, "vdd")]
+
+        for nodes, y1, y2, rail in sides:
+            present = [k for k, net in enumerate(nodes) if net is not None]
+            if not present:
+                continue
+            if rail == "vdd":
+                p_bottoms.append(y1)
+            box(cell, "diff", node_x[present[0]] - STARTUP_NODE / 2, y1,
+                node_x[present[-1]] + STARTUP_NODE / 2, y2)
+            for k in present:
+                net = nodes[k]
+                if not net:
+                    continue
+                low, high = startup_node_contact(cell, node_x[k], y1, y2)
+                xc = node_x[k]
+                if net == rail:
+                    if rail == "vss":
+                        stub(cell, xc, vss_top - 0.2, high + 0.06)
+                    else:
+                        stub(cell, xc, low - 0.06, vdd_rail[0] + 0.2)
+                    continue
+                y_track = track_y[STARTUP_TRACK[net]]
+                if rail == "vss":
+                    box(cell, "m1", xc - 0.145, low - 0.06, xc + 0.145, y_track)
+                else:
+                    box(cell, "m1", xc - 0.145, y_track, xc + 0.145, high + 0.06)
+                via1(cell, xc, y_track)
+                reach(net, xc)
+
+        # Gates, contacted on their net's track
+        for k, (net, length) in enumerate(gates):
+            left = node_x[k] + STARTUP_NODE / 2
+            xc = left + length / 2
+            y_track = track_y[STARTUP_TRACK[net]]
+            has_n = n_nodes[k] is not None and n_nodes[k + 1] is not None
+            has_p = p_nodes[k] is not None and p_nodes[k + 1] is not None
+            bottom = y_n - 0.13 if has_n else y_track - 0.2
+            top = y_p + 0.13 if has_p else y_track + 0.2
+            box(cell, "poly", left, bottom, left + length, top)
+            startup_gate_contact(cell, xc, y_track)
+            reach(net, xc)
+        x = node_x[-1] + STARTUP_NODE / 2 + STARTUP_GAP
+    x_end = x - STARTUP_GAP
+
+    # Implants, n-well and its tap
+    box(cell, "nsdm", x_block - 0.125, y_n - 0.125, x_end + 0.125, y_n + 1.125)
+    box(cell, "psdm", x_block - 0.125, min(p_bottoms) - 0.125, x_end + 0.125, y_p + 0.125)
+    box(cell, "nwell", x_block - 0.18, min(p_bottoms) - 0.18, x_end + 0.18, y_ntap + 0.6)
+    box(cell, "tap", x_block, y_ntap, x_end, y_ntap + 0.42)
+    box(cell, "nsdm", x_block - 0.125, y_ntap - 0.125, x_end + 0.125, y_ntap + 0.545)
+    box(cell, "li", x_block, y_ntap, x_end, y_ntap + 0.42)
+    cut_array(cell, "licon", x_block + 0.1, y_ntap + 0.1, x_end - 0.1, y_ntap + 0.32, 0.17, 0.33)
+    cut_array(cell, "mcon", x_block + 0.1, y_ntap + 0.1, x_end - 0.1, y_ntap + 0.32, 0.17, 0.33)
+    box(cell, "m1", x_block - 0.1, vdd_rail[0], x_end + 0.1, vdd_rail[1])
+
+    # Resistor row: isense enters unit 1 at the bottom, rsa is units 1 to 43, rsb 44 to 57
+    for column in range(units):
+        resistor_unit(cell, x_of(column), row_y)
+    resistor_implants(cell, x_of(0), x_of(units - 1), row_y)
+    for column in range(1, units - 2):
+        jumper(cell, x_of(column), row_y, "top" if column % 2 else "bottom")
+
+    # Substrate ring, dummies and the rsb end on it
+    tap_strip(cell, 0.3, 0.3, width - 0.3, 0.805)
+    tap_strip(cell, 0.3, height - 0.805, width - 0.3, height - 0.3)
+    tap_strip(cell, 0.3, 0.805, 0.805, height - 0.805)
+    tap_strip(cell, width - 0.805, 0.805, width - 0.3, height - 0.805)
+    rail_top = height - 0.55
+    for column in (0, units - 2, units - 1):
+        stub(cell, x_of(column), head_tip(row_y, "top"), rail_top)
+    low, high = head_span(row_y, "bottom")
+    box(cell, "m1", 0.5, low, x_of(0), high)
+    box(cell, "m1", x_of(units - 1), low, width - 0.5, high)
+
+    # isense straight down from unit 1 to its track
+    y_isense = track_y[STARTUP_TRACK["isense"]]
+    stub(cell, x_of(1), y_isense, head_tip(row_y, "bottom"))
+    via1(cell, x_of(1), y_isense)
+    reach("isense", x_of(1))
+
+    # nh comes down in metal1 through the gap between units 43 and 44, which has its jumper at
+    # the top only
+    x_nh = x_of(43) + PITCH / 2
+    y_nh = track_y[STARTUP_TRACK["nh"]]
+    box(cell, "m1", x_nh - 0.15, y_nh, x_nh + 0.15, row_y + UNIT_L + 0.5)
+    via1(cell, x_nh, y_nh)
+    reach("nh", x_nh)
+
+    # Tracks
+    for net, (low, high) in spans.items():
+        y = track_y[STARTUP_TRACK[net]]
+        track(cell, low - 0.2, high + 0.2, y)
+
+    # Ports
+    for net in ("pg", "isense", "rel", "hold", "en", "en_b"):
+        y = track_y[STARTUP_TRACK[net]]
+        low = spans[net][0]
+        pin(cell, "m2", low - 0.2, y - 0.15, low + 0.2, y + 0.15, net)
+    pin(cell, "m1", x_block, vdd_rail[0], x_block + 1.0, vdd_rail[1], "vdd")
+    pin(cell, "m1", 2.0, 0.2, 3.0, vss_top, "vss")
+    return cell
+
+
+def write_startup(folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_startup(layout)
+    layout.write(os.path.join(folder, "bg_startup.gds"))
+
+
 def main(folder):
     os.makedirs(folder, exist_ok=True)
 
@@ -499,6 +699,7 @@ def main(folder):
     trim.dbu = 0.001
     draw_trim(trim)
     trim.write(os.path.join(folder, "bg_trim.gds"))
+    write_startup(folder)
 
 
 if __name__ == "__main__":
