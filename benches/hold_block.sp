@@ -62,8 +62,11 @@ foreach t -40 27 85 125
     set tag = m40
   end
   echo droop_v_per_s_$tag = $&rate
-  let longest_ms = 1e3*$allowance/abs(rate)
-  echo longest_ms_$tag = $&longest_ms
+  * Cold runs can show no change at all in the held node, which leaves no interval to print
+  if abs(rate) > 0
+    let longest_ms = 1e3*$allowance/abs(rate)
+    echo longest_ms_$tag = $&longest_ms
+  end
 end
 .endc
 .end

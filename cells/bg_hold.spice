@@ -112,8 +112,4 @@ xphb hold_b hold_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.24
 xnhb hold_b hold_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpgk gk hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xngk gk hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Wire estimates until drawn, and the bottom plate's metal 3 over substrate
-cwm m vss 5f
-cwb b vss 50f
 .ends bg_hold

@@ -486,6 +486,378 @@ def draw_trim(layout):
     return cell
 
 
+# bg_hold, the output switches with the hold capacitor and their gate logic
+
+# Layers of the MIM capacitor
+LAYERS.update({"capm": (89, 44), "via3": (70, 44), "m4": (71, 20)})
+
+MIM_MAX = 30.0      # largest unit side the kit's Magic generator draws
+MIM_GAP = 1.0
+LOGIC_L = 4.0
+ISLAND_GAP = 0.34
+
+# Logic row, v measured from the row's substrate tap toward the shared n-well
+ROW_TAP = (0.3, 0.8)
+N_TOP = 2.0
+P_BOTTOM = 3.2
+CONTACT_V = 2.42
+LINK_V = (2.75, 2.92)
+WELL_V = 2.6
+NEAR_TRACK = 1.85
+FAR_TRACK = 1.25
+NTAP_V = (5.2, 5.7)
+ROW_PAIR = 10.9     # row B's tap side, mirrored about the n-tap
+
+
+class Frame:
+    """Row coordinates (u, v), mirrored into the cell by the signs of sx and sy."""
+
+    def __init__(self, cell, x, y, sx, sy):
+        self.cell, self.x, self.y, self.sx, self.sy = cell, x, y, sx, sy
+
+    def at(self, u, v):
+        return self.x + self.sx * u, self.y + self.sy * v
+
+    def box(self, layer, u1, v1, u2, v2):
+        box(self.cell, layer, *self.at(u1, v1), *self.at(u2, v2))
+
+    def cuts(self, layer, u1, v1, u2, v2, size, space):
+        (x1, y1), (x2, y2) = self.at(u1, v1), self.at(u2, v2)
+        cut_array(self.cell, layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2), size, space)
+
+
+def inv(a, y):
+    return {"gates": [a], "n": ["vss", y], "p": ["vdd", y], "n_w": 0.42, "p_w": 0.84, "out": y}
+
+
+def nand(a, b, inner, y):
+    return {"gates": [a, b], "n": ["vss", inner, y], "p": ["vdd", y, "vdd"], "n_w": 0.84, "p_w": 0.84, "out": y}
+
+
+def nor(a, b, inner, y):
+    return {"gates": [a, b], "n": ["vss", y, "vss"], "p": ["vdd", inner, y], "n_w": 0.42, "p_w": 1.68, "out": y}
+
+
+def logic_row(frame, islands):
+    """Draws the islands along u and returns the contact and output positions by net."""
+    contacts, outputs = {}, {}
+    u0 = 0.0
+    previous = None
+    for island in islands:
+        gates = len(island["gates"])
+        length = gates * (STRIP + LOGIC_L) + STRIP
+        n_low, p_high = N_TOP - island["n_w"], P_BOTTOM + island["p_w"]
+        frame.box("diff", u0, n_low, u0 + length, N_TOP)
+        frame.box("diff", u0, P_BOTTOM, u0 + length, p_high)
+        strip = [u0 + k * (STRIP + LOGIC_L) for k in range(gates + 1)]
+
+        # Gates, each contacted in the gap between the two diffusions
+        for k, net in enumerate(island["gates"]):
+            gate = strip[k] + STRIP
+            frame.box("poly", gate, n_low - 0.13, gate + LOGIC_L, p_high + 0.13)
+            uc = gate + LOGIC_L / 2
+            frame.box("licon", uc - 0.085, CONTACT_V - 0.085, uc + 0.085, CONTACT_V + 0.085)
+            frame.box("npc", uc - 0.185, CONTACT_V - 0.185, uc + 0.185, CONTACT_V + 0.185)
+            frame.box("li", uc - 0.185, CONTACT_V - 0.125, uc + 0.185, CONTACT_V + 0.125)
+            if k == 0 and previous is not None and previous[0] == net:
+                frame.box("li", previous[1] + 0.06, CONTACT_V - 0.085, uc, CONTACT_V + 0.085)
+            else:
+                contacts.setdefault(net, []).append(uc)
+
+        # Source strips to the rails, outputs across the gap
+        out = island["out"]
+        n_out = [k for k, net in enumerate(island["n"]) if net == out]
+        p_out = [k for k, net in enumerate(island["p"]) if net == out]
+        for side, nets, low, high in (("n", island["n"], n_low, N_TOP), ("p", island["p"], P_BOTTOM, p_high)):
+            for k, net in enumerate(nets):
+                if net not in ("vss", "vdd", out):
+                    continue
+                u = strip[k]
+                frame.cuts("licon", u + 0.06, low + 0.06, u + 0.23, high - 0.06, 0.17, 0.17)
+                bottom, top = low - 0.02, high + 0.02
+                if net == "vss":
+                    bottom = ROW_TAP[0] + 0.2
+                elif net == "vdd":
+                    top = NTAP_V[0] + 0.2
+                elif side == "n":
+                    top = P_BOTTOM if n_out == p_out else LINK_V[1]
+                elif n_out != p_out:
+                    bottom = LINK_V[0] if k < max(n_out + p_out) else CONTACT_V - 0.085
+                else:
+                    bottom = N_TOP
+                frame.box("li", u + 0.06, bottom, u + 0.23, top)
+        if n_out != p_out:
+            ends = sorted((strip[n_out[0]], strip[p_out[0]]))
+            frame.box("li", ends[0] + 0.06, LINK_V[0], ends[1] + 0.23, LINK_V[1])
+        last = strip[max(n_out + p_out)]
+        outputs[out] = last + STRIP / 2
+        previous = (out, last)
+        u0 += length + ISLAND_GAP
+
+    return contacts, outputs, u0 - ISLAND_GAP
+
+
+def mcon_pad(cell, x, y):
+    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, "m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
+
+
+def via2_pad(cell, x, y):
+    """m2 to m3 at one point, over an m2 pad."""
+    box(cell, "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def riser(cell, x, y1, y2):
+    """m1 at both ends, joined in m3."""
+    for y in (y1, y2):
+        via1(cell, x, y)
+        via2_pad(cell, x, y)
+    box(cell, "m3", x - 0.2, min(y1, y2), x + 0.2, max(y1, y2))
+
+
+def ntap_strip(cell, x1, y1, x2, y2):
+    box(cell, "tap", x1, y1, x2, y2)
+    box(cell, "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
+    box(cell, "li", x1, y1, x2, y2)
+    box(cell, "m1", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+    cut_array(cell, "licon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.33)
+    cut_array(cell, "mcon", x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1, 0.17, 0.33)
+
+
+def flat_fet(cell, x, y, w, l, implant):
+    """Horizontal gate across a diffusion w wide, with one strip below and one above.
+    Returns the y of the two strips' centres."""
+    box(cell, "diff", x, y, x + w, y + 2 * STRIP + l)
+    box(cell, implant, x - 0.125, y - 0.125, x + w + 0.125, y + 2 * STRIP + l + 0.125)
+    box(cell, "poly", x - 0.13, y + STRIP, x + w + 0.13, y + STRIP + l)
+    centres = (y + STRIP / 2, y + 1.5 * STRIP + l)
+    for yc in centres:
+        cut_array(cell, "licon", x + 0.06, yc - 0.085, x + w - 0.06, yc + 0.085, 0.17, 0.17)
+    return centres
+
+
+def gate_contact(cell, x, y):
+    """Poly contact with li, mcon and m1, centred on (x, y)."""
+    box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, "li", x - 0.105, y - 0.165, x + 0.105, y + 0.165)
+    mcon_pad(cell, x, y)
+
+
+def draw_hold(layout):
+    cell = layout.create_cell("bg_hold")
+    cap_side = 71.0     # C_H, w = l of the schematic's single MIM device
+
+    # Gate logic, two rows sharing one n-well. Row A runs left to right from the
+    # inputs to g1, row B back from g1 to the S2 and P drivers.
+    row_a = [inv("hold_en", "hold_b"), inv("hold_b", "gk"), inv("sample", "sample_b"),
+             nand("sample_b", "hold_en", "nc", "c"),
+             inv("c", "d1"), inv("d1", "d2"), inv("d2", "d3"), inv("d3", "d4"), inv("d4", "d5"),
+             inv("d5", "g1")]
+    row_b = [inv("g1", "d7"), inv("d7", "d8"), inv("d8", "d9"), inv("d9", "c2"),
+             nand("c2", "c", "n2s", "n2"), inv("n2", "g2"), nor("c", "c2", "npd", "np"),
+             inv("np", "gp")]
+    x_a = 2.0
+    frame_a = Frame(cell, x_a, 0.0, 1, 1)
+    contacts_a, outputs_a, length_a = logic_row(frame_a, row_a)
+    x_end = x_a + length_a
+    frame_b = Frame(cell, x_end, ROW_PAIR, -1, -1)
+    contacts_b, outputs_b, length_b = logic_row(frame_b, row_b)
+    logic_right = x_end + 1.5
+
+    # Implants, well and taps
+    for frame, length in ((frame_a, length_a), (frame_b, length_b)):
+        frame.box("nsdm", -0.125, N_TOP - 0.84 - 0.125, length + 0.125, N_TOP + 0.125)
+        frame.box("psdm", -0.125, P_BOTTOM - 0.125, length + 0.125, P_BOTTOM + 1.68 + 0.125)
+    box(cell, "nwell", x_a - 0.4, WELL_V, x_end + 0.4, ROW_PAIR - WELL_V)
+    ntap_strip(cell, x_a - 0.2, NTAP_V[0], x_end + 0.2, NTAP_V[1])
+    tap_strip(cell, 0.3, ROW_TAP[0], logic_right - 0.3, ROW_TAP[1])
+    tap_strip(cell, 0.3, ROW_PAIR - ROW_TAP[1], logic_right - 0.3, ROW_PAIR - ROW_TAP[0])
+    x_strap = logic_right - 0.65
+    box(cell, "m2", x_strap - 0.2, 0.35, x_strap + 0.2, ROW_PAIR - 0.35)
+    via1(cell, x_strap, 0.55)
+    via1(cell, x_strap, ROW_PAIR - 0.55)
+
+    # Inputs and the long nets, in m2 tracks under each row's nMOS
+    def a_point(u, v):
+        return frame_a.at(u, v)
+
+    def b_point(u, v):
+        return frame_b.at(u, v)
+
+    def to_track(point, track_y):
+        x, y = point
+        mcon_pad(cell, x, y)
+        box(cell, "m1", x - 0.145, min(y, track_y), x + 0.145, max(y, track_y))
+        via1(cell, x, track_y)
+        return x
+
+    hold_y, sample_y = a_point(0, FAR_TRACK)[1], a_point(0, NEAR_TRACK)[1]
+    hold_x = [to_track(a_point(u, CONTACT_V), hold_y) for u in contacts_a["hold_en"]]
+    sample_x = [to_track(a_point(u, CONTACT_V), sample_y) for u in contacts_a["sample"]]
+    track(cell, 0.0, max(hold_x) + 0.2, hold_y)
+    track(cell, 0.0, max(sample_x) + 0.2, sample_y)
+    pin(cell, "m2", 0.0, hold_y - 0.2, 0.6, hold_y + 0.2, "hold_en")
+    pin(cell, "m2", 0.0, sample_y - 0.2, 0.6, sample_y + 0.2, "sample")
+
+    # c up from row A to its track in row B
+    c_y, c2_y = b_point(0, NEAR_TRACK)[1], b_point(0, FAR_TRACK)[1]
+    c_x, c_base = a_point(outputs_a["c"], CONTACT_V)
+    mcon_pad(cell, c_x, c_base)
+    via1(cell, c_x, c_base)
+    box(cell, "m2", c_x - 0.15, c_base, c_x + 0.15, c_y)
+    c_ends = [c_x] + [to_track(b_point(u, CONTACT_V), c_y) for u in contacts_b["c"]]
+    track(cell, min(c_ends) - 0.2, max(c_ends) + 0.2, c_y)
+    c2_ends = [to_track(b_point(outputs_b["c2"], CONTACT_V), c2_y)]
+    c2_ends += [to_track(b_point(u, CONTACT_V), c2_y) for u in contacts_b["c2"]]
+    track(cell, min(c2_ends) - 0.2, max(c2_ends) + 0.2, c2_y)
+
+    # Switch row, each device over the riser of its gate
+    bus_y = 11.5
+    riser_top = 12.2
+    row_y = 12.8
+    x_gp = b_point(outputs_b["gp"], CONTACT_V)[0]
+    x_gk = a_point(outputs_a["gk"], CONTACT_V)[0]
+    x_g2 = b_point(outputs_b["g2"], CONTACT_V)[0]
+    x_g1 = a_point(outputs_a["g1"], CONTACT_V)[0]
+    for x, y in ((x_gp, b_point(0, CONTACT_V)[1]), (x_g2, b_point(0, CONTACT_V)[1]),
+                 (x_gk, CONTACT_V), (x_g1, CONTACT_V)):
+        mcon_pad(cell, x, y)
+        riser(cell, x, y, riser_top)
+        box(cell, "m1", x - 0.145, riser_top, x + 0.145, row_y + 0.53)
+
+    # g1 also drives the first inverter of row B
+    d7_x, d7_y = b_point(contacts_b["g1"][0], CONTACT_V)
+    via1(cell, x_g1, d7_y)
+    via2_pad(cell, x_g1, d7_y)
+    mcon_pad(cell, d7_x, d7_y)
+    box(cell, "m1", d7_x - 0.145, d7_y - 0.145, x_g1 + 0.2, d7_y + 0.145)
+
+    # P in its own well
+    x_p = x_gp + 0.37
+    box(cell, "diff", x_p, row_y, x_p + 0.42, row_y + 1.08)
+    box(cell, "psdm", x_p - 0.125, row_y - 0.125, x_p + 0.545, row_y + 1.205)
+    box(cell, "poly", x_gp - 0.165, row_y + STRIP, x_p + 0.55, row_y + STRIP + 0.5)
+    gate_contact(cell, x_gp, row_y + STRIP + 0.25)
+    p_centre = x_p + 0.21
+    for yc in (row_y + 0.145, row_y + 0.935):
+        box(cell, "licon", p_centre - 0.085, yc - 0.085, p_centre + 0.085, yc + 0.085)
+    box(cell, "li", p_centre - 0.165, row_y - 0.4, p_centre + 0.165, row_y + 0.23)
+    box(cell, "li", p_centre - 0.165, row_y + 0.85, p_centre + 0.165, row_y + 1.45)
+    x_ntap = x_p + 0.72
+    box(cell, "tap", x_ntap, row_y, x_ntap + 0.42, row_y + 1.08)
+    box(cell, "nsdm", x_ntap - 0.125, row_y - 0.125, x_ntap + 0.545, row_y + 1.205)
+    cut_array(cell, "licon", x_ntap + 0.06, row_y + 0.06, x_ntap + 0.36, row_y + 1.02, 0.17, 0.17)
+    box(cell, "li", x_ntap, row_y, x_ntap + 0.42, row_y + 1.45)
+    box(cell, "li", p_centre - 0.165, row_y + 1.2, x_ntap + 0.42, row_y + 1.45)
+    box(cell, "nwell", x_p - 0.18, row_y - 0.18, x_ntap + 0.6, row_y + 1.26)
+    mcon_pad(cell, p_centre, row_y - 0.28)
+    box(cell, "m1", p_centre - 0.145, bus_y, p_centre + 0.145, row_y - 0.28)
+    via1(cell, p_centre, bus_y)
+
+    # vdd from the n-tap rail of the logic
+    x_vdd = x_a + 2.5
+    vdd_top = row_y + 1.325
+    riser(cell, x_vdd, sum(NTAP_V) / 2, vdd_top)
+    mcon_pad(cell, x_ntap + 0.21, vdd_top)
+    box(cell, "m1", x_vdd, vdd_top - 0.15, x_ntap + 0.355, vdd_top + 0.15)
+
+    # K, b up to the bottom plate
+    x_k = x_gk + 0.365
+    vss_k, b_k = flat_fet(cell, x_k, row_y, 2.0, 0.15, "nsdm")
+    box(cell, "poly", x_gk - 0.165, row_y + 0.2, x_k - 0.13, row_y + 0.53)
+    gate_contact(cell, x_gk, row_y + 0.365)
+    for yc in (vss_k, b_k):
+        box(cell, "li", x_k - 0.02, yc - 0.085, x_k + 2.02, yc + 0.085)
+    cut_array(cell, "mcon", x_k + 0.06, vss_k - 0.085, x_k + 1.94, vss_k + 0.085, 0.17, 0.19)
+    box(cell, "m1", x_k, vss_k - 0.115, x_k + 2.0, vss_k + 0.115)
+    box(cell, "m1", x_k + 1.5, ROW_PAIR - 0.5, x_k + 1.8, vss_k + 0.115)
+    x_b = x_k + 1.0
+    box(cell, "li", x_b - 0.17, b_k - 0.085, x_b + 0.17, row_y + 1.25)
+    mcon_pad(cell, x_b, row_y + 1.07)
+    via1(cell, x_b, row_y + 1.07)
+    via2_pad(cell, x_b, row_y + 1.07)
+
+    # S2, two fingers on one held strip. No other diffusion may join vref, because
+    # every junction on the held node adds to the droop at fast_hot.
+    x_s2 = x_g2 + 0.315
+    box(cell, "diff", x_s2, row_y, x_s2 + 0.55, row_y + 1.17)
+    box(cell, "nsdm", x_s2 - 0.125, row_y - 0.125, x_s2 + 0.675, row_y + 1.295)
+    for y_gate in (row_y + 0.29, row_y + 0.73):
+        box(cell, "poly", x_g2 - 0.185, y_gate, x_s2 + 0.68, y_gate + 0.15)
+    box(cell, "poly", x_g2 - 0.185, row_y + 0.29, x_s2 - 0.13, row_y + 0.88)
+    gate_contact(cell, x_g2, row_y + 0.585)
+    s2_centre = x_s2 + 0.275
+    strips = {"ma": row_y + 0.145, "held": row_y + 0.585, "mb": row_y + 1.025}
+    for yc in strips.values():
+        box(cell, "licon", s2_centre - 0.085, yc - 0.085, s2_centre + 0.085, yc + 0.085)
+    box(cell, "li", s2_centre - 0.165, row_y - 0.45, s2_centre + 0.165, strips["ma"] + 0.085)
+    box(cell, "li", s2_centre - 0.165, strips["mb"] - 0.085, s2_centre + 0.165, row_y + 1.6)
+    x_held = x_s2 + 1.45
+    box(cell, "li", s2_centre - 0.165, strips["held"] - 0.085, x_held + 0.15, strips["held"] + 0.085)
+
+    # m from both outer strips, around the held strip's li, down to the bus
+    mcon_pad(cell, s2_centre, row_y - 0.3)
+    mcon_pad(cell, s2_centre, row_y + 1.45)
+    loop_x = x_s2 + 0.9
+    box(cell, "m1", s2_centre - 0.145, row_y - 0.445, loop_x + 0.15, row_y - 0.155)
+    box(cell, "m1", s2_centre - 0.145, row_y + 1.305, loop_x + 0.15, row_y + 1.595)
+    box(cell, "m1", loop_x - 0.15, row_y - 0.445, loop_x + 0.15, row_y + 1.595)
+    box(cell, "m1", s2_centre - 0.145, bus_y, s2_centre + 0.145, row_y - 0.155)
+    via1(cell, s2_centre, bus_y)
+
+    # Held node up to metal4
+    held_y = strips["held"]
+    mcon_pad(cell, x_held, held_y)
+    via1(cell, x_held, held_y)
+    via2_pad(cell, x_held, held_y)
+    box(cell, "via3", x_held - 0.1, held_y - 0.1, x_held + 0.1, held_y + 0.1)
+    pin(cell, "m3", x_held - 0.25, held_y - 0.25, x_held + 0.25, held_y + 0.25, "vref")
+
+    # S1, m down to the bus
+    x_s1 = x_g1 - 4.365
+    m_s1, vcore_s1 = flat_fet(cell, x_s1, row_y, 4.0, 0.15, "nsdm")
+    box(cell, "poly", x_s1 + 4.13, row_y + 0.2, x_g1 + 0.215, row_y + 0.53)
+    gate_contact(cell, x_g1, row_y + 0.365)
+    for yc in (m_s1, vcore_s1):
+        box(cell, "li", x_s1 - 0.02, yc - 0.085, x_s1 + 4.02, yc + 0.085)
+        cut_array(cell, "mcon", x_s1 + 0.06, yc - 0.085, x_s1 + 3.94, yc + 0.085, 0.17, 0.19)
+        box(cell, "m1", x_s1, yc - 0.115, x_s1 + 4.0, yc + 0.115)
+    box(cell, "m1", x_s1 + 0.2, bus_y, x_s1 + 0.5, m_s1)
+    via1(cell, x_s1 + 0.35, bus_y)
+    pin(cell, "m1", x_s1, vcore_s1 - 0.115, x_s1 + 4.0, vcore_s1 + 0.115, "vcore")
+
+    # m bus
+    box(cell, "m2", p_centre - 0.2, bus_y - 0.2, x_s1 + 0.55, bus_y + 0.2)
+
+    # C_H is split into equal square units no larger than the kit's Magic generator
+    # draws, on one metal3 bottom plate and one metal4 top plate. It grows up and to the
+    # right from its lower left corner, and the taps to K and to S2 stay where they are.
+    units = 1
+    while cap_side / units > MIM_MAX:
+        units += 1
+    unit = snap(cap_side / units)
+    span = units * unit + (units - 1) * MIM_GAP
+    cap_x, cap_y = 0.9, 16.0
+    box(cell, "m3", cap_x - 0.6, cap_y - 0.6, cap_x + span + 0.6, cap_y + span + 0.6)
+    box(cell, "m4", cap_x - 0.2, cap_y - 0.2, cap_x + span + 0.2, cap_y + span + 0.2)
+    for i in range(units):
+        for j in range(units):
+            x = cap_x + i * (unit + MIM_GAP)
+            y = cap_y + j * (unit + MIM_GAP)
+            box(cell, "capm", x, y, x + unit, y + unit)
+            cut_array(cell, "via3", x + 0.5, y + 0.5, x + unit - 0.5, y + unit - 0.5, 0.2, 0.8)
+    box(cell, "m3", x_b - 0.25, row_y + 1.07, x_b + 0.25, cap_y - 0.6)
+    box(cell, "m4", x_held - 0.25, held_y - 0.25, x_held + 0.25, cap_y - 0.2)
+
+    # Supplies
+    pin(cell, "m1", 0.3, ROW_TAP[0] - 0.1, 1.3, ROW_TAP[1] + 0.1, "vss")
+    pin(cell, "m1", x_a - 0.3, NTAP_V[0] - 0.1, x_a + 0.7, NTAP_V[1] + 0.1, "vdd")
+    return cell
+
+
 def main(folder):
     os.makedirs(folder, exist_ok=True)
 
@@ -499,6 +871,11 @@ def main(folder):
     trim.dbu = 0.001
     draw_trim(trim)
     trim.write(os.path.join(folder, "bg_trim.gds"))
+
+    hold = db.Layout()
+    hold.dbu = 0.001
+    draw_hold(hold)
+    hold.write(os.path.join(folder, "bg_hold.gds"))
 
 
 if __name__ == "__main__":
