@@ -11,9 +11,15 @@ vvis isense 0 0.65
 vib ibias 0 0.6
 vpg pg 0 0.9
 
+* Kit devices of MP1's and MP3's sizes give MP3's intended ratio
+xref1 dref1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
+xref3 dref3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6.08 ad=13.92 as=13.92 pd=96.6 ps=96.6
+vref1 dref1 0 0.65
+vref3 dref3 0 0.65
+
 .control
 set num_threads=1
-save v(pg) i(vva) i(vvb) i(vvref) i(vvis) i(vib)
+save v(pg) i(vva) i(vvb) i(vvref) i(vvis) i(vib) i(vref1) i(vref3)
 
 * pg for 5 uA in MP1, from a sweep over the whole supply
 let vcorner = @vsup[dc]
@@ -30,7 +36,7 @@ op
 let branch = vector(4)
 let branch[0] = i(vva)
 let branch[1] = i(vvb)
-let branch[2] = i(vvref)
+let branch[2] = i(vvref)*i(vref1)/i(vref3)
 let branch[3] = i(vvis)
 let mean = mean(branch)
 if mean < 4u

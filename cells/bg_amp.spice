@@ -22,13 +22,13 @@ xmnt3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 
 * Input pair, 160 um2 each, wide so it runs in weak inversion, where its Vgs leaves the tail
 * 60 mV out of triode at 125 C with va down at 0.52 V.
-* The inn side is 1.25 % wider on purpose. In weak inversion that is an offset of n Ut ln(1.0125),
-* about 0.4 mV and proportional to temperature, which moves the peak of the output's temperature
-* curve from 25 C to 40 C, near the middle of -40 to 125 C. Mismatch tilts the curve both ways,
-* and the worst of 20 samples drifted 46 ppm/C with the peak at 25 C against 36 ppm/C centred.
+* The inn side is 2.75 % wider on purpose. In weak inversion that is an offset of n Ut ln(1.0275),
+* about 0.9 mV and proportional to temperature, which moves the peak of the output's temperature
+* curve from 25 C to 40 C, near the middle of -40 to 125 C, where mismatch can tilt it either way
+* with the least drift. MP3 in bg_mirror is lengthened to take the level it adds back off.
 * Of the amplifier's 1.15 mV offset sigma, 1.1 mV comes from the load mirror and 0.56 mV from
 * the pair; the second stage and the bias add under 0.02 mV.
-xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=40.5 l=4 ad=11.745 as=11.745 pd=81.6 ps=81.6
+xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=41.1 l=4 ad=11.919 as=11.919 pd=82.8 ps=82.8
 xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * Mirror load, low Vt so x stays 0.5 V above the tail at ss, 1.62 V, -40 C. A longer load would

@@ -9,10 +9,12 @@
 
 .subckt bg_mirror pg va vb vref ibias isense vdd vss
 
-* Core sources, equal drains near 0.6 to 0.7 V
+* Core sources, equal drains near 0.6 to 0.7 V. MP3 is 1.3 % longer, which takes the output
+* about 8 mV down and puts the typical part's trim code back at 16 after bg_amp's deliberate
+* offset.
 xmp1 va   pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
 xmp2 vb   pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
-xmp3 vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
+xmp3 vref pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6.08 ad=13.92 as=13.92 pd=96.6 ps=96.6
 
 * vref dips 4 to 11 mV below vss for about 0.4 us after enable, before MP3 conducts. While the
 * start-up pulls pg down from vdd, MP3's forming channel draws part of its charge (about 0.2 pF
