@@ -348,9 +348,17 @@ The hold budget gives sampled noise 0.4 mV at 3 sigma, about 133 uV rms, from an
 track mode at tt gives 191 to 193 uV rms from 10 Hz to 10 MHz. The white floor of about 360 nV/rtHz
 above 10 kHz, up to the track pole, gives most of it, and the flicker part below 1 kHz gives
 about 50 uV. A run of the same deck with C_H at 20 pF gave 140 uV and at 40 pF 110 uV, so the
-line is met only with a hold capacitor of about 25 pF and track windows to match. C_H stays at
-10 pF for now. The hold rows close with room, since the largest held error measured is
-0.66 mV at fast_hot, and 0.66 + 3 x 0.193 = 1.24 mV is well inside 1 LSB.
+line is met only with a hold capacitor of about 25 pF and track windows to match.
+
+Split by device (the noise bench's track-mode run at tt with per-device contributions printed,
+bg_core and bg_trim extracted, the other cells from their schematics), 148 of the 193 uV lie
+above 100 kHz. The largest single source is the amplifier's bias diode xmnb at 89 uV, which the
+second-stage sink copies nine-fold onto pg, then MP2 at 52 uV and each input device at 45 uV.
+So the cheaper fixes sit in the amplifier's bias (a larger share of current in the diode, or a
+filtered ibias, which the start-up's bias speed-up would have to keep up with) rather than in
+C_H, and neither was tried. C_H is drawn at 10 pF, with its side one constant of the layout
+script and room above it to grow. The hold rows close with room, since the largest held error
+measured is 0.66 mV at fast_hot, and 0.66 + 3 x 0.193 = 1.24 mV is well inside 1 LSB.
 
 ## Overshoot after a short power-down
 
