@@ -8,7 +8,7 @@ BENCHES  := trim drift dnl wake supply psrr loop startup hold_block refresh nois
 
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
-GDS        := build/gds/bg_core.gds build/gds/bg_trim.gds build/gds/bg_mirror.gds
+GDS        := build/gds/bg_core.gds build/gds/bg_trim.gds build/gds/bg_mirror.gds build/gds/bg_amp.gds
 
 all: rtl layout
 

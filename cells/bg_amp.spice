@@ -147,9 +147,4 @@ xmrsi xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 p
 * a low-Vt device leaked enough into x at ff, 125 C for 1.4 mV of offset.
 xmxn x hold xr vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmxp x rel xr vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire estimates until drawn
-cwx x vss 10f
-cwxm xm vss 10f
-cwtail tail vss 10f
 .ends bg_amp

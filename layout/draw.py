@@ -662,6 +662,650 @@ def draw_mirror(layout):
     return cell
 
 
+# bg_amp: two-stage Miller amplifier with its bias array, switches, Cc and Rz
+
+LAYERS.update({"lvtn": (125, 44), "capm": (89, 44), "via3": (70, 44), "m4": (71, 20)})
+
+AMP_TRACK = 0.6         # m2 track pitch in the channels
+AMP_GAP = 0.4           # between diffusion islands
+SWITCH_STRIP = 0.6      # switch strip width, outer contacts 0.4 from the gate
+
+
+def amp_via(cell, x, y):
+    """via1 with narrow pads, so a stub can pass 0.4 um from a gate contact."""
+    box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    box(cell, "m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    box(cell, "m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def amp_via2(cell, x, y):
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+def amp_track(cell, x1, x2, y):
+    box(cell, "m2", min(x1, x2) - 0.13, y - 0.16, max(x1, x2) + 0.13, y + 0.16)
+
+
+def riser3(cell, x, y1, y2):
+    """m3 column between two m2 points."""
+    amp_via2(cell, x, y1)
+    amp_via2(cell, x, y2)
+    box(cell, "m3", x - 0.2, min(y1, y2), x + 0.2, max(y1, y2))
+
+
+def strip_stub(cell, centre, y1, y2):
+    box(cell, "m1", centre - 0.115, min(y1, y2), centre + 0.115, max(y1, y2))
+
+
+def gate_head(cell, left, right, edge, side):
+    """Poly contact beyond a diffusion edge, above it for side +1 and below for -1.
+
+    Returns the centre of the metal1 pad, which is 0.29 um tall.
+    """
+    def band(layer, x1, x2, near, far):
+        box(cell, layer, x1, edge + side * near, x2, edge + side * far)
+
+    centre = (left + right) / 2
+    y1, y2 = sorted((edge + side * 0.34, edge + side * 0.51))
+    if right - left >= 0.37:
+        band("poly", left, right, 0, 0.6)
+        cut_array(cell, "licon", left + 0.1, y1, right - 0.1, y2, 0.17, 0.17)
+        band("npc", left, right, 0.2, 0.65)
+        band("li", left + 0.05, right - 0.05, 0.26, 0.59)
+        x1, x2 = max(left + 0.1, centre - 0.5), min(right - 0.1, centre + 0.5)
+        cut_array(cell, "mcon", x1, y1, x2, y2, 0.17, 0.19)
+        count = max(1, int((x2 - x1 + 0.19 + 1e-6) // 0.36))
+        half = (count * 0.17 + (count - 1) * 0.19) / 2 + 0.03
+        band("m1", centre - half, centre + half, 0.28, 0.57)
+        return centre, edge + side * 0.425
+
+    # Short gates widen into a pad
+    band("poly", left, right, 0, 0.25)
+    band("poly", centre - 0.135, centre + 0.135, 0.25, 0.58)
+    band("licon", centre - 0.085, centre + 0.085, 0.33, 0.5)
+    band("mcon", centre - 0.085, centre + 0.085, 0.33, 0.5)
+    band("npc", centre - 0.185, centre + 0.185, 0.23, 0.6)
+    band("li", centre - 0.085, centre + 0.085, 0.24, 0.6)
+    band("m1", centre - 0.115, centre + 0.115, 0.27, 0.56)
+    return centre, edge + side * 0.415
+
+
+def fet_row(cell, x, y, width, lengths, side):
+    """An island with its gates, heads above it for side +1 and below for -1.
+
+    Returns the strip centres, the gate spans, the head pads and the island's right end.
+    """
+    strips, gates, end = pfet_island(cell, x, y, width, lengths)
+    edge, far = (y + width, y) if side > 0 else (y, y + width)
+    heads = []
+    for left, right in gates:
+        box(cell, "poly", left, min(far - side * 0.13, edge), right, max(far - side * 0.13, edge))
+        heads.append(gate_head(cell, left, right, edge, side))
+    for centre in strips:
+        strip_stub(cell, centre, y + 0.19, y + width - 0.19)
+    return strips, gates, heads, end
+
+
+def tie_head(cell, strip, head_x, edge, side):
+    """li from a strip round to the head of its gate, for diodes and dummies."""
+    y1, y2 = sorted((edge - side * 0.04, edge + side * 0.59))
+    box(cell, "li", strip - 0.085, y1, strip + 0.085, y2)
+    y1, y2 = sorted((edge + side * 0.26, edge + side * 0.59))
+    box(cell, "li", min(strip, head_x) - 0.085, y1, max(strip, head_x) + 0.085, y2)
+
+
+def join_heads(cell, gates, edge, side):
+    """Poly and li bars along the heads of a row of gates."""
+    left, right = gates[0][0], gates[-1][1]
+    y1, y2 = sorted((edge + side * 0.25, edge + side * 0.6))
+    box(cell, "poly", left, y1, right, y2)
+    y1, y2 = sorted((edge + side * 0.26, edge + side * 0.59))
+    box(cell, "li", left + 0.05, y1, right - 0.05, y2)
+
+
+def bar_contact(cell, x, edge, side):
+    """mcon and metal1 onto a head bar at x."""
+    y1, y2 = sorted((edge + side * 0.34, edge + side * 0.51))
+    box(cell, "mcon", x - 0.085, y1, x + 0.085, y2)
+    y1, y2 = sorted((edge + side * 0.28, edge + side * 0.57))
+    box(cell, "m1", x - 0.115, y1, x + 0.115, y2)
+
+
+def amp_ring(cell, x1, y1, x2, y2, bottom=True):
+    """Substrate ring with its outer edge on the box. The bottom side may be a neighbour's."""
+    if bottom:
+        tap_strip(cell, x1, y1, x2, y1 + 0.505)
+    tap_strip(cell, x1, y2 - 0.505, x2, y2)
+    tap_strip(cell, x1, y1 + 0.505, x1 + 0.505, y2 - 0.505)
+    tap_strip(cell, x2 - 0.505, y1 + 0.505, x2, y2 - 0.505)
+
+
+def spans_of(reach):
+    return {net: (min(xs), max(xs)) for net, xs in reach.items() if xs}
+
+
+# Bias array: every island is two units round a shared source (one is single). b = xmnb,
+# t = tail, s = second-stage sink, r = replica sink on ns, d = speed-up diode.
+BIAS_ARRAY = "ds rr sd sd rr ts r bt st rr ds ds rr ss".split()
+BIAS_DRAIN = {"b": "ibias", "t": "tail", "s": "out", "r": "xr", "d": "ibd"}
+BIAS_TRACK = ["vss", "ns", "xr", "out", "tail"]
+ARRAY_W = 6.0
+ARRAY_L = 2.0
+
+
+def draw_bias_array(cell, x0, y0):
+    """The 27 units with a dummy at each end, gates down onto the ibias and ibd tracks and
+    strips up into a channel. Returns the ring, the tracks and the span of each track."""
+    y_diff = y0 + 3.0
+    tracks = {net: y_diff + ARRAY_W + AMP_TRACK * (k + 1) for k, net in enumerate(BIAS_TRACK)}
+    tracks.update(ibias=y0 + 1.9, ibd=y0 + 1.3)
+    reach = {net: [] for net in tracks}
+
+    def strip_to(centre, net):
+        strip_stub(cell, centre, y_diff + ARRAY_W - 0.19, tracks[net] + 0.16)
+        amp_via(cell, centre, tracks[net])
+        reach[net].append(centre)
+
+    def gate_to(head, net):
+        x, y = head
+        box(cell, "m1", x - 0.13, tracks[net] - 0.16, x + 0.13, y + 0.115)
+        amp_via(cell, x, tracks[net])
+        reach[net].append(x)
+
+    x = x0 + 1.5
+    for island in ["-"] + BIAS_ARRAY + ["-"]:
+        strips, _, heads, end = fet_row(cell, x, y_diff, ARRAY_W, [ARRAY_L] * len(island), -1)
+        if island == "-":
+            tie_head(cell, strips[0], heads[0][0], y_diff, -1)
+            for centre in strips:
+                strip_to(centre, "vss")
+        else:
+            strip_to(strips[1], "ns" if island[0] == "r" else "vss")
+            drains = [strips[0], strips[2]] if len(island) == 2 else [strips[0]]
+            for unit, drain, head in zip(island, drains, heads):
+                net = BIAS_DRAIN[unit]
+                if unit in "bd":
+                    tie_head(cell, drain, head[0], y_diff, -1)
+                    gate_to(head, net)
+                else:
+                    strip_to(drain, net)
+                    gate_to(head, "ibias")
+        x = end + AMP_GAP
+    x_end = x - AMP_GAP
+
+    box(cell, "nsdm", x0 + 1.375, y_diff - 0.125, x_end + 0.125, y_diff + ARRAY_W + 0.125)
+    box(cell, "npc", x0 + 1.5, y_diff - 0.65, x_end, y_diff - 0.2)
+    spans = spans_of(reach)
+    for net, (low, high) in spans.items():
+        amp_track(cell, low, high, tracks[net])
+
+    ring = (x0 + 0.3, y0 + 0.3, x_end + 1.1, tracks["tail"] + 1.0)
+    amp_ring(cell, *ring)
+    amp_track(cell, ring[0] + 0.25, ring[2] - 0.25, tracks["vss"])
+    amp_via(cell, ring[0] + 0.25, tracks["vss"])
+    amp_via(cell, ring[2] - 0.25, tracks["vss"])
+    return ring, tracks, spans
+
+
+# Input pair, ABBA over BAAB with a dummy at each row end: A = xmi1 (inn, drain xm) and
+# B = xmi2 (inp, drain x). Each device has one shared drain strip and two outer ones.
+PAIR_ROWS = {
+    "high": [("A", "xm tail"), ("B", "tail x tail"), ("A", "tail xm")],
+    "low": [("B", "x tail"), ("A", "tail xm tail"), ("B", "tail x")],
+}
+PAIR_W = {"A": 10.125, "B": 10.0, "dummy": 10.0}
+PAIR_L = 4.0
+
+
+def draw_pair(cell, x0, y0):
+    """Both rows in one ring (its bottom side is the bias array's), gates facing out.
+
+    The channel between the rows holds, bottom up, xm of the lower row, x, xm of the
+    upper row and tail. Returns the ring, the channel tracks, the gate tracks and the
+    span of the islands.
+    """
+    y_low = y0 + 3.0
+    row_w = max(PAIR_W.values())
+    tracks = {net: y_low + row_w + 0.5 + AMP_TRACK * k
+              for k, net in enumerate(["xm_low", "x", "xm_high", "tail"])}
+    high_top = tracks["tail"] + 0.5 + row_w
+    gate_tracks = {("inp", "low"): y0 + 1.9, ("inn", "low"): y0 + 1.3,
+                   ("inp", "high"): high_top + 1.0, ("inn", "high"): high_top + 1.6}
+    reach = {}
+    dummies = []
+
+    x_start = x0 + 1.5
+    for row, islands in PAIR_ROWS.items():
+        side = 1 if row == "high" else -1
+        x = x_start
+        for device, nets in [("dummy", "")] + islands + [("dummy", "")]:
+            width = PAIR_W[device]
+            y = high_top - width if side > 0 else y_low
+            nets = nets.split()
+            strips, _, heads, end = fet_row(cell, x, y, width, [PAIR_L] * max(1, len(nets) - 1), side)
+            edge, inner = (y + width, y) if side > 0 else (y, y + width)
+            if device == "dummy":
+                outer = strips[0] if x == x_start else strips[-1]
+                tie_head(cell, outer, heads[0][0], edge, side)
+                dummies.append((x == x_start, y + width / 2, strips))
+            else:
+                gate = "inn" if device == "A" else "inp"
+                y_gate = gate_tracks[(gate, row)]
+                for hx, hy in heads:
+                    box(cell, "m1", hx - 0.13, min(hy, y_gate), hx + 0.13, max(hy, y_gate))
+                    amp_via(cell, hx, y_gate)
+                    reach.setdefault((gate, row), []).append(hx)
+                for centre, net in zip(strips, nets):
+                    key = net + "_" + row if net == "xm" else net
+                    strip_stub(cell, centre, inner + side * 0.19, tracks[key] - side * 0.16)
+                    amp_via(cell, centre, tracks[key])
+                    reach.setdefault(key, []).append(centre)
+            x = end + AMP_GAP
+    x_end = x - AMP_GAP
+
+    box(cell, "nsdm", x_start - 0.125, y_low - 0.125, x_end + 0.125, y_low + row_w + 0.125)
+    box(cell, "nsdm", x_start - 0.125, high_top - row_w - 0.125, x_end + 0.125, high_top + 0.125)
+    box(cell, "lvtn", x_start - 0.18, y_low - 0.18, x_end + 0.18, high_top + 0.18)
+    box(cell, "npc", x_start, y_low - 0.65, x_end, y_low - 0.2)
+    box(cell, "npc", x_start, high_top + 0.2, x_end, high_top + 0.65)
+
+    ring = (x0 + 0.3, y0 + 0.3, x_end + 1.1, gate_tracks[("inn", "high")] + 1.0)
+    amp_ring(cell, *ring, bottom=False)
+
+    # Dummy strips across to the ring
+    for left, y_mid, strips in dummies:
+        x1, x2 = (ring[0] + 0.4, strips[-1] + 0.115) if left else (strips[0] - 0.115, ring[2] - 0.4)
+        box(cell, "m1", x1, y_mid - 0.3, x2, y_mid + 0.3)
+
+    # xm's two tracks joined over the left dummies
+    x_link = x_start + 2.33
+    for key in ("xm_low", "xm_high"):
+        amp_via(cell, x_link, tracks[key])
+        reach[key].append(x_link)
+    box(cell, "m1", x_link - 0.13, tracks["xm_low"], x_link + 0.13, tracks["xm_high"])
+
+    for key, (low, high) in spans_of(reach).items():
+        if key in tracks:
+            amp_track(cell, low, high, tracks[key])
+        else:
+            amp_track(cell, x0 + 0.3, high, gate_tracks[key])
+    return ring, tracks, gate_tracks, (x_start, x_end)
+
+
+# Load mirror ABBA (A = xml1 on xm, B = xml2 on x) and above it the second stage xm2 with
+# the replica xmr beside it, all low Vt in one n-well
+LOAD_W = 4.0
+LOAD_L = 4.0
+STAGE_W = 12.0
+STAGE_L = 4.0
+STAGE_NETS = "vdd out vdd out vdd xr vdd xr vdd".split()
+
+
+def draw_stage(cell, x_centre, y_well):
+    """Load and second stage, heads down, from the well's bottom edge at y_well.
+
+    Returns the landing points for x and xm, the xg bar, the top tracks with their spans,
+    the two vdd rails, the well and the stage's x span.
+    """
+    points = {}
+    load_rail = (y_well + 0.1, y_well + 0.8)
+    y_load = y_well + 1.65
+    y_stage = y_load + LOAD_W + 1.6
+    y_top = y_stage + STAGE_W
+    tracks = {"out": y_top + 0.6, "xr": y_top + 1.2}
+    top_rail = (y_top + 1.6, y_top + 2.3)
+
+    # Load strips xm vdd x vdd xm between dummies, the xm ends tied to the gate bar
+    main_width = 2 * OUTER + 3 * INNER + 4 * LOAD_L
+    x_main = x_centre - main_width / 2
+    x_left = x_main - AMP_GAP - (2 * OUTER + LOAD_L)
+    strips, gates, heads, end = fet_row(cell, x_main, y_load, LOAD_W, [LOAD_L] * 4, -1)
+    join_heads(cell, gates, y_load, -1)
+    tie_head(cell, strips[0], heads[0][0], y_load, -1)
+    tie_head(cell, strips[4], heads[3][0], y_load, -1)
+    for centre in (strips[1], strips[3]):
+        strip_stub(cell, centre, y_load + 0.19, load_rail[1] - 0.05)
+    x_strip = strips[2]
+    points["x"] = (x_strip, y_load + LOAD_W + 0.6)
+    points["xm"] = heads[1]
+    for x in (x_left, end + AMP_GAP):
+        dummy, _, dummy_heads, x_right = fet_row(cell, x, y_load, LOAD_W, [LOAD_L], -1)
+        tie_head(cell, dummy[0] if x == x_left else dummy[1], dummy_heads[0][0], y_load, -1)
+        for centre in dummy:
+            strip_stub(cell, centre, y_load + 0.19, load_rail[1] - 0.05)
+    box(cell, "psdm", x_left - 0.125, y_load - 0.125, x_right + 0.125, y_load + LOAD_W + 0.125)
+    box(cell, "npc", x_left, y_load - 0.65, x_right, y_load - 0.2)
+    ntap_strip(cell, x_left, load_rail[0] + 0.1, x_right, load_rail[1] - 0.1, x_left + 0.2, x_right - 0.2)
+    box(cell, "m1", x_left, load_rail[0], x_right, load_rail[1])
+
+    # Second stage, xm2 on gates 0 to 3 (x) and xmr on 4 to 7 (xg). The load's x strip
+    # comes up under strip 2 onto the x bar.
+    x_stage = x_strip - (OUTER + 2 * STAGE_L + 1.5 * INNER)
+    strips, gates, heads, s_end = fet_row(cell, x_stage, y_stage, STAGE_W, [STAGE_L] * 8, -1)
+    join_heads(cell, gates[:4], y_stage, -1)
+    join_heads(cell, gates[4:], y_stage, -1)
+    strip_stub(cell, x_strip, y_load + LOAD_W - 0.19, y_stage - 0.3)
+    bar_contact(cell, x_strip, y_stage, -1)
+    reach = {"out": [], "xr": []}
+    for centre, net in zip(strips, STAGE_NETS):
+        if net == "vdd":
+            strip_stub(cell, centre, y_stage + STAGE_W - 0.19, top_rail[1] - 0.05)
+        else:
+            strip_stub(cell, centre, y_stage + STAGE_W - 0.19, tracks[net] + 0.16)
+            amp_via(cell, centre, tracks[net])
+            reach[net].append(centre)
+    spans = spans_of(reach)
+    for net, (low, high) in spans.items():
+        amp_track(cell, low, high, tracks[net])
+    box(cell, "psdm", x_stage - 0.125, y_stage - 0.125, s_end + 0.125, y_top + 0.125)
+    box(cell, "npc", x_stage, y_stage - 0.65, s_end, y_stage - 0.2)
+    ntap_strip(cell, x_stage, top_rail[0] + 0.1, s_end, top_rail[1] - 0.1, x_stage + 0.2, s_end - 0.2)
+    box(cell, "m1", x_stage, top_rail[0], s_end, top_rail[1])
+
+    box(cell, "lvtn", min(x_left, x_stage) - 0.18, y_load - 0.18, max(x_right, s_end) + 0.18, y_top + 0.18)
+    well = (min(x_left, x_stage) - 1.0, y_well, max(x_right, s_end) + 1.0, top_rail[1] + 0.3)
+    box(cell, "nwell", *well)
+
+    points["xg_bar"] = (gates[4][0], gates[7][1], y_stage)
+    points.update(tracks=tracks, spans=spans, rails=(load_rail, top_rail), well=well,
+                  span=(x_stage, s_end))
+    return points
+
+
+# Switches and the start-up bias branch. nMOS hang below a channel of m2 tracks and pMOS
+# stand above it in their own well, with every gate contacted on its track. Devices of one
+# group share x, so where two strips meet in a column the nMOS net must take the lower
+# track (the en_b inverter's gates meet on one contact).
+SWITCH_TRACK = "ibias ns hold en_b ibd x xr xg out z on rel ibs sbs".split()
+SWITCH_GROUPS = [   # nMOS and pMOS, each (w, l, strip nets left to right, gate, low Vt)
+    ([(0.42, 4.0, ["on", "vss"], "en_b", False)], [(0.42, 4.0, ["on", "vdd"], "en_b", False)]),
+    ([(1.0, 0.5, ["x", "out"], "en_b", False)], [(2.0, 0.5, ["x", "out"], "on", False)]),
+    ([(4.0, 0.5, ["x", "xg"], "hold", True)], [(4.0, 0.5, ["x", "xg"], "rel", False)]),
+    ([(1.0, 0.5, ["x", "xr"], "hold", True)], [(1.0, 0.5, ["x", "vdd"], "on", False)]),
+    ([(2.0, 0.5, ["z", "out"], "hold", True)], [(4.0, 0.5, ["z", "out"], "rel", True)]),
+    ([], [(1.0, 0.5, ["xg", "vdd"], "hold", False)]),
+    ([], [(1.0, 1.0, ["x", "xr"], "rel", False)]),
+    ([], [(6.0, 0.15, ["ibd", "ibs"], "rel", False)]),
+    ([(1.0, 0.5, ["ibias", "vss"], "en_b", False), (6.0, 0.15, ["ibias", "ibd"], "hold", False),
+      (4.0, 0.15, ["ns", "vss"], "hold", False)],
+     [(5.0, 0.5, ["sbs", "ibs"] * 4 + ["sbs"], "out", False)]),
+]
+
+
+def track_contact(cell, x, y, length):
+    """Gate contact on a channel track, under a via1."""
+    if length < 0.37:
+        box(cell, "poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
+    box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    amp_via(cell, x, y)
+
+
+def switch_device(cell, x, edge, device, side, tracks, rails, reach):
+    """One switch from x with its channel edge at `edge`, the channel above for side +1.
+
+    Returns the right end and the diffusion box.
+    """
+    width, length, nets, gate, _ = device
+    far = edge - side * width
+    y1, y2 = sorted((edge, far))
+    columns, gates = [], []
+    position = x
+    for k in range(len(nets)):
+        offset = 0.2 if k == 0 else 0.4 if k == len(nets) - 1 else 0.3
+        columns.append(position + offset)
+        position += SWITCH_STRIP
+        if k < len(nets) - 1:
+            gates.append((position, position + length))
+            position += length
+    box(cell, "diff", x, y1, position, y2)
+
+    for centre, net in zip(columns, nets):
+        cut_array(cell, "licon", centre - 0.085, y1 + 0.12, centre + 0.085, y2 - 0.12, 0.17, 0.17)
+        box(cell, "li", centre - 0.085, y1 + 0.04, centre + 0.085, y2 - 0.04)
+        cut_array(cell, "mcon", centre - 0.085, y1 + 0.25, centre + 0.085, y2 - 0.25, 0.17, 0.19)
+        inset = 0.065 if width < 0.6 else 0.19
+        strip_stub(cell, centre, y1 + inset, y2 - inset)
+        if net in rails:
+            strip_stub(cell, centre, (y1 + y2) / 2, rails[net])
+        else:
+            strip_stub(cell, centre, (y1 + y2) / 2, tracks[net] + side * 0.16)
+            amp_via(cell, centre, tracks[net])
+            reach.setdefault(net, []).append(centre)
+
+    y_gate = tracks[gate]
+    for left, right in gates:
+        y_end = y_gate + side * (0.165 if right - left >= 0.37 else 0)
+        box(cell, "poly", left, min(far - side * 0.13, y_end), right, max(far - side * 0.13, y_end))
+        track_contact(cell, (left + right) / 2, y_gate, right - left)
+        reach.setdefault(gate, []).append((left + right) / 2)
+    return position, (x, y1, position, y2)
+
+
+def draw_switches(cell, x0, y_vss):
+    """The switch block from x0 over a vss metal1 rail whose top is at y_vss.
+
+    Returns the tracks with their spans, the vdd rail and the block's right end.
+    """
+    y_n = y_vss + 6.6
+    tracks = {net: y_n + 1.0 + AMP_TRACK * k for k, net in enumerate(SWITCH_TRACK)}
+    y_p = tracks[SWITCH_TRACK[-1]] + 1.0
+    p_top = y_p + max(device[0] for _, p_devices in SWITCH_GROUPS for device in p_devices)
+    vdd_rail = (p_top + 0.5, p_top + 1.2)
+    rails = {"vss": y_vss - 0.05, "vdd": vdd_rail[0] + 0.05}
+    areas = {1: [], -1: []}
+    reach = {}
+    x = x0
+    for n_devices, p_devices in SWITCH_GROUPS:
+        ends = [x]
+        for devices, edge, side in ((n_devices, y_n, 1), (p_devices, y_p, -1)):
+            position = x
+            for device in devices:
+                position, area = switch_device(cell, position, edge, device, side, tracks, rails, reach)
+                areas[side].append((area, device[4]))
+                ends.append(position)
+                position += AMP_GAP
+        x = max(ends) + AMP_GAP
+    x_end = x - AMP_GAP
+
+    # Implants over each row, low-Vt layer over each run of low-Vt devices
+    for side, implant in ((1, "nsdm"), (-1, "psdm")):
+        boxes = [area for area, _ in areas[side]]
+        box(cell, implant, x0 - 0.125, min(b[1] for b in boxes) - 0.125,
+            x_end + 0.125, max(b[3] for b in boxes) + 0.125)
+        run = []
+        for area, lvt in areas[side] + [(None, False)]:
+            if lvt:
+                run.append(area)
+            elif run:
+                box(cell, "lvtn", run[0][0] - 0.18, min(b[1] for b in run) - 0.18,
+                    run[-1][2] + 0.18, max(b[3] for b in run) + 0.18)
+                run = []
+
+    spans = spans_of(reach)
+    for net, (low, high) in spans.items():
+        amp_track(cell, low, high, tracks[net])
+    ntap_strip(cell, x0, vdd_rail[0] + 0.1, x_end, vdd_rail[1] - 0.1, x0 + 0.2, x_end - 0.2)
+    box(cell, "m1", x0, vdd_rail[0], x_end, vdd_rail[1])
+    box(cell, "nwell", x0 - 0.5, y_p - 1.0, x_end + 1.0, vdd_rail[1] + 0.3)
+    return tracks, spans, vdd_rail, x_end
+
+
+def draw_amp_resistors(cell, x0, y0, y_pair_top):
+    """Two rows of ten units with a dummy at each end, the speed-up resistor (vdd to sbs)
+    below Rz (z to out). The ring's bottom is the bias array's top side and its right side
+    carries on from the pair ring's left side. Returns both chain ends of each row."""
+    x_of = lambda column: x0 + 2.31 + PITCH * column
+    rows = {"rbs": y0 + 3.7, "rz": y0 + 29.0}
+    ends = {}
+    for name, row_y in rows.items():
+        for column in range(10):
+            resistor_unit(cell, x_of(column), row_y)
+        resistor_implants(cell, x_of(0), x_of(9), row_y)
+        for column in range(1, 8):
+            jumper(cell, x_of(column), row_y, "bottom" if column % 2 else "top")
+        for column in (0, 9):
+            x = x_of(column)
+            box(cell, "m1", x - 0.6, row_y - HEAD + 0.04, x + 0.6, row_y + UNIT_L + HEAD - 0.04)
+        y_head = sum(head_span(row_y, "top")) / 2
+        ends[name] = [(x_of(1), y_head), (x_of(8), y_head)]
+
+    ring_top = rows["rz"] + UNIT_L + HEAD + 0.7 + 0.505
+    right = x_of(9) + 0.705 + 1.285 + 0.505
+    tap_strip(cell, x0 + 0.3, y0 + 0.805, x0 + 0.805, ring_top)
+    tap_strip(cell, x0 + 0.805, ring_top - 0.505, right, ring_top)
+    tap_strip(cell, right - 0.505, y_pair_top, right, ring_top - 0.505)
+    for column in (0, 9):
+        stub(cell, x_of(column), y0 + 0.25, head_tip(rows["rbs"], "bottom"))
+        stub(cell, x_of(column), head_tip(rows["rz"], "top"), ring_top - 0.25)
+    return ends, ring_top
+
+
+CC_COLUMNS = 4          # Cc as eight square units of 450 um2
+CC_ROWS = 2
+CC_UNIT = 21.215
+CC_GAP = 1.0
+
+
+def draw_cc(cell, x0, y0):
+    """Cc from (x0, y0): capm units on one metal3 bottom plate (z), joined by metal4 straps (x).
+
+    Each column of units has one line of contacts under a narrow strap. Magic counts
+    metal4 over capm as wiring capacitance besides the device, so a full metal4 plate
+    would add about 330 fF (5 %) to Cc in the extracted netlist.
+    """
+    width = CC_COLUMNS * CC_UNIT + (CC_COLUMNS - 1) * CC_GAP
+    height = CC_ROWS * CC_UNIT + (CC_ROWS - 1) * CC_GAP
+    box(cell, "m3", x0 - 0.6, y0 - 0.6, x0 + width + 0.6, y0 + height + 0.6)
+    for i in range(CC_COLUMNS):
+        x = x0 + i * (CC_UNIT + CC_GAP)
+        centre = x + CC_UNIT / 2
+        for j in range(CC_ROWS):
+            y = y0 + j * (CC_UNIT + CC_GAP)
+            box(cell, "capm", x, y, x + CC_UNIT, y + CC_UNIT)
+            cut_array(cell, "via3", centre - 0.1, y + 0.5, centre + 0.1, y + CC_UNIT - 0.5, 0.2, 0.8)
+        box(cell, "m4", centre - 0.3, y0 - 1.2, centre + 0.3, y0 + height - 0.2)
+    box(cell, "m4", x0 - 0.2, y0 - 1.2, x0 + width + 0.2, y0 - 0.6)
+
+
+def draw_amp(layout):
+    cell = layout.create_cell("bg_amp")
+
+    # The bias array runs along the bottom with the resistors, the pair and the switches
+    # above it. The load and second stage sit over the pair, and Cc across the top.
+    array_ring, array_tracks, array_spans = draw_bias_array(cell, 0.0, 0.0)
+    pair_ring, pair_tracks, pair_gates, pair_span = draw_pair(cell, 22.0, array_ring[3] - 0.805)
+    stage = draw_stage(cell, sum(pair_span) / 2, pair_ring[3] + 0.6)
+    switch_tracks, switch_spans, switch_rail, switch_end = draw_switches(
+        cell, pair_ring[2] + 0.8, array_ring[3] + 0.1)
+    ends, ring_top = draw_amp_resistors(cell, 0.0, array_ring[3] - 0.805, pair_ring[3])
+    cc_y = ring_top + 1.9
+    draw_cc(cell, 1.0, cc_y)
+    stage_tracks = stage["tracks"]
+
+    def extend(tracks, spans, net, x):
+        low, high = spans[net]
+        amp_track(cell, min(x, low), max(x, high), tracks[net])
+
+    # x joins the switch track, the pair track, the load's x strip and Cc's top plate on one
+    # m3 riser. Its via3 pad stays 2.6 um below the bottom plate, which needs 1.2 um from
+    # any other metal3.
+    x_x, y_x = stage["x"]
+    y_via3 = ring_top - 1.6
+    for y in (switch_tracks["x"], pair_tracks["x"], y_x):
+        amp_via2(cell, x_x, y)
+    amp_via(cell, x_x, y_x)
+    box(cell, "m3", x_x - 0.2, switch_tracks["x"], x_x + 0.2, y_via3 + 0.25)
+    box(cell, "via3", x_x - 0.1, y_via3 - 0.1, x_x + 0.1, y_via3 + 0.1)
+    box(cell, "m3", x_x - 0.25, y_via3 - 0.25, x_x + 0.25, y_via3 + 0.25)
+    box(cell, "m4", x_x - 0.3, y_via3 - 0.3, x_x + 0.3, cc_y)
+    extend(switch_tracks, switch_spans, "x", x_x)
+
+    # xm up to a load gate, tail down to the array
+    x_xm, y_xm = stage["xm"]
+    amp_via(cell, x_xm, y_xm)
+    riser3(cell, x_xm, pair_tracks["xm_high"], y_xm)
+    x_tail = x_x + 2.1
+    riser3(cell, x_tail, pair_tracks["tail"], array_tracks["tail"])
+    extend(array_tracks, array_spans, "tail", x_tail)
+
+    # Risers between the pair and the switches, to array, switch and second-stage tracks
+    nets = ["vdd", "ibias", "ibd", "ns", "xr", "out", "xg", "z"]
+    riser_x = {net: pair_ring[2] + 1.7 + 0.8 * k for k, net in enumerate(nets)}
+    for net in ("ibias", "ibd", "ns", "xr", "out"):
+        x = riser_x[net]
+        riser3(cell, x, array_tracks[net], switch_tracks[net])
+        extend(switch_tracks, switch_spans, net, x)
+        extend(array_tracks, array_spans, net, x)
+    for net in ("xr", "out"):
+        x = riser_x[net]
+        riser3(cell, x, switch_tracks[net], stage_tracks[net])
+        extend(stage_tracks, stage["spans"], net, x)
+    x = riser_x["xg"]
+    y_bar = stage["xg_bar"][2]
+    bar_contact(cell, x, y_bar, -1)
+    amp_via(cell, x, y_bar - 0.425)
+    riser3(cell, x, switch_tracks["xg"], y_bar - 0.425)
+    extend(switch_tracks, switch_spans, "xg", x)
+    x = riser_x["z"]
+    amp_via2(cell, x, switch_tracks["z"])
+    box(cell, "m3", x - 0.2, switch_tracks["z"], x + 0.2, cc_y)
+    extend(switch_tracks, switch_spans, "z", x)
+
+    # Speed-up resistor ends. vdd goes onto a track over the pair, and sbs comes down over
+    # its own unit onto the switch track, which passes through the pair's upper row.
+    (x_vdd, y_head), (x_sbs, _) = ends["rbs"]
+    y_vdd = y_head + 1.7
+    stub(cell, x_vdd, y_head, y_vdd)
+    amp_via(cell, x_vdd, y_vdd)
+    amp_track(cell, x_vdd, riser_x["vdd"], y_vdd)
+    stub(cell, x_sbs, switch_tracks["sbs"], y_head)
+    amp_via(cell, x_sbs, switch_tracks["sbs"])
+    extend(switch_tracks, switch_spans, "sbs", x_sbs)
+
+    # Rz ends, z up into the bottom plate and out onto the second stage's track
+    (x_z, y_z), (x_out, _) = ends["rz"]
+    amp_via(cell, x_z, y_z)
+    amp_via2(cell, x_z, y_z)
+    box(cell, "m3", x_z - 0.2, y_z, x_z + 0.2, cc_y)
+    amp_via(cell, x_out, stage_tracks["out"])
+    extend(stage_tracks, stage["spans"], "out", x_out)
+
+    # vdd rails and the resistor track on one riser
+    x = riser_x["vdd"]
+    load_rail, top_rail = stage["rails"]
+    box(cell, "m1", stage["well"][0] + 1.0, load_rail[0], x + 0.3, load_rail[1])
+    for rail in (switch_rail, load_rail, top_rail):
+        amp_via(cell, x, sum(rail) / 2)
+    riser3(cell, x, sum(switch_rail) / 2, sum(top_rail) / 2)
+    amp_via2(cell, x, sum(load_rail) / 2)
+    amp_via2(cell, x, y_vdd)
+
+    # Input gate tracks linked over the pair ring
+    for net, x in (("inn", pair_ring[0] + 0.25), ("inp", pair_ring[0] + 1.0)):
+        low, high = pair_gates[(net, "low")], pair_gates[(net, "high")]
+        riser3(cell, x, low, high)
+        pin(cell, "m3", x - 0.2, (low + high) / 2 - 0.5, x + 0.2, (low + high) / 2 + 0.5, net)
+
+    # Ports
+    for net in ("rel", "hold", "en_b"):
+        extend(switch_tracks, switch_spans, net, switch_end)
+        y = switch_tracks[net]
+        pin(cell, "m2", switch_end - 0.6, y - 0.16, switch_end, y + 0.16, net)
+    x = riser_x["ibias"]
+    y = array_ring[3] + 1.0
+    pin(cell, "m3", x - 0.2, y, x + 0.2, y + 1.0, "ibias")
+    y = stage_tracks["out"]
+    pin(cell, "m2", x_out, y - 0.16, x_out + 1.0, y + 0.16, "out")
+    pin(cell, "m1", switch_end - 1.0, switch_rail[0], switch_end, switch_rail[1], "vdd")
+    pin(cell, "m1", 2.0, array_ring[1], 3.0, array_ring[1] + 0.505, "vss")
+    return cell
+
+
 def main(folder):
     os.makedirs(folder, exist_ok=True)
 
@@ -680,6 +1324,11 @@ def main(folder):
     mirror.dbu = 0.001
     draw_mirror(mirror)
     mirror.write(os.path.join(folder, "bg_mirror.gds"))
+
+    amp = db.Layout()
+    amp.dbu = 0.001
+    draw_amp(amp)
+    amp.write(os.path.join(folder, "bg_amp.gds"))
 
 
 if __name__ == "__main__":
