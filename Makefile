@@ -8,7 +8,7 @@ BENCHES  := trim drift dnl wake supply psrr loop startup hold_block refresh nois
 
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
-GDS        := $(addprefix build/gds/,$(addsuffix .gds,bg_core bg_trim bg_mirror bg_startup bg_hold))
+GDS        := $(addprefix build/gds/,$(addsuffix .gds,bg_core bg_trim bg_mirror bg_amp bg_startup bg_hold))
 
 all: rtl layout
 
