@@ -32,6 +32,13 @@ rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
+* Tail unit replica at the tail's gate and drain voltages, for its headroom. The drawn amplifier's
+* devices are renumbered in extraction, so the tail itself cannot be read. mult only scales the
+* kit's mismatch draw, so 1e12 keeps the replica at the typical device.
+egref gref 0 ibias 0 1
+vdref dref 0 0
+xtailref dref gref 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1e12
+
 * Injection at pg
 vx pgm pg dc 0 ac 1
 ix 0 pg dc 0 ac 0
@@ -41,8 +48,8 @@ set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
 optran 0 0 0 200n 20u 0
-save v(pg) v(pgm) v(va) v(vb) v(vref) v(vdd) v(rel) v(hold) vx#branch
-save @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds]
+save v(pg) v(pgm) v(va) v(vb) v(vref) v(vdd) v(rel) v(hold) v(xamp.tail) vx#branch
+save @m.xtailref.msky130_fd_pr__nfet_01v8[vdsat] @m.xtailref.msky130_fd_pr__nfet_01v8[vds]
 op
 if v(vref) < 0.45
   echo reference not in its working state
@@ -65,8 +72,6 @@ if rel_low_mv > 10 or hold_high_mv > 10
 end
 echo rel_low_mv = $&rel_low_mv
 echo hold_high_mv = $&hold_high_mv
-let tail_headroom_mv = 1000*(@m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vds] - @m.xamp.xmnt1.msky130_fd_pr__nfet_01v8[vdsat])
-echo tail_headroom_mv = $&tail_headroom_mv
 let offset_mv = 1000*(v(vb) - v(va))
 echo offset_mv = $&offset_mv
 
@@ -89,5 +94,17 @@ meas ac unity_hz when gain_db=0 fall=1
 meas ac phase_at_unity find phase_deg at=unity_hz
 let pm_deg = 180 + phase_at_unity
 echo pm_deg = $&pm_deg
+
+* The replica's drain follows the tail in a second operating point, from the same transient
+setplot op1
+let tail_v = v(xamp.tail)
+alter vdref dc = $&tail_v
+op
+if abs(v(va) - v(vb)) > 5m
+  echo amplifier inputs not balanced at the second operating point
+  quit 1
+end
+let tail_headroom_mv = 1000*(@m.xtailref.msky130_fd_pr__nfet_01v8[vds] - @m.xtailref.msky130_fd_pr__nfet_01v8[vdsat])
+echo tail_headroom_mv = $&tail_headroom_mv
 .endc
 .end

@@ -246,19 +246,57 @@ run at all 16 crossings with the loop bench (extracted core):
 The pair stays at w = 40 with three tail units, and the row stays listed with its best figure
 of the kept design, 40.7 mV.
 
-## Drift of mismatch sample 18
+## Drift over the mismatch samples
 
-At tt, sample 18 drifts 51.1 ppm/C after trim, against 24.0 ppm/C for the typical part and the
-stretch row's 45 ppm/C. Its amplifier holds va and vb 1.46 mV apart (loop bench, offset_mv),
-and an input offset adds a temperature-flat Vos/R1 to the PTAT current: 1.5 mV is 2.7 % of Vt
-ln 8 at 27 C, which the trim at 27 C takes out of the level but not out of the slope. In a copy
-of that sample's drift run with a 1.52 mV source in series with the amplifier's vb input, its
-drift is 24.3 ppm/C, so the amplifier's offset sets it rather than R1 against R2, Q1 against Q2
-or MP1 against MP2. Over the 20 samples the offset has 1.22 mV sigma, about three times the 0.4
-mV estimated for the input pair alone; which of the pair, the load mirror and the second stage
-supplies the rest was not split. A wider pair was tried for the tail headroom (Tail headroom at
-ss, low resistors, 125 C) and cost phase margin, so no sizing change went in and the stretch
-row stays listed.
+At tt, sample 18 drifted 51.1 ppm/C after trim, against the stretch row's 45 ppm/C. Its
+amplifier held va and vb 1.46 mV apart, and with that offset cancelled by a series source the
+sample drifted 24.3 ppm/C, so the amplifier's offset was taken to be the cause. The offset then
+had 1.2 mV sigma over the 20 samples, three times the input pair's own share.
+
+The split by source (benches/mismatch_split.py, which leaves one device group's mismatch in
+place at a time over the same 20 samples) showed that the amplifier's offset is mostly its load
+mirror, but that the spread of drift is mostly MP1 against MP2. With the design as it now
+stands, at tt:
+
+| mismatch left in | offset sigma, loop bench | drift over 20 samples, drift bench |
+| --- | --- | --- |
+| every device | 0.91 mV | 14.4 to 43.5 ppm/C |
+| input pair | 0.41 mV | |
+| load mirror | 1.03 mV | |
+| second stage, bias | 0.01 mV each | |
+| whole amplifier | | 11.3 to 24.8 ppm/C |
+| bg_mirror | | 16.9 to 36.1 ppm/C |
+| MP1 and MP2 only | | 16.0 to 34.7 ppm/C |
+| bg_core and bg_trim | | 16.8 to 25.9 ppm/C |
+
+The offset runs have bg_core, bg_trim, bg_mirror, bg_startup and bg_hold extracted, and the
+drift runs have every cell from its schematic (`--schematic`), because the extracted netlists
+cannot be split. Both had the amplifier from its schematic. The offset's mean, 1.2 mV, holds
+the 0.9 mV designed in below. The typical part drifts 16.4 ppm/C in these runs.
+
+Three changes to the amplifier were tried, each with the loop bench over the 20 samples and at
+ff, 1.62 V, -40 C:
+
+- The load mirror, the second stage and its replica in standard-Vt pfet_01v8. The offset sigma
+  fell from 1.15 to 0.98 mV, but at -40 C the pair came near triode, the DC gain fell to 61 dB
+  and the phase margin to 47 to 49 degrees.
+- The load mirror at l = 8 and at l = 16. The offset sigma fell to 0.78 and 0.64 mV, but the
+  load's gates pulled the mirror pole down to the loop's unity gain, leaving 49.6 degrees at ff,
+  1.62 V, -40 C (l = 8) and 59.4 degrees at tt (l = 16, from 74.8).
+- Centring the temperature curve. The typical part peaked at 25 C, so mismatch that tilts the
+  curve one way cost far more than the other way. The inn side of the pair is now 2.75 % wider,
+  a weak-inversion offset of about 0.9 mV that is proportional to temperature, and MP3 is 1.3 %
+  longer to take the level it adds back off, so the typical part trims to code 16 again and peaks
+  at 40 C. The typical drift fell from 24.2 to 16.4 ppm/C, and with bg_mirror, bg_startup and
+  bg_hold extracted the 20 samples drift 9.6 to 42.1 ppm/C (sample 18).
+
+The third change was kept. The trimmed code also moves the peak, by about 5 C a code: the
+same part peaked at 40 C at code 14 and at 30 C at code 16. Its cause was not looked into, but
+the samples trim from code 11 to 24, so it adds to the spread.
+
+What would cut the spread further is a larger MP1 and MP2 at the same overdrive. Doubling W and
+L halves their current mismatch, but it puts four times the gate capacitance on pg, the loop's
+second pole, and the second stage would need four times its current to keep the margin.
 
 ## Output current read from a DC sweep
 
