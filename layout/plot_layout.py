@@ -10,20 +10,28 @@ LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
 
 
 def main(png, files, width=1600):
-    # Cells stacked top to bottom in one view, 10 um apart
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("drawn")
-    y = 0.0
+
+    # Cells in rows as wide as the widest cell, 10 um apart
+    parts = []
     for path in files:
         part = db.Layout()
         part.read(path)
         source = part.top_cell()
         cell = layout.create_cell(source.name)
         cell.copy_tree(source)
+        parts.append(cell)
+    row_width = max(cell.dbbox().width() for cell in parts)
+    top = layout.create_cell("drawn")
+    x, y, row_height = 0.0, 0.0, 0.0
+    for cell in parts:
         box = cell.dbbox()
-        y -= box.height() + 10
-        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(-box.left, y - box.bottom)))
+        if x > 0 and x + box.width() > row_width:
+            x, y, row_height = 0.0, y - row_height - 10, 0.0
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, y - box.top)))
+        x += box.width() + 10
+        row_height = max(row_height, box.height())
     merged = os.path.splitext(png)[0] + ".gds"
     layout.write(merged)
 
