@@ -4,7 +4,7 @@ CONFIG   := signoff/grus_wake.toml
 CORNER   ?= tt
 BENCHES  := trim drift dnl wake supply psrr loop startup hold_block refresh noise
 
-.PHONY: all rtl ctrl reset layout plot plots crossings test trim lock flow check $(addprefix bench-,$(BENCHES)) clean
+.PHONY: all rtl ctrl reset layout plot plots crossings split test trim lock flow check $(addprefix bench-,$(BENCHES)) clean
 
 PYTHON_EXE ?= python3
 JOBS       ?= $(shell nproc)
@@ -63,6 +63,12 @@ $(addprefix bench-,$(BENCHES)): bench-%: rtl
 # Crossings of process, resistors, supply and temperature, outside CI; doc/crossings.md keeps the figures
 crossings: rtl layout
 	signoff run -j $(JOBS) signoff/crossings/grus_wake_crossings.toml
+
+# Mismatch split by source at tt, outside CI, on the loop bench's offset and the drift bench. Every
+# cell runs from its schematic, since the netlist copies cannot reach an extraction.
+split: rtl layout
+	python3 benches/mismatch_split.py loop offset_mv all pair load stage2 bias --schematic -j $(JOBS)
+	python3 benches/mismatch_split.py drift box_ppm_per_c all amp mirror mp1_mp2 core --schematic -j $(JOBS)
 
 # grus_wake_ctrl through OpenROAD, outside sign-off; results in build/flow
 flow:

@@ -144,11 +144,11 @@ configuration, signoff/crossings/grus_wake_crossings.toml, was last run before b
 power-down latch were added.
 
 The crossings of process, resistor corner, supply and temperature are in doc/crossings.md, and
-the controller's flow in doc/flow.md. The drawn cells have their own configurations,
-signoff/bg_core.toml and signoff/bg_trim.toml (DRC in KLayout and Magic, LVS in netgen,
-extraction, one row on the cell alone).
+the controller's flow in doc/flow.md. Each drawn cell has its own configuration,
+signoff/bg_core.toml, bg_trim.toml, bg_mirror.toml, bg_amp.toml, bg_startup.toml and
+bg_hold.toml (DRC in KLayout and Magic, LVS in netgen, extraction, one row on the cell alone).
 
-![bg_core above bg_trim](doc/layout.png)
+![the six drawn cells](doc/layout.png)
 
 ## Tools
 
@@ -175,7 +175,7 @@ co-simulated trim search runs at the three corners only, and the 20 mismatch sam
 one DC sweep each.
 
 `make ctrl` and `make reset` run the controller's testbench and reset test in Icarus.
-`make layout` draws bg_core and bg_trim into build/gds, `make plot` redraws doc/layout.png, and
+`make layout` draws the six cells into build/gds, `make plot` redraws doc/layout.png, and
 `make crossings` runs the crossings configuration, which CI leaves out. `make bench-NAME
 CORNER=slow_cold` runs one bench at one corner while designing. `make flow` runs the
 controller's flow, and `make check` the fit tests of the model bench and the router report
@@ -184,7 +184,7 @@ cases of the flow, which `make test` also runs.
 `make plots` draws the datasheet plots doc/drift.png, doc/wake.png, doc/psrr.png, doc/trim.png,
 doc/loop.png and doc/refresh.png. It runs the short decks in benches/plots and the refresh bench
 with `signoff sim` on signoff/plots/grus_wake_plots.toml, at the corners each plot needs and
-with bg_core and bg_trim extracted, and then doc/plot.py, which needs matplotlib (`pip install
+with every cell extracted, and then doc/plot.py, which needs matplotlib (`pip install
 matplotlib`). CI leaves it out, and it took 5.2 min with `PLOTS_JOBS=4`. The rows of that configuration are loose bounds that show
 each deck found the working state. They are no part of the sign-off.
 
@@ -193,7 +193,7 @@ each deck found the working state. They are no part of the sign-off.
 | folder | contents |
 | --- | --- |
 | cells | one hand-written SPICE subcircuit a block, and the top `grus_wake` |
-| layout | the klayout.db script that draws bg_core and bg_trim, and the picture script |
+| layout | the klayout.db script that draws the six cells, and the picture script |
 | rtl | the digital top grus_wake_ctrl with trim_search and refresh_seq, and the real-number model |
 | flow | the OpenROAD flow of grus_wake_ctrl: script, ORFS configuration, SDC and timing sessions |
 | benches | ngspice testbenches, one for each group of rows, the model bench in benches/model, the controller benches, and the plot decks in benches/plots |

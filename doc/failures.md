@@ -458,3 +458,49 @@ cycle of entry. The run measured the held error all the same, and nothing showed
 bench now measures the opening and fails when the reset comes less than 0.15 us after it, before
 en has fallen. The sweep starts at 0.3 us, which lands 0.2 us into the hold at 125 C, where the
 opening comes one cycle later than at 27 C.
+
+## Typical code moved by the centring offset
+
+The 0.9 mV offset designed into the input pair raises the output at 27 C as well as tilting it,
+so the untrimmed code at tt fell to 14.0 against the project's 16 +- 1. MP3 is now 6.08 um long
+against 6 um for MP1 and MP2, which takes about 8 mV off the output and brings the code back to
+15.8 (trim bench, tt, every cell extracted). bg_mirror's own bench scales MP3's current by the
+ratio of two kit devices of the two lengths before it compares the branches.
+
+## Name clashes in the layout script
+
+The four new cells were drawn apart and then merged into one script, where module-level names
+from different cells collided. The amplifier's first array constants were named BIAS_W and
+BIAS_L, which silently replaced bg_mirror's bias-copy size and broke its LVS, and bg_hold's
+ISLAND_GAP of 0.34 um would have replaced bg_mirror's 0.4 um. bg_hold and bg_mirror also had an
+ntap_strip of their own with different arguments. The constants now have names of their own
+cell, there is one ntap_strip, and every drawn cell was compared with its separate drawing by an
+XOR of the GDS before the merge was kept.
+
+## Miller capacitor grown by its top-plate metal
+
+The first drawing of Cc had a full metal4 top plate over its eight MIM units. Magic extracts
+the MIM device from the capm area and then counts the metal4 over the metal3 bottom plate as
+wiring, which added 335 fF (4.6 %) to Cc. The top plate is now one narrow metal4 strap and one
+line of via3 over each column of units, and the extra capacitance is 41 fF.
+
+## Loop bench reading the tail by its device name
+
+The loop bench read the tail's vds and vdsat as `@m.xamp.xmnt1...`, a name that extraction
+does not keep, so once bg_amp was drawn the tail headroom row could not be measured. The bench
+now reads the tail's gate and drain voltages, which keep their names, and puts them on a kit
+device of the tail unit's size in a second operating point.
+
+## Planted circuit faults on drawn cells
+
+mp3_narrow, nulling_resistor_short and hold_floating_middle were patches on the netlists of
+bg_mirror, bg_amp and bg_hold. Once those cells were drawn, the runs simulate the extraction,
+which the patch did not reach, and the patched netlist no longer matched the layout. Each patch
+now changes the netlist and the layout script alike and remakes the layout, and mp3_narrow
+became mp3_long, since MP3 is drawn as fingers of one width.
+
+## Detector lagging the cell bench's ramp
+
+bg_startup's own bench ramps the sense current up and down and takes the ratio of the
+re-engage and release currents. With 400 us each way, slow_cold read 0.737 against 0.752 for a
+slow ramp, because the detector at ss, -40 C lags the ramp. The ramp now takes 1.6 ms each way.
