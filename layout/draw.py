@@ -1353,16 +1353,22 @@ def spans_of(reach):
 
 # Bias array: every island is two units round a shared source (one is single). b = xmnb,
 # t = tail, s = second-stage sink, r = replica sink on ns, d = speed-up diode.
-BIAS_ARRAY = "ds rr sd sd rr ts r bt st rr ds ds rr ss".split()
+BIAS_ARRAY = "ds rr sd sd rr ts r b st rr ds ds rr ss".split()
 BIAS_DRAIN = {"b": "ibias", "t": "tail", "s": "out", "r": "xr", "d": "ibd"}
 BIAS_TRACK = ["vss", "ns", "xr", "out", "tail"]
 ARRAY_W = 6.0
 ARRAY_L = 2.0
 
 
-def draw_bias_array(cell, x0, y0):
-    """The 27 units with a dummy at each end, gates down onto the ibias and ibd tracks and
-    strips up into a channel. Returns the ring, the tracks and the span of each track."""
+def array_top(y0):
+    """Top of the bias array's ring, which the pair and the switches stand on."""
+    return y0 + 3.0 + ARRAY_W + AMP_TRACK * len(BIAS_TRACK) + 1.0
+
+
+def draw_bias_array(cell, x0, y0, right):
+    """The 26 units with a dummy at each end, gates down onto the ibias and ibd tracks and
+    strips up into a channel. The ring reaches at least to right, under the switches.
+    Returns the ring, the tracks and the span of each track."""
     y_diff = y0 + 3.0
     tracks = {net: y_diff + ARRAY_W + AMP_TRACK * (k + 1) for k, net in enumerate(BIAS_TRACK)}
     tracks.update(ibias=y0 + 1.9, ibd=y0 + 1.3)
@@ -1406,7 +1412,7 @@ def draw_bias_array(cell, x0, y0):
     for net, (low, high) in spans.items():
         amp_track(cell, low, high, tracks[net])
 
-    ring = (x0 + 0.3, y0 + 0.3, x_end + 1.1, tracks["tail"] + 1.0)
+    ring = (x0 + 0.3, y0 + 0.3, max(x_end + 1.1, right), tracks["tail"] + 1.0)
     amp_ring(cell, *ring)
     amp_track(cell, ring[0] + 0.25, ring[2] - 0.25, tracks["vss"])
     amp_via(cell, ring[0] + 0.25, tracks["vss"])
@@ -1414,14 +1420,17 @@ def draw_bias_array(cell, x0, y0):
     return ring, tracks, spans
 
 
-# Input pair, ABBA over BAAB with a dummy at each row end: A = xmi1 (inn, drain xm) and
-# B = xmi2 (inp, drain x). Each device has one shared drain strip and two outer ones.
+# Input pair, ABBAABBA over BAABBAAB with a dummy at each row end: A = xmi1 (inn, drain xm)
+# and B = xmi2 (inp, drain x), eight fingers each.
 PAIR_ROWS = {
-    "high": [("A", "xm tail"), ("B", "tail x tail"), ("A", "tail xm")],
-    "low": [("B", "x tail"), ("A", "tail xm tail"), ("B", "tail x")],
+    "high": [("A", "xm tail"), ("B", "tail x tail"), ("A", "tail xm tail"), ("B", "tail x tail"),
+             ("A", "tail xm")],
+    "low": [("B", "x tail"), ("A", "tail xm tail"), ("B", "tail x tail"), ("A", "tail xm tail"),
+            ("B", "tail x")],
 }
 PAIR_W = {"A": 10.275, "B": 10.0, "dummy": 10.0}
 PAIR_L = 4.0
+STAGE_INSET = 14.6      # stage centre from the pair's right end, so its bars reach the risers
 
 
 def draw_pair(cell, x0, y0):
@@ -1501,7 +1510,7 @@ def draw_pair(cell, x0, y0):
 
 # Load mirror ABBA (A = xml1 on xm, B = xml2 on x) and above it the second stage xm2 with
 # the replica xmr beside it, all low Vt in one n-well
-LOAD_W = 4.0
+LOAD_W = 2.6
 LOAD_L = 4.0
 STAGE_W = 12.0
 STAGE_L = 4.0
@@ -1732,7 +1741,7 @@ def draw_amp_resistors(cell, x0, y0, y_pair_top):
 
 CC_COLUMNS = 4          # Cc as eight square units of 450 um2
 CC_ROWS = 2
-CC_UNIT = 21.215
+CC_UNIT = 22.36
 CC_GAP = 1.0
 
 
@@ -1762,11 +1771,12 @@ def draw_amp(layout):
 
     # The bias array runs along the bottom with the resistors, the pair and the switches
     # above it. The load and second stage sit over the pair, and Cc across the top.
-    array_ring, array_tracks, array_spans = draw_bias_array(cell, 0.0, 0.0)
-    pair_ring, pair_tracks, pair_gates, pair_span = draw_pair(cell, 22.0, array_ring[3] - 0.805)
-    stage = draw_stage(cell, sum(pair_span) / 2, pair_ring[3] + 0.6)
+    top = array_top(0.0)
+    pair_ring, pair_tracks, pair_gates, pair_span = draw_pair(cell, 22.0, top - 0.805)
+    stage = draw_stage(cell, pair_span[1] - STAGE_INSET, pair_ring[3] + 0.6)
     switch_tracks, switch_spans, switch_rail, switch_end = draw_switches(
-        cell, pair_ring[2] + 0.8, array_ring[3] + 0.1)
+        cell, pair_ring[2] + 0.8, top + 0.1)
+    array_ring, array_tracks, array_spans = draw_bias_array(cell, 0.0, 0.0, switch_end + 0.5)
     ends, ring_top = draw_amp_resistors(cell, 0.0, array_ring[3] - 0.805, pair_ring[3])
     cc_y = ring_top + 1.9
     draw_cc(cell, 1.0, cc_y)
@@ -1833,10 +1843,11 @@ def draw_amp(layout):
     extend(switch_tracks, switch_spans, "sbs", x_sbs)
 
     # Rz ends, z up into the bottom plate and out onto the second stage's track
-    (x_z, y_z), (x_out, _) = ends["rz"]
+    (x_z, y_z), (x_out, y_out) = ends["rz"]
     amp_via(cell, x_z, y_z)
     amp_via2(cell, x_z, y_z)
     box(cell, "m3", x_z - 0.2, y_z, x_z + 0.2, cc_y)
+    stub(cell, x_out, y_out, stage_tracks["out"])
     amp_via(cell, x_out, stage_tracks["out"])
     extend(stage_tracks, stage["spans"], "out", x_out)
 
