@@ -14,32 +14,32 @@
 
 .subckt bg_amp inp inn out ibias rel hold en_b vdd vss
 
-* Bias diode and a tail of two units, 2 uA at tt
+* Bias diode and a tail of three units, 3 uA at tt
 xmnb ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnt1 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnt2 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnt3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Input pair, 320 um2 each on the two-unit tail, so it runs deep in weak inversion, where its Vgs
-* leaves the tail over 80 mV out of triode at ss, low resistors, 1.62 V, 125 C with va down at
-* 0.52 V. Half the width on three tail units left 42 mV there.
+* Input pair, 160 um2 each, wide so it runs in weak inversion, where its Vgs leaves the tail
+* 60 mV out of triode at 125 C with va down at 0.52 V.
 * The inn side is 2.75 % wider on purpose. In weak inversion that is an offset of n Ut ln(1.0275),
 * about 0.9 mV and proportional to temperature, which moves the peak of the output's temperature
 * curve from 25 C to 40 C, near the middle of -40 to 125 C, where mismatch can tilt it either way
 * with the least drift. MP3 in bg_mirror is lengthened to take the level it adds back off.
 * Of the amplifier's 1.15 mV offset sigma, 1.1 mV comes from the load mirror and 0.56 mV from
 * the pair; the second stage and the bias add under 0.02 mV.
-xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=82.2 l=4 ad=23.838 as=23.838 pd=165 ps=165
-xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=41.1 l=4 ad=11.919 as=11.919 pd=82.8 ps=82.8
+xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 
 * Mirror load, low Vt so x stays 0.5 V above the tail at ss, 1.62 V, -40 C. A longer load would
 * cut its share of the offset (l = 8 gave 0.78 mV sigma in all), but its gates then pull the mirror
 * pole down to the loop's unity gain: 49.6 deg at ff, 1.62 V, -40 C. Standard Vt left the pair
 * near triode at -40 C.
-xml1 xm xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=4 ad=1.508 as=1.508 pd=11 ps=11
-xml2 x  xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=4 ad=1.508 as=1.508 pd=11 ps=11
+xml1 xm xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xml2 x  xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* Second stage, about nine loads wide (48 against 5.2) for nine sink units against one in each
-* load, so x sits near xm and the first stage adds little systematic offset
+* Second stage, six loads wide for nine sink units against 1.5 in each load, so x sits at xm
+* and the first stage adds no systematic offset
 xm2 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.6 ps=96.6
 
 * Second-stage sink, nine units

@@ -1353,7 +1353,7 @@ def spans_of(reach):
 
 # Bias array: every island is two units round a shared source (one is single). b = xmnb,
 # t = tail, s = second-stage sink, r = replica sink on ns, d = speed-up diode.
-BIAS_ARRAY = "ds rr sd sd rr ts r b st rr ds ds rr ss".split()
+BIAS_ARRAY = "ds rr sd sd rr ts r bt st rr ds ds rr ss".split()
 BIAS_DRAIN = {"b": "ibias", "t": "tail", "s": "out", "r": "xr", "d": "ibd"}
 BIAS_TRACK = ["vss", "ns", "xr", "out", "tail"]
 ARRAY_W = 6.0
@@ -1366,7 +1366,7 @@ def array_top(y0):
 
 
 def draw_bias_array(cell, x0, y0, right):
-    """The 26 units with a dummy at each end, gates down onto the ibias and ibd tracks and
+    """The 27 units with a dummy at each end, gates down onto the ibias and ibd tracks and
     strips up into a channel. The ring reaches at least to right, under the switches.
     Returns the ring, the tracks and the span of each track."""
     y_diff = y0 + 3.0
@@ -1420,13 +1420,11 @@ def draw_bias_array(cell, x0, y0, right):
     return ring, tracks, spans
 
 
-# Input pair, ABBAABBA over BAABBAAB with a dummy at each row end: A = xmi1 (inn, drain xm)
-# and B = xmi2 (inp, drain x), eight fingers each.
+# Input pair, ABBA over BAAB with a dummy at each row end: A = xmi1 (inn, drain xm) and
+# B = xmi2 (inp, drain x). Each device has one shared drain strip and two outer ones.
 PAIR_ROWS = {
-    "high": [("A", "xm tail"), ("B", "tail x tail"), ("A", "tail xm tail"), ("B", "tail x tail"),
-             ("A", "tail xm")],
-    "low": [("B", "x tail"), ("A", "tail xm tail"), ("B", "tail x tail"), ("A", "tail xm tail"),
-            ("B", "tail x")],
+    "high": [("A", "xm tail"), ("B", "tail x tail"), ("A", "tail xm")],
+    "low": [("B", "x tail"), ("A", "tail xm tail"), ("B", "tail x")],
 }
 PAIR_W = {"A": 10.275, "B": 10.0, "dummy": 10.0}
 PAIR_L = 4.0
@@ -1510,7 +1508,7 @@ def draw_pair(cell, x0, y0):
 
 # Load mirror ABBA (A = xml1 on xm, B = xml2 on x) and above it the second stage xm2 with
 # the replica xmr beside it, all low Vt in one n-well
-LOAD_W = 2.6
+LOAD_W = 4.0
 LOAD_L = 4.0
 STAGE_W = 12.0
 STAGE_L = 4.0
