@@ -244,7 +244,25 @@ run at all 16 crossings with the loop bench (extracted core):
   ff, high resistors, 1.62 V, -40 C and at 1.98 V, 125 C.
 
 The pair stays at w = 40 with three tail units, and the row stays listed with its best figure
-of the kept design, 40.7 mV.
+of the kept design.
+
+A fourth attempt was made on the drawn amplifier, centred, with Cc at 8 pF (Phase margin of the
+drawn amplifier). The pair at w = 82.2 and 80 on two tail units, with loads of w = 5.2 so that
+the second stage stays nine loads wide, kept 86 mV at the crossing and at least 53.7 degrees at
+every crossing (make crossings, every cell extracted). But at ff, high resistors, 1.98 V, 125 C
+the start-up engaged twice. It released 1.06 us after enable with vref at only 0.17 V, and the
+core current fell back under the re-engage point 0.3 us later, because the two-unit tail slews
+x a third slower. With the amplifier from its schematic it engaged once. It was not kept.
+
+## Phase margin of the drawn amplifier
+
+With bg_amp extracted the crossing ff, low resistors, 1.98 V, -40 C kept 49.6 degrees against 50
+(make crossings, every cell extracted), where the schematic with wire estimates had 54.9. The
+extracted x to z wiring and Cc's bottom plate to substrate add to the second stage's load, and
+bg_mirror's drawn row adds to pg. In trials with the amplifier from its schematic at that
+crossing, a ninth nulling-resistor unit cut the margin from 53.6 to 46.2 degrees, and Cc at 8 pF
+raised it to 59.6. Drawn at 8 pF, the amplifier kept 56.2 degrees there, with the start-up
+engaging once at every crossing, so Cc is now 8 pF.
 
 ## Drift over the mismatch samples
 
