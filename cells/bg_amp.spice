@@ -26,8 +26,8 @@ xmnt3 tail ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.5
 * about 0.9 mV and proportional to temperature, which moves the peak of the output's temperature
 * curve from 25 C to 40 C, near the middle of -40 to 125 C, where mismatch can tilt it either way
 * with the least drift. MP3 in bg_mirror is lengthened to take the level it adds back off.
-* Of the amplifier's 1.15 mV offset sigma, 1.1 mV comes from the load mirror and 0.56 mV from
-* the pair; the second stage and the bias add under 0.02 mV.
+* Of the amplifier's 1.0 mV offset sigma over 20 samples, 0.87 mV comes from the load mirror and
+* 0.55 mV from the pair; the second stage and the bias add 0.01 mV each (make split).
 xmi1 xm inn tail vss sky130_fd_pr__nfet_01v8_lvt w=41.1 l=4 ad=11.919 as=11.919 pd=82.8 ps=82.8
 xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.6 ps=80.6
 

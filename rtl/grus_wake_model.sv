@@ -7,45 +7,45 @@
 // small overshoot, and power-down discharges it to 0 V through the output resistor
 // into the load. With hold_en high the pin carries C_H as well: it tracks the core
 // while sample is high and holds, with S2's injection step and a leakage droop,
-// while sample is low. The defaults come from the model bench at tt, 27 C (bg_core
-// and bg_trim extracted), and the bench overrides them at every corner it runs.
+// while sample is low. The defaults come from the model bench at tt, 27 C (every cell
+// extracted), and the bench overrides them at every corner it runs.
 
 module grus_wake_model #(
     // Core level, VBGeff(T) = VBG + VBG_TC1 dT + VBG_TC2 dT^2 + VBG_TC3 dT^3, dT = T - 27 C
-    parameter real VBG     = 1.24903e+00,
-    parameter real VBG_TC1 = -8.82814e-08,
-    parameter real VBG_TC2 = -5.64843e-07,
-    parameter real VBG_TC3 = 4.92852e-10,
+    parameter real VBG     = 1.24594e+00,
+    parameter real VBG_TC1 = 1.21263e-05,
+    parameter real VBG_TC2 = -4.89687e-07,
+    parameter real VBG_TC3 = 4.59533e-10,
 
     // Resistor unit, R(T) = R(27 C) (1 + RES_TC1 dT + RES_TC2 dT^2)
-    parameter real RES_TC1 = 4.84054e-04,
-    parameter real RES_TC2 = 1.16548e-06,
+    parameter real RES_TC1 = 4.84051e-04,
+    parameter real RES_TC2 = 1.16553e-06,
     parameter real R2      = 2.39595e+05,
     parameter real R3      = 1.05422e+05,
 
     // Trim string, Rtrim = RTRIM0 (1 + ...) + code x RLSB (1 + ...), switches included
     parameter real RTRIM0      = 2405.85,
-    parameter real RTRIM0_TC1  = 4.97511e-04,
-    parameter real RTRIM0_TC2  = 1.24048e-06,
+    parameter real RTRIM0_TC1  = 4.97515e-04,
+    parameter real RTRIM0_TC2  = 1.24066e-06,
     parameter real RLSB        = 479.059,
-    parameter real RLSB_TC1    = 4.80004e-04,
-    parameter real RLSB_TC2    = 1.04176e-06,
+    parameter real RLSB_TC1    = 4.80000e-04,
+    parameter real RLSB_TC2    = 1.04160e-06,
 
     // Supply and output terms: line sensitivity of the branch current (1/V), and the
     // output source's early voltage, its current falling as vref rises above 0.6 V
-    parameter real SUPPLY_GAIN = 6.99908e-04,
-    parameter real EARLY_V     = 40.5781,
-    parameter real EARLY_TC1   = 1.62427e-03,
-    parameter real EARLY_TC2   = -2.28679e-06,
+    parameter real SUPPLY_GAIN = 1.22738e-03,
+    parameter real EARLY_V     = 39.9329,
+    parameter real EARLY_TC1   = 1.63167e-03,
+    parameter real EARLY_TC2   = -2.22843e-06,
 
     // Part-to-part spread of the untrimmed level, relative
     parameter real SPREAD = 0.0,
 
     // Wake-up from enable: start-up delay, settling and overshoot
-    parameter real WAKE_DELAY_NS  = 855.364,
-    parameter real SETTLE_TAU_NS  = 334.664,
+    parameter real WAKE_DELAY_NS  = 949.054,
+    parameter real SETTLE_TAU_NS  = 366.36,
     parameter real OVERSHOOT      = 0.0,
-    parameter real OVERSHOOT_NS   = 334.664,
+    parameter real OVERSHOOT_NS   = 366.36,
 
     // Load on vref for the power-down discharge
     parameter real LOAD_F = 2.0e-12,
@@ -55,9 +55,9 @@ module grus_wake_model #(
     // The step and droop defaults are the model bench's fit of the bg_hold block runs at tt.
     parameter real C_HOLD_F         = 10.0e-12,
     parameter real TRACK_TAU_NS     = 1500.0,
-    parameter real HOLD_STEP_V      = -72.2e-6,
-    parameter real DROOP_27         = 1.987e-4,
-    parameter real DROOP_DOUBLING_C = 8.708,
+    parameter real HOLD_STEP_V      = -66.0e-6,
+    parameter real DROOP_27         = 3.71190e-03,
+    parameter real DROOP_DOUBLING_C = 17.9629,
 
     parameter real STEP_NS = 10.0
 ) (

@@ -6,34 +6,37 @@ high, each at 1.62 and 1.98 V and at -40 and 125 C: 16 cases. `make crossings` r
 signoff/crossings/grus_wake_crossings.toml, which CI does not run, with the benches drift, wake,
 supply, psrr, loop and startup and the limits of the specification and the project's rows.
 
-The figures are from that run on 2026-12-25 (14.1 min on 5 cores), after the start-up
-hand-over was reworked, with bg_core and bg_trim extracted from their layout and the other
-cells from their schematics. The dnl bench was not run at the crossings. bg_trim's own row (signoff/bg_trim.toml) covers the string at -40, 27
-and 125 C at the three corners.
+The figures are from that run on 2026-12-25 at commit 8e0c849 (349 s of benches on 5 cores), with every
+cell extracted from its layout: bg_core, bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold.
+The top keeps its estimates for the wires between the cells. The dnl bench was not run at the
+crossings. bg_trim's own row (signoff/bg_trim.toml) covers the string at -40, 27 and 125 C at
+the three corners.
 
 | crossing | drift (ppm/C) | wake (us) | peak (V) | PM (deg) | tail (mV) | gain (dB) | PSRR (dB) | off (nA) | start (V) | engaged |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, high res, 1.62 V, 125 C | 26.0 | 4.47 | 0.599 | 78.8 | 92 | 77 | 50.0 | 7.3 | 0.599 | 1 |
-| ff, high res, 1.62 V, -40 C | 26.0 | 3.32 | 0.601 | 65.0 | 281 | 80 | 51.1 | 0.5 | 0.601 | 1 |
-| ff, high res, 1.98 V, 125 C | 25.0 | 3.95 | 0.600 | 81.1 | 93 | 78 | 51.0 | 7.5 | 0.600 | 1 |
-| ff, high res, 1.98 V, -40 C | 25.0 | 2.78 | 0.601 | 58.7 | 282 | 82 | 51.8 | 0.6 | 0.601 | 1 |
-| ff, low res, 1.62 V, 125 C | 21.4 | 3.38 | 0.599 | 63.9 | 70 | 76 | 53.5 | 7.3 | 0.599 | 1 |
-| ff, low res, 1.62 V, -40 C | 21.4 | 2.40 | 0.600 | 56.3 | 266 | 79 | 54.4 | 0.5 | 0.600 | 1 |
-| ff, low res, 1.98 V, 125 C | 20.5 | 3.02 | 0.600 | 64.8 | 71 | 77 | 54.2 | 7.5 | 0.600 | 1 |
-| ff, low res, 1.98 V, -40 C | 20.5 | 1.93 | 0.600 | 54.9 | 268 | 81 | 55.1 | 0.6 | 0.600 | 1 |
-| ss, high res, 1.62 V, 125 C | 26.1 | 4.35 | 0.600 | 81.9 | 62 | 79 | 50.6 | 6.0 | 0.600 | 1 |
-| ss, high res, 1.62 V, -40 C | 26.1 | 3.42 | 0.614 | 78.0 | 250 | 80 | 51.5 | 0.5 | 0.601 | 1 |
-| ss, high res, 1.98 V, 125 C | 25.6 | 3.75 | 0.600 | 84.0 | 63 | 80 | 51.2 | 6.2 | 0.600 | 1 |
-| ss, high res, 1.98 V, -40 C | 25.6 | 2.83 | 0.602 | 68.2 | 252 | 82 | 52.0 | 0.6 | 0.602 | 1 |
-| ss, low res, 1.62 V, 125 C | 21.2 | 3.12 | 0.600 | 66.5 | 41 | 79 | 54.0 | 6.0 | 0.600 | 1 |
-| ss, low res, 1.62 V, -40 C | 21.2 | 2.54 | 0.603 | 63.3 | 235 | 80 | 54.9 | 0.6 | 0.601 | 1 |
-| ss, low res, 1.98 V, 125 C | 20.8 | 2.61 | 0.600 | 68.7 | 42 | 80 | 54.6 | 6.2 | 0.600 | 1 |
-| ss, low res, 1.98 V, -40 C | 20.8 | 2.01 | 0.601 | 63.2 | 237 | 81 | 55.6 | 0.6 | 0.601 | 1 |
+| ff, high res, 1.62 V, 125 C | 17.0 | 5.07 | 0.604 | 85.3 | 94 | 77 | 49.4 | 7.6 | 0.599 | 1 |
+| ff, high res, 1.62 V, -40 C | 17.0 | 3.84 | 0.603 | 66.0 | 283 | 81 | 50.5 | 0.6 | 0.599 | 1 |
+| ff, high res, 1.98 V, 125 C | 16.0 | 4.48 | 0.612 | 84.7 | 95 | 77 | 50.6 | 7.8 | 0.599 | 1 |
+| ff, high res, 1.98 V, -40 C | 16.0 | 3.21 | 0.615 | 57.6 | 284 | 82 | 51.3 | 0.7 | 0.599 | 1 |
+| ff, low res, 1.62 V, 125 C | 18.4 | 3.82 | 0.603 | 65.3 | 72 | 76 | 52.7 | 7.6 | 0.599 | 1 |
+| ff, low res, 1.62 V, -40 C | 18.4 | 2.76 | 0.601 | 57.9 | 268 | 80 | 53.9 | 0.6 | 0.598 | 1 |
+| ff, low res, 1.98 V, 125 C | 18.8 | 3.37 | 0.608 | 67.5 | 74 | 77 | 53.7 | 7.8 | 0.599 | 1 |
+| ff, low res, 1.98 V, -40 C | 18.8 | 2.21 | 0.609 | 57.5 | 270 | 81 | 54.6 | 0.7 | 0.599 | 1 |
+| ss, high res, 1.62 V, 125 C | 18.2 | 5.00 | 0.603 | 84.0 | 63 | 80 | 50.6 | 6.3 | 0.599 | 1 |
+| ss, high res, 1.62 V, -40 C | 18.2 | 3.99 | 0.602 | 74.0 | 251 | 81 | 51.3 | 0.6 | 0.600 | 1 |
+| ss, high res, 1.98 V, 125 C | 17.8 | 4.29 | 0.609 | 86.6 | 65 | 80 | 50.5 | 6.4 | 0.600 | 1 |
+| ss, high res, 1.98 V, -40 C | 17.8 | 3.28 | 0.612 | 75.0 | 253 | 82 | 51.6 | 0.7 | 0.600 | 1 |
+| ss, low res, 1.62 V, 125 C | 18.3 | 3.60 | 0.603 | 69.0 | 42 | 79 | 53.6 | 6.3 | 0.600 | 1 |
+| ss, low res, 1.62 V, -40 C | 18.3 | 2.90 | 0.601 | 65.0 | 237 | 80 | 54.6 | 0.6 | 0.599 | 1 |
+| ss, low res, 1.98 V, 125 C | 18.5 | 2.97 | 0.607 | 71.3 | 43 | 80 | 54.2 | 6.4 | 0.600 | 1 |
+| ss, low res, 1.98 V, -40 C | 18.5 | 2.30 | 0.606 | 63.7 | 238 | 82 | 55.2 | 0.7 | 0.599 | 1 |
 
-Every limit holds at every crossing except one: the amplifier's tail keeps only 40.7 mV
-(1.62 V) and 41.7 mV (1.98 V) above saturation at ss with low resistors and 125 C, against the
-50 mV of the project's row. Three attempts to lift it are recorded in Design failures (Tail headroom
-at ss, low resistors, 125 C), and it stays listed in signoff/pending. The start-up
-engages once at every crossing, the highest peak is 0.614 V and the slowest wake-up 4.5 us.
+Every limit holds at every crossing except one: the amplifier's tail keeps only
+42.1 mV (1.62 V) and 43.1 mV (1.98 V) above saturation at ss with low resistors
+and 125 C, against the 50 mV of the project's row. Four attempts to lift it are recorded in
+Design failures (Tail headroom at ss, low resistors, 125 C), and it stays listed in
+signoff/pending. The start-up engages once at every crossing, the highest peak is
+0.615 V, the slowest wake-up 5.07 us and the lowest phase margin 57.5 degrees
+(ff, low resistors, 1.98 V, -40 C).
 
-The drift stays within 20.5 to 26.1 ppm/C, well inside the 60 ppm/C of the specification.
+The drift stays within 16.0 to 18.8 ppm/C, well inside the 60 ppm/C of the specification.

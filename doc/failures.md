@@ -271,26 +271,25 @@ amplifier held va and vb 1.46 mV apart, and with that offset cancelled by a seri
 sample drifted 24.3 ppm/C, so the amplifier's offset was taken to be the cause. The offset then
 had 1.2 mV sigma over the 20 samples, three times the input pair's own share.
 
-The split by source (benches/mismatch_split.py, which leaves one device group's mismatch in
-place at a time over the same 20 samples) showed that the amplifier's offset is mostly its load
-mirror, but that the spread of drift is mostly MP1 against MP2. With the design as it now
-stands, at tt:
+The split by source (`make split`, which runs benches/mismatch_split.py and leaves one device
+group's mismatch in place at a time over the same 20 samples) shows that the amplifier's offset
+is mostly its load mirror, but that the spread of drift is mostly MP1 against MP2. With the
+design as it now stands, at tt:
 
 | mismatch left in | offset sigma, loop bench | drift over 20 samples, drift bench |
 | --- | --- | --- |
-| every device | 0.91 mV | 14.4 to 43.5 ppm/C |
-| input pair | 0.41 mV | |
-| load mirror | 1.03 mV | |
+| every device | 1.02 mV | 14.4 to 43.5 ppm/C |
+| input pair | 0.55 mV | |
+| load mirror | 0.87 mV | |
 | second stage, bias | 0.01 mV each | |
 | whole amplifier | | 11.3 to 24.8 ppm/C |
 | bg_mirror | | 16.9 to 36.1 ppm/C |
 | MP1 and MP2 only | | 16.0 to 34.7 ppm/C |
 | bg_core and bg_trim | | 16.8 to 25.9 ppm/C |
 
-The offset runs have bg_core, bg_trim, bg_mirror, bg_startup and bg_hold extracted, and the
-drift runs have every cell from its schematic (`--schematic`), because the extracted netlists
-cannot be split. Both had the amplifier from its schematic. The offset's mean, 1.2 mV, holds
-the 0.9 mV designed in below. The typical part drifts 16.4 ppm/C in these runs.
+Every cell runs from its schematic in the split (`--schematic`), because the extracted netlists
+cannot be split, so its samples are other parts than those of the rows. The offset's mean,
+1.3 mV, holds the 0.9 mV designed in below. The typical part drifts 16.4 ppm/C in these runs.
 
 Three changes to the amplifier were tried, each with the loop bench over the 20 samples and at
 ff, 1.62 V, -40 C:
