@@ -10,7 +10,9 @@ Every finding below is either closed by a change to the plan and a test that sho
 listed as open. The last column names the bench and the row. Its figures are from the release
 run, ``signoff run --release signoff/grus_wake.toml`` on 2026-12-25 at commit d9e6167 (bg_core
 and bg_trim extracted, the other cells schematic), and for H1 to H5, W1 and W2 from the CI run
-named in the README's results, unless another run is named.
+named in the README's results (every cell extracted), unless another run is named. Every row
+that the release run judged was met again in that CI run, with the figures the README and the
+datasheet give.
 
 .. list-table::
    :header-rows: 1
@@ -139,8 +141,9 @@ named in the README's results, unless another run is named.
        the loop).
      - loop bench prints ``tail_headroom_mv``, project row ``tail_headroom`` (at least
        50 mV). Met at the corners: 71 mV at fast_hot, up to 250 mV when cold. Open at the
-       crossing ss, low resistors, 125 C: 40.7 mV, with three attempts in Design failures
-       (Tail headroom at ss, low resistors, 125 C); listed in signoff/pending.
+       crossing ss, low resistors, 125 C: 42.1 mV in the latest ``make crossings`` (commit
+       8e0c849, every cell extracted), with four attempts in Design failures (Tail headroom at
+       ss, low resistors, 125 C); listed in signoff/pending.
    * - R3
      - The loop bench's AC run linearises a point that no transient chose, and its guard
        reads AC data.
@@ -189,7 +192,7 @@ named in the README's results, unless another run is named.
        (Design failures, Overshoot after a short power-down).
      - wake bench with the off time swept over 10, 20, 30, 50, 100, 150, 200, 500 and
        1000 ns, rows ``wake_peak``, ``wake_peak_crossings``, ``wake`` and ``wake_slow_hot``
-       Met: peak 0.603 to 0.616 V, settling 2.0 to 4.5 us.
+       Met: peak 0.601 to 0.612 V, settling 2.2 to 5.0 us.
    * - W2
      - The loop and PSRR benches do not check that the start-up's flags sit at the rails. A
        flag left part-way would half-short Rz and change the margin.
@@ -236,8 +239,8 @@ named in the README's results, unless another run is named.
        at slow_cold against the leakage at fast_hot (derivation at the head of
        cells/bg_hold.spice). C_H is 10 pF.
      - locked row ``hold`` (2.45 mV, every corner) on the refresh bench, and the hold_block
-       bench at fast_hot, project row ``hold_droop`` (1.2 mV). Met: 0.23, 0.15 and 0.66 mV of
-       held error at tt, slow_cold and fast_hot, and 0.54 mV of droop in 1 ms for bg_hold
+       bench at fast_hot, project row ``hold_droop`` (1.2 mV). Met: 0.43, 0.16 and 0.71 mV of
+       held error at tt, slow_cold and fast_hot, and 0.52 mV of droop in 1 ms for bg_hold
        alone at fast_hot. The planted fault ``hold_floating_middle`` (no pull-up on the middle
        node) fails row ``hold``.
    * - H2
@@ -248,7 +251,7 @@ named in the README's results, unless another run is named.
        WAKE_CYCLES (230) derived with S1 and S2 at slow_cold. The refresh bench also runs at
        ss, 1.62 V, 125 C.
      - wake, trim and every continuous row with bg_hold in the path; project row
-       ``hold_slow_hot``. Met: 0.52 mV at ss, 1.62 V, 125 C.
+       ``hold_slow_hot``. Met: 0.55 mV at ss, 1.62 V, 125 C.
    * - H3
      - Mode changes taken on edges are lost: refresh_mode falling during entry or a refresh
        leaves the sequencer in hold, and refresh_mode rising during a search or held through
@@ -270,7 +273,7 @@ named in the README's results, unless another run is named.
        Refresh mode).
      - reset test (``reset.unknown_outputs``, 11 scenarios), ctrl cases ``reset_in_*`` in
        every state, and project row ``hold_through_reset``: the refresh bench with a reset
-       0.3, 1, 10, 100 and 900 us after the sample opens, at tt. Met: 0.23 mV at most.
+       0.3, 1, 10, 100 and 900 us after the sample opens, at tt. Met: 0.42 mV at most.
    * - H5
      - No CI time was set aside. A hold written like the trim bench takes 55,000 steps, and
        the 24 co-simulated trim runs already took most of the 30 min.
@@ -278,4 +281,4 @@ named in the README's results, unless another run is named.
      - The hold runs with an explicit maximum step of 1 us and the clock in two bursts. The
        20 mismatch trim searches run by one DC sweep in the deck with the tester comparator's
        rule, and the co-simulated search stays at the three corners.
-     - CI on a clean clone, each configuration's time in the README. Met: 14.0 min on 8 cores for commit 83422a7.
+     - CI on a clean clone, each configuration's time in the README. Met: 17.6 min on 8 cores for commit f2c7b2b, with every cell drawn and extracted.

@@ -67,6 +67,35 @@ def via1(cell, x, y):
     box(cell, "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
+def poly_contact(cell, x, y, li_x=0.165):
+    """licon with its npc, li and mcon on a poly point; li is li_x by 0.165 each way."""
+    box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box(cell, "li", x - li_x, y - 0.165, x + li_x, y + 0.165)
+    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def via2(cell, x, y, m2=0.185, m3=0.2):
+    """m2 to m3 at one point, with pads of the given half widths."""
+    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "m2", x - m2, y - m2, x + m2, y + m2)
+    box(cell, "m3", x - m3, y - m3, x + m3, y + m3)
+
+
+def riser3(cell, x, y1, y2, m2=0.185, m3=0.2):
+    """m3 column between two m2 points."""
+    via2(cell, x, y1, m2, m3)
+    via2(cell, x, y2, m2, m3)
+    box(cell, "m3", x - 0.2, min(y1, y2), x + 0.2, max(y1, y2))
+
+
+def riser(cell, x, y1, y2):
+    """m1 at both ends, joined in m3."""
+    via1(cell, x, y1)
+    via1(cell, x, y2)
+    riser3(cell, x, y1, y2, 0.2, 0.25)
+
+
 def head_span(y, end):
     """y range of a unit's contact head; y is the bottom of the body."""
     if end == "top":
@@ -722,10 +751,7 @@ def startup_node_contact(cell, x, y1, y2):
 
 
 def startup_gate_contact(cell, x, y):
-    box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    box(cell, "li", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    poly_contact(cell, x, y)
     via1(cell, x, y)
 
 
@@ -980,21 +1006,6 @@ def mcon_pad(cell, x, y):
     box(cell, "m1", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
 
 
-def via2_pad(cell, x, y):
-    """m2 to m3 at one point, over an m2 pad."""
-    box(cell, "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(cell, "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-
-
-def riser(cell, x, y1, y2):
-    """m1 at both ends, joined in m3."""
-    for y in (y1, y2):
-        via1(cell, x, y)
-        via2_pad(cell, x, y)
-    box(cell, "m3", x - 0.2, min(y1, y2), x + 0.2, max(y1, y2))
-
-
 def flat_fet(cell, x, y, w, l, implant):
     """Horizontal gate across a diffusion w wide, with one strip below and one above.
     Returns the y of the two strips' centres."""
@@ -1008,10 +1019,8 @@ def flat_fet(cell, x, y, w, l, implant):
 
 
 def gate_contact(cell, x, y):
-    """Poly contact with li, mcon and m1, centred on (x, y)."""
-    box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    box(cell, "li", x - 0.105, y - 0.165, x + 0.105, y + 0.165)
+    """Poly contact up to an m1 pad, centred on (x, y)."""
+    poly_contact(cell, x, y, 0.105)
     mcon_pad(cell, x, y)
 
 
@@ -1100,7 +1109,7 @@ def draw_hold(layout):
     # g1 also drives the first inverter of row B
     d7_x, d7_y = b_point(contacts_b["g1"][0], CONTACT_V)
     via1(cell, x_g1, d7_y)
-    via2_pad(cell, x_g1, d7_y)
+    via2(cell, x_g1, d7_y, 0.2, 0.25)
     mcon_pad(cell, d7_x, d7_y)
     box(cell, "m1", d7_x - 0.145, d7_y - 0.145, x_g1 + 0.2, d7_y + 0.145)
 
@@ -1147,7 +1156,7 @@ def draw_hold(layout):
     box(cell, "li", x_b - 0.17, b_k - 0.085, x_b + 0.17, row_y + 1.25)
     mcon_pad(cell, x_b, row_y + 1.07)
     via1(cell, x_b, row_y + 1.07)
-    via2_pad(cell, x_b, row_y + 1.07)
+    via2(cell, x_b, row_y + 1.07, 0.2, 0.25)
 
     # S2, two fingers on one held strip. No other diffusion may join vref, because
     # every junction on the held node adds to the droop at fast_hot.
@@ -1181,7 +1190,7 @@ def draw_hold(layout):
     held_y = strips["held"]
     mcon_pad(cell, x_held, held_y)
     via1(cell, x_held, held_y)
-    via2_pad(cell, x_held, held_y)
+    via2(cell, x_held, held_y, 0.2, 0.25)
     box(cell, "via3", x_held - 0.1, held_y - 0.1, x_held + 0.1, held_y + 0.1)
     pin(cell, "m3", x_held - 0.25, held_y - 0.25, x_held + 0.25, held_y + 0.25, "vref")
 
@@ -1243,21 +1252,8 @@ def amp_via(cell, x, y):
     box(cell, "m2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
-def amp_via2(cell, x, y):
-    box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(cell, "m2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    box(cell, "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
 def amp_track(cell, x1, x2, y):
     box(cell, "m2", min(x1, x2) - 0.13, y - 0.16, max(x1, x2) + 0.13, y + 0.16)
-
-
-def riser3(cell, x, y1, y2):
-    """m3 column between two m2 points."""
-    amp_via2(cell, x, y1)
-    amp_via2(cell, x, y2)
-    box(cell, "m3", x - 0.2, min(y1, y2), x + 0.2, max(y1, y2))
 
 
 def strip_stub(cell, centre, y1, y2):
@@ -1610,10 +1606,7 @@ def track_contact(cell, x, y, length):
     """Gate contact on a channel track, under a via1."""
     if length < 0.37:
         box(cell, "poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-    box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    box(cell, "npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    box(cell, "li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
-    box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    poly_contact(cell, x, y, 0.085)
     amp_via(cell, x, y)
 
 
@@ -1790,7 +1783,7 @@ def draw_amp(layout):
     x_x, y_x = stage["x"]
     y_via3 = ring_top - 1.6
     for y in (switch_tracks["x"], pair_tracks["x"], y_x):
-        amp_via2(cell, x_x, y)
+        via2(cell, x_x, y)
     amp_via(cell, x_x, y_x)
     box(cell, "m3", x_x - 0.2, switch_tracks["x"], x_x + 0.2, y_via3 + 0.25)
     box(cell, "via3", x_x - 0.1, y_via3 - 0.1, x_x + 0.1, y_via3 + 0.1)
@@ -1825,7 +1818,7 @@ def draw_amp(layout):
     riser3(cell, x, switch_tracks["xg"], y_bar - 0.425)
     extend(switch_tracks, switch_spans, "xg", x)
     x = riser_x["z"]
-    amp_via2(cell, x, switch_tracks["z"])
+    via2(cell, x, switch_tracks["z"])
     box(cell, "m3", x - 0.2, switch_tracks["z"], x + 0.2, cc_y)
     extend(switch_tracks, switch_spans, "z", x)
 
@@ -1843,7 +1836,7 @@ def draw_amp(layout):
     # Rz ends, z up into the bottom plate and out onto the second stage's track
     (x_z, y_z), (x_out, y_out) = ends["rz"]
     amp_via(cell, x_z, y_z)
-    amp_via2(cell, x_z, y_z)
+    via2(cell, x_z, y_z)
     box(cell, "m3", x_z - 0.2, y_z, x_z + 0.2, cc_y)
     stub(cell, x_out, y_out, stage_tracks["out"])
     amp_via(cell, x_out, stage_tracks["out"])
@@ -1856,8 +1849,8 @@ def draw_amp(layout):
     for rail in (switch_rail, load_rail, top_rail):
         amp_via(cell, x, sum(rail) / 2)
     riser3(cell, x, sum(switch_rail) / 2, sum(top_rail) / 2)
-    amp_via2(cell, x, sum(load_rail) / 2)
-    amp_via2(cell, x, y_vdd)
+    via2(cell, x, sum(load_rail) / 2)
+    via2(cell, x, y_vdd)
 
     # Input gate tracks linked over the pair ring
     for net, x in (("inn", pair_ring[0] + 0.25), ("inp", pair_ring[0] + 1.0)):

@@ -15,7 +15,7 @@ nfet_01v8_lvt input pair. The trim switches are nfet_01v8 devices sized by worst
 balancing, so that a switch's on-resistance error at slow and hot equals its leakage error at
 hot. The derivation heads `cells/bg_trim.spice`.
 
-![bg_core above bg_trim](layout.png)
+![the six drawn cells: bg_core and bg_trim, bg_mirror and bg_amp, bg_startup and bg_hold](layout.png)
 
 ## Ports
 
@@ -49,64 +49,69 @@ lows from 10 ns to 1 us.
 ## Electrical characteristics
 
 Every figure below comes from one run, CI's `signoff run signoff/grus_wake.toml` on a clean
-clone of commit 83422a7 on 2026-12-25 (the CI run), unless another run is named. "Extracted core"
-means that bg_core and bg_trim are simulated from their layout (capacitance-only extraction by
-Magic) and bg_mirror, bg_amp, bg_startup and bg_hold from their schematics with estimated wire
-loads. "Model" means the real-number model fitted in the same run. Min and max are taken over
-the corners tt (1.8 V, 27 C), slow_cold (ss, high resistors, 1.62 V, -40 C) and fast_hot (ff,
-low resistors, 1.98 V, 125 C) and, where a row says so, over 20 fixed-seed mismatch samples at
-tt. Typ is tt without mismatch. Continuous operation is measured with hold_en low, so the hold
-switches sit in the output path.
+clone of commit f2c7b2b on 2026-12-25 (the CI run), unless another run is named. "Extracted
+macro" means that every cell (bg_core, bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold) is
+simulated from its layout, by capacitance-only extraction in Magic, and the top keeps its
+estimates for the wires between the cells. "Model" means the real-number model fitted in the
+same run. Min and max are taken over the corners tt (1.8 V, 27 C), slow_cold (ss, high
+resistors, 1.62 V, -40 C) and fast_hot (ff, low resistors, 1.98 V, 125 C) and, where a row says
+so, over 20 fixed-seed mismatch samples at tt. Typ is tt without mismatch. Continuous operation
+is measured with hold_en low, so the hold switches sit in the output path.
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.59907 | 0.59955 | 0.60011 | V | extracted core |
-| error after trim | as above, corners | -0.156 | -0.075 | 0.017 | % | extracted core |
-| error after trim | as above, 20 mismatch samples | -0.172 | | 0.239 | % | extracted core |
-| untrimmed code | code that trims the part, from the level at code 16, corners | 15.01 | 15.22 | 15.41 | | extracted core |
-| untrimmed code | as above, 20 mismatch samples | 6.26 | | 20.97 | | extracted core |
-| LSB | mean step over 32 codes, -40 and 125 C | 2.449 | 2.450 | 2.452 | mV | extracted core |
-| LSB | 27 C, 1.8 V, tt (`make plots`) | | 2.459 | | mV | extracted core |
-| LSB | 27 C, 1.8 V, tt | | 2.461 | | mV | model |
-| DNL | largest magnitude, -40 and 125 C | | 0.017 | 0.020 | LSB | extracted core |
-| smallest step | -40 and 125 C | 0.991 | 0.992 | | LSB | extracted core |
-| drift, box method | -40 to 125 C at the trimmed code, corners | 20.8 | 24.2 | 26.3 | ppm/C | extracted core |
-| drift, box method | as above, 20 mismatch samples | 15.4 | | 46.3 | ppm/C | extracted core |
-| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 2.97 | 3.58 | us | extracted core |
-| wake-up | as above, after 20 ns to 1 us off | | 2.98 | 3.54 | us | extracted core |
-| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.51 | us | extracted core |
-| low on en that powers down | wake bench's off-time sweep, corners and crossings; 10 ns is ignored everywhere | | | 50 | ns | extracted core |
-| peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.603 | 0.609 | 0.616 | V | extracted core |
-| output 20 us after enable | every node from 0 V, and from a 0.3 V output, corners | 0.5996 | 0.6021 | 0.6021 | V | extracted core |
-| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.585 | | 0.628 | V | extracted core |
-| start-up engagements | per enable, corners | | 1 | 1 | | extracted core |
-| supply current, enabled | corners | 27.7 | 33.2 | 40.1 | uA | extracted core |
-| supply current, power-down | codes 0 and 31, corners | 0.31 | 0.72 | 7.9 | nA | extracted core |
-| PSRR | 10 kHz, mid code | 51.4 | 53.1 | 53.9 | dB | extracted core |
-| PSRR | 100 Hz | 63.9 | 68.2 | 78.5 | dB | extracted core |
-| PSRR | 1 MHz | 22.5 | 25.3 | 26.1 | dB | extracted core |
-| loop gain at 10 Hz | loop broken at pg | 76.8 | 80.1 | 80.6 | dB | extracted core |
-| unity-gain frequency | as above | 0.86 | 1.04 | 1.30 | MHz | extracted core |
-| phase margin | as above | 67.5 | 74.8 | 74.8 | deg | extracted core |
-| phase margin | ff, low resistors, 1.62 V, -40 C | 56.5 | | | deg | extracted core |
-| amplifier tail vds - vdsat | operating point | 71 | 186 | 250 | mV | extracted core |
-| output noise density | 1 kHz, continuous, tt | | 859 | | nV/rtHz | extracted core, estimate from .noise |
-| output noise | 10 Hz to 100 kHz, continuous, tt | | 135 | | uV rms | extracted core, estimate from .noise |
+| output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.60013 | 0.60060 | 0.60117 | V | extracted macro |
+| error after trim | as above, corners | 0.022 | 0.100 | 0.195 | % | extracted macro |
+| error after trim | as above, 20 mismatch samples | -0.176 | | 0.315 | % | extracted macro |
+| untrimmed code | code that trims the part, from the level at code 16, corners | 15.59 | 15.81 | 15.99 | | extracted macro |
+| untrimmed code | as above, 20 mismatch samples | 9.21 | | 22.44 | | extracted macro |
+| LSB | mean step over 32 codes, -40 and 125 C | 2.442 | 2.445 | 2.449 | mV | extracted macro |
+| LSB | 27 C, 1.8 V, tt | | 2.454 | | mV | model |
+| DNL | largest magnitude, -40 and 125 C | | 0.017 | 0.020 | LSB | extracted macro |
+| smallest step | -40 and 125 C | 0.991 | 0.992 | | LSB | extracted macro |
+| drift, box method | -40 to 125 C at the trimmed code, corners | 16.0 | 16.0 | 18.8 | ppm/C | extracted macro |
+| drift, box method | as above, 20 mismatch samples | 10.8 | | 41.7 | ppm/C | extracted macro |
+| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 3.28 | 3.99 | us | extracted macro |
+| wake-up | as above, after 30 ns to 1 us off | | 3.28 | 3.94 | us | extracted macro |
+| wake-up | ss, high resistors, 1.62 V, 125 C | | | 5.00 | us | extracted macro |
+| low on en that powers down | wake bench's off-time sweep, corners and both supply and temperature ends; 10 ns is ignored everywhere | | | 50 | ns | extracted macro |
+| peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.601 | 0.607 | 0.612 | V | extracted macro |
+| output 20 us after enable | every node from 0 V, and from a 0.3 V output, corners | 0.5992 | 0.6006 | 0.6006 | V | extracted macro |
+| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.581 | | 0.619 | V | extracted macro |
+| start-up engagements | per enable, corners | | 1 | 1 | | extracted macro |
+| supply current, enabled | corners | 27.8 | 33.3 | 40.2 | uA | extracted macro |
+| supply current, power-down | codes 0 and 31, corners | 0.35 | 0.78 | 7.8 | nA | extracted macro |
+| PSRR | 10 kHz, mid code | 51.3 | 52.8 | 53.7 | dB | extracted macro |
+| PSRR | 100 Hz | 60.4 | 63.1 | 74.1 | dB | extracted macro |
+| PSRR | 1 MHz | 26.0 | 27.3 | 27.3 | dB | extracted macro |
+| loop gain at 10 Hz | loop broken at pg | 77.0 | 80.9 | 80.9 | dB | extracted macro |
+| unity-gain frequency | as above | 0.88 | 1.11 | 1.24 | MHz | extracted macro |
+| phase margin | as above | 67.5 | 72.2 | 74.0 | deg | extracted macro |
+| phase margin | ff, low resistors, 1.62 V, -40 C | 57.9 | | | deg | extracted macro |
+| amplifier tail vds - vdsat | operating point | 74 | 188 | 251 | mV | extracted macro |
+| amplifier input offset | vb - va with the loop closed, 20 mismatch samples, 0.9 mV of it designed in | -1.06 | 1.23 | 3.20 | mV | extracted macro |
+| output noise density | 1 kHz, continuous, tt | | 831 | | nV/rtHz | extracted macro, estimate from .noise |
+| output noise | 10 Hz to 100 kHz, continuous, tt | | 132 | | uV rms | extracted macro, estimate from .noise |
 
-The specification sets the enabled current at typical only (40 uA, met with 33.2 uA). At
-fast_hot, with the low resistor corner, it is 40.1 uA, since the branch currents scale as
+The specification sets the enabled current at typical only (40 uA, met with 33.3 uA). At
+fast_hot, with the low resistor corner, it is 40.2 uA, since the branch currents scale as
 VBGeff/R2.
 
+The amplifier's input pair is ratioed on purpose (bg_amp's netlist gives the reason). Its
+offset, about 0.9 mV and proportional to temperature, puts the peak of the temperature curve
+near 40 C, the middle of the range, where mismatch can tilt the curve either way at the least
+cost in drift. The split of the offset and of the drift by mismatch source is in Design
+failures (Drift over the mismatch samples).
+
 The crossings outside the three corners (slow with low resistors, fast with high, each at both
-supply and temperature ends) are in doc/crossings.md, from `make crossings` on the same day
-before bg_hold and the power-down latch were added, and they have not been run again since.
-CI's project rows cover the crossings where a figure was found low before: the wake-up at ss,
-1.62 V, 125 C, the phase margin at ff, 1.62 V, -40 C, the peak at both supply and temperature
-ends, and the hold at ss, 1.62 V, 125 C.
+supply and temperature ends) are in doc/crossings.md, from `make crossings` at commit 8e0c849
+with every cell extracted. CI's project rows cover the crossings where a figure was found low
+before: the wake-up at ss, 1.62 V, 125 C, the phase margin at ff, 1.62 V, -40 C, the peak at
+both supply and temperature ends, and the hold at ss, 1.62 V, 125 C.
 
 ## Typical curves
 
-All plots come from `make plots` on 2026-12-25, with bg_core and bg_trim extracted. The decks
+All plots come from `make plots` on 2026-12-25 at commit 78d6aeb, with every cell extracted. The decks
 are in benches/plots. Where a plot shows a figure of the table (wake-up time, PSRR at 10 kHz,
 phase margin), the two agree to the digits shown.
 
@@ -116,8 +121,8 @@ phase margin), the two agree to the digits shown.
 | ![PSRR](psrr.png) | ![trim transfer and DNL](trim.png) |
 | ![loop gain and phase](loop.png) | |
 
-The level at codes 0, 16 and 31 peaks between 25 and 30 C, as a Banba core should, and the
-three curves run parallel because every resistor is of the one unit. After enable, vref stays
+The level at code 16 peaks near 40 C, where the amplifier's designed offset puts it, and the
+three curves run nearly parallel because every resistor is of the one unit. After enable, vref stays
 near 0 V for 0.6 to 1.0 us while the start-up acts, rises with a kink near 0.4 V where the
 amplifier takes over, and approaches its level with no overshoot. A dip of 4 to 11 mV below 0 V
 follows the enable edge, because MP3's channel draws part of its charge from vref as the
@@ -217,33 +222,35 @@ The microcontroller must follow three rules:
 - A refresh is requested at least once per longest interval below. The clock may stop while
   idle is high.
 
-The figures below come from the CI run (extracted core), except the bg_hold-alone rows, which
-are bg_hold's schematic with an ideal source: at fast_hot from the CI run, at tt and slow_cold
-from `signoff sim signoff/grus_wake.toml hold_block` runs on the same day. The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in bursts:
+The figures below come from the CI run (extracted macro). The bg_hold-alone rows are bg_hold's
+extracted cell with an ideal source, from its own configuration in the same CI run
+(signoff/bg_hold.toml). The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in bursts:
 entry, a 1 ms hold and a second refresh. The held error is the largest distance of vref from
 the core's settled level between the two sample openings, 1 ms apart. The reset case runs at tt
 only, with the reset 0.3, 1, 10, 100 and 900 us after the sample opens.
 
 | figure | tt | slow_cold | fast_hot | ss, 1.62 V, 125 C | limit | unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| held error over 1 ms | 0.233 | 0.151 | 0.658 | 0.516 | 2.45 | mV |
-| vref against settled level as ready rises | 0.002 | 0.009 | 0.003 | 0.020 | 2.45 | mV |
-| entry until ready | 29.95 | 29.95 | 29.95 | 29.85 | | us |
-| average supply current, 1 ms interval | 0.521 | 0.430 | 0.641 | 0.441 | 1 at tt | uA |
-| held error from a reset in mid-hold until ready rises again | 0.232 | | | | 2.45 | mV |
-| bg_hold alone: droop over 1 ms | 0.0002 | 0.0001 | 0.54 | | 1.2 at fast_hot | mV |
-| bg_hold alone: step as S2 opens | -0.072 | -0.047 | -0.130 | | | mV |
+| held error over 1 ms | 0.425 | 0.161 | 0.712 | 0.548 | 2.45 | mV |
+| vref against settled level as ready rises | 0.0003 | 0.010 | 0.007 | 0.029 | 2.45 | mV |
+| entry until ready | 30.05 | 29.85 | 30.05 | 30.05 | | us |
+| average supply current, 1 ms interval | 0.518 | 0.423 | 0.634 | 0.440 | 1 at tt | uA |
+| held error from a reset in mid-hold until ready rises again | 0.421 | | | | 2.45 | mV |
+| bg_hold alone: droop over 1 ms | 0.0008 | 0.0007 | 0.518 | | 1.2 | mV |
+| bg_hold alone: step as S2 opens | -0.066 | -0.035 | -0.132 | | | mV |
 
 The average current is the charge of one refresh spread over the interval, plus the hold
-current. At tt one refresh takes 0.52 nC and the hold draws 0.054 nA, so an interval of
+current. At tt one refresh takes 0.52 nC and the hold draws 0.055 nA, so an interval of
 T ms gives about 0.52/T uA. The plot comes from `make plots` (the refresh bench at each corner).
 
 ![average current against refresh interval](refresh.png)
 
-The longest interval that keeps 1 LSB follows from the droop rate of the same bg_hold block
-runs (schematic), after the opening step and the 0.25 mV tracking budget. At 27 C and below the droop over 0.9 ms
-is below the 0.1 uV resolution of the run, so the interval is longer than a second and set by
-other parts of the system.
+The longest interval that keeps 1 LSB follows from the droop rate of bg_hold block runs, after
+the opening step and the 0.25 mV tracking budget. The table is from the schematic runs made
+when bg_hold was built. The extracted cell's run at fast_hot in CI gives 98 ms at 85 C and
+4.0 ms at 125 C against 94 and 3.8 ms there. At 27 C and below the droop over 0.9 ms is below
+the 0.1 uV resolution of the run, so the interval is longer than a second and set by other
+parts of the system.
 
 | temperature | tt | slow_cold (ss, 1.62 V) | fast_hot (ff, 1.98 V) | unit |
 | --- | --- | --- | --- | --- |
@@ -251,13 +258,12 @@ other parts of the system.
 | 85 C | 107 | 120 | 94 | ms |
 | 125 C | 4.3 | 4.8 | 3.8 | ms |
 
-Noise is an estimate from .noise at tt (the noise bench). In
-continuous operation the output noise density is 859 nV/rtHz at 1 kHz and the output noise from
-10 Hz to 100 kHz is 135 uV rms, both estimates from .noise (CI run, extracted core). In track mode, with C_H
-attached, vref carries an estimated 193 uV rms from 10 Hz to 10 MHz, an estimate from .noise of
-what each sample freezes onto C_H. That is 0.58 mV at 3 sigma against the 0.4 mV the hold budget
-set aside, and it stays an open item. Added to the largest held error (0.66 mV at fast_hot) it
-gives 1.24 mV, inside 1 LSB.
+Noise is an estimate from .noise at tt (the noise bench). In continuous operation the output
+noise density is 831 nV/rtHz at 1 kHz and the output noise from 10 Hz to 100 kHz is 132 uV rms
+(CI run, extracted macro). In track mode, with C_H attached, vref carries an estimated 188 uV
+rms from 10 Hz to 10 MHz, an estimate of what each sample freezes onto C_H. That is 0.56 mV at
+3 sigma against the 0.4 mV the hold budget set aside, and it stays an open item. Added to the
+largest held error (0.71 mV at fast_hot) it gives 1.28 mV, inside 1 LSB.
 
 ## Real-number model
 
@@ -288,7 +294,7 @@ fits HOLD_STEP_V, DROOP_27 and DROOP_DOUBLING_C from bg_hold block runs at -40, 
 125 C. C_HOLD_F and TRACK_TAU_NS keep their defaults (10 pF and 1.5 us), because the microcontroller
 only uses vref once ready has risen and the track has ended.
 
-The other defaults are the fit at tt, 27 C. For another corner, take the parameters from that
+The other defaults are the fit at tt, 27 C named below. For another corner, take the parameters from that
 corner's model bench run (`model_fit.txt` in its run folder). SPREAD moves the untrimmed level
 of a part, for example to model the spread a trim search must cover. The model does not carry
 noise, mismatch other than SPREAD, or the load's effect on settling.
@@ -309,32 +315,28 @@ opened.
 
 | corner | temp (C) | worst difference over 32 codes (mV) | settling, model / circuit (us) | peak, model / circuit (V) | held change, model / circuit (mV) | untrimmed code, model |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | -40 | 0.031 | 2.70 / 2.70 | 0.6007 / 0.6008 | -0.065 / -0.060 | 15.17 |
-| tt | 125 | 0.060 | 3.40 / 3.41 | 0.5996 / 0.5996 | -0.571 / -0.564 | 15.17 |
-| slow_cold | -40 | 0.031 | 3.58 / 3.58 | 0.6014 / 0.6014 | -0.047 / -0.036 | 14.95 |
-| slow_cold | 125 | 0.071 | 4.52 / 4.52 | 0.5999 / 0.5999 | -0.241 / -0.491 | 14.94 |
-| fast_hot | -40 | 0.031 | 2.02 / 2.02 | 0.6001 / 0.6002 | -0.108 / -0.096 | 15.36 |
-| fast_hot | 125 | 0.075 | 3.09 / 3.09 | 0.5996 / 0.5996 | -0.670 / -0.642 | 15.39 |
+| tt | -40 | 0.028 | 2.97 / 2.98 | 0.5991 / 0.5991 | -0.071 / -0.068 | 15.77 |
+| tt | 125 | 0.071 | 3.80 / 3.80 | 0.5991 / 0.5991 | -0.252 / -0.530 | 15.77 |
+| slow_cold | -40 | 0.032 | 4.00 / 3.99 | 0.5997 / 0.5997 | -0.035 / -0.019 | 15.53 |
+| slow_cold | 125 | 0.073 | 5.00 / 5.01 | 0.5993 / 0.5993 | -0.200 / -0.461 | 15.52 |
+| fast_hot | -40 | 0.031 | 2.22 / 2.23 | 0.5985 / 0.5985 | -0.117 / -0.094 | 15.95 |
+| fast_hot | 125 | 0.074 | 3.39 / 3.39 | 0.5992 / 0.5992 | -0.312 / -0.624 | 15.98 |
 
 The project row model_hold asks for the held levels to agree within 0.5 mV, and the worst is
-0.27 mV at slow_cold, 125 C. There the whole circuit droops about twice as fast as bg_hold
+0.30 mV at fast_hot, 125 C. At 125 C the whole circuit droops about twice as fast as bg_hold
 alone behind its ideal source, and the cause has not been looked into.
 
 The specification allows 1 mV. A run at tt, 27 C (`signoff sim signoff/grus_wake.toml model
---corner tt --at temp=27` on 2026-12-25, the source of the defaults) gave 0.031 mV over the
-codes, 3.00 / 3.00 us of settling and 0.019 mV between the held levels. The model's untrimmed
-code at 27 C and 1.8 V agrees with the trim bench's 15.22 at tt to 0.05 codes.
+--corner tt --at temp=27` at commit f2c7b2b, the source of the defaults) gave 0.031 mV over the
+codes, 3.29 / 3.29 us of settling and 0.033 mV between the held levels. The model's untrimmed
+code at 27 C and 1.8 V agrees with the trim bench's 15.81 at tt to 0.04 codes.
 
 ## Open items
 
-Three figures are not met, and all stay listed in `signoff/pending`.
+Two figures are not met, and both stay listed in `signoff/pending`.
 
-- The stretch row on drift for every mismatch sample (45 ppm/C): 15.4 to 46.3 ppm/C over the 20
-  samples, with sample 18 at 46.3 ppm/C. The sample's amplifier offset sets it (Design failures,
-  Drift of mismatch sample 18).
-- The project's tail headroom row (50 mV) at the crossing ss, low resistors, 125 C: 40.7 mV at
-  1.62 V and 41.7 mV at 1.98 V (`make crossings`, doc/crossings.md). Three attempts are
+- The project's tail headroom row (50 mV) at the crossing ss, low resistors, 125 C: 42.1 mV at
+  1.62 V and 43.1 mV at 1.98 V (`make crossings`, doc/crossings.md). Four attempts are
   recorded in Design failures (Tail headroom at ss, low resistors, 125 C).
-- The project's sampled-noise row (133 uV rms, the hold budget's 0.4 mV at 3 sigma): 193 uV rms,
-  an estimate from .noise in track mode (Design failures, Sampled noise over its budget). A
-  hold capacitor of about 25 pF would meet it.
+- The project's sampled-noise row (133 uV rms, the hold budget's 0.4 mV at 3 sigma): 188 uV rms,
+  an estimate from .noise in track mode (Design failures, Sampled noise over its budget).

@@ -232,9 +232,10 @@ Tried on the way to the fix above and dropped:
 
 ## Tail headroom at ss, low resistors, 125 C
 
-At that crossing the amplifier's tail keeps 40.7 mV above saturation against the 50 mV of the
-project's row (every corner and every other crossing has 62 mV or more). Three attempts, each
-run at all 16 crossings with the loop bench (extracted core):
+At that crossing the amplifier's tail keeps 42.1 mV above saturation against the 50 mV of the
+project's row (make crossings at commit 8e0c849, every cell extracted; 40.7 mV before the cells
+were drawn), and every corner and every other crossing has 63 mV or more. The first three
+attempts were each run at all 16 crossings with the loop bench, bg_core and bg_trim extracted:
 
 - The pair widened to w = 80: 68.8 mV, but the margin fell to 30.3 degrees at ff, low
   resistors, 1.98 V, -40 C.
@@ -305,7 +306,9 @@ ff, 1.62 V, -40 C:
   a weak-inversion offset of about 0.9 mV that is proportional to temperature, and MP3 is 1.3 %
   longer to take the level it adds back off, so the typical part trims to code 16 again and peaks
   at 40 C. The typical drift fell from 24.2 to 16.4 ppm/C, and with bg_mirror, bg_startup and
-  bg_hold extracted the 20 samples drift 9.6 to 42.1 ppm/C (sample 18).
+  bg_hold extracted the 20 samples drift 9.6 to 42.1 ppm/C (sample 18). With every cell
+  extracted, the CI run of commit f2c7b2b gives 16.0 ppm/C for the typical part and 10.8 to
+  41.7 ppm/C over the 20 samples, so the stretch row is met.
 
 The third change was kept. The trimmed code also moves the peak, by about 5 C a code: the
 same part peaked at 40 C at code 14 and at 30 C at code 16. Its cause was not looked into, but
@@ -412,8 +415,9 @@ second-stage sink copies nine-fold onto pg, then MP2 at 52 uV and each input dev
 So the cheaper fixes sit in the amplifier's bias (a larger share of current in the diode, or a
 filtered ibias, which the start-up's bias speed-up would have to keep up with) rather than in
 C_H, and neither was tried. C_H is drawn at 10 pF, with its side one constant of the layout
-script and room above it to grow. The hold rows close with room, since the largest held error
-measured is 0.66 mV at fast_hot, and 0.66 + 3 x 0.193 = 1.24 mV is well inside 1 LSB.
+script and room above it to grow. With every cell drawn and extracted, the CI run of commit
+f2c7b2b gives 188 uV. The hold rows close with room, since the largest held error measured
+there is 0.71 mV at fast_hot, and 0.71 + 3 x 0.188 = 1.28 mV is well inside 1 LSB.
 
 ## Overshoot after a short power-down
 
