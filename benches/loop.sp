@@ -34,8 +34,10 @@ rt0 trim0 0 1k
 
 * Tail unit replica at the tail's gate and drain voltages, for its headroom. The drawn amplifier's
 * devices are renumbered in extraction, so the tail itself cannot be read. mult only scales the
-* kit's mismatch draw, so 1e12 keeps the replica at the typical device.
-egref gref 0 ibias 0 1
+* kit's mismatch draw, so 1e12 keeps the replica at the typical device. Its sources are set
+* after the loop gain, because a controlled source from ibias moved the operating point that
+* the transient picks and with it the loop gain.
+vgref gref 0 0
 vdref dref 0 0
 xtailref dref gref 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1e12
 
@@ -48,7 +50,7 @@ set num_threads=1
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
 optran 0 0 0 200n 20u 0
-save v(pg) v(pgm) v(va) v(vb) v(vref) v(vdd) v(rel) v(hold) v(xamp.tail) vx#branch
+save v(pg) v(pgm) v(va) v(vb) v(vref) v(vdd) v(rel) v(hold) v(ibias) v(xamp.tail) vx#branch
 save @m.xtailref.msky130_fd_pr__nfet_01v8[vdsat] @m.xtailref.msky130_fd_pr__nfet_01v8[vds]
 op
 if v(vref) < 0.45
@@ -95,9 +97,11 @@ meas ac phase_at_unity find phase_deg at=unity_hz
 let pm_deg = 180 + phase_at_unity
 echo pm_deg = $&pm_deg
 
-* The replica's drain follows the tail in a second operating point, from the same transient
+* The replica follows the tail in a second operating point, from the same transient
 setplot op1
 let tail_v = v(xamp.tail)
+let bias_v = v(ibias)
+alter vgref dc = $&bias_v
 alter vdref dc = $&tail_v
 op
 if abs(v(va) - v(vb)) > 5m

@@ -210,7 +210,7 @@ each deck found the working state. They are no part of the sign-off.
 | layout | the klayout.db script that draws the six cells, and the picture script |
 | rtl | the digital top grus_wake_ctrl with trim_search and refresh_seq, and the real-number model |
 | flow | the OpenROAD flow of grus_wake_ctrl: script, ORFS configuration, SDC and timing sessions |
-| benches | ngspice testbenches, one for each group of rows, the model bench in benches/model, the controller benches, and the plot decks in benches/plots |
+| benches | ngspice testbenches, one for each group of rows and one for each drawn cell alone, the model bench in benches/model, the controller benches, the mismatch split script, and the plot decks in benches/plots |
 | signoff | the sign-off configurations, the locked limits, the pending list, and the crossings and plot configurations |
 | tests | the fit tests of the model bench, the model's known-answer testbench for Icarus and Verilator, and the router report cases of the flow (`make check`) |
 | tests/cases | the planted circuit, layout and logic faults, the model fit's garbled input, and router reports and logs under flow |

@@ -111,9 +111,12 @@ both supply and temperature ends, and the hold at ss, 1.62 V, 125 C.
 
 ## Typical curves
 
-All plots come from `make plots` on 2026-12-25 at commit 78d6aeb, with every cell extracted. The decks
-are in benches/plots. Where a plot shows a figure of the table (wake-up time, PSRR at 10 kHz,
-phase margin), the two agree to the digits shown.
+All plots come from `make plots` on 2026-12-25 at commit 78d6aeb, the design of the CI run,
+with every cell extracted. The decks are in benches/plots. PSRR at 10 kHz agrees with the table
+to the digits shown. The plot decks' wake-up reads 3.29, 3.99 and 3.39 us at tt, slow_cold and
+fast_hot against the table's 3.28, 3.99 and 3.37 us, and their phase margin 72.0, 74.5 and
+70.1 degrees against 72.2, 74.0 and 67.5, because the plot decks save whole curves with their
+own steps and frequency points.
 
 | | |
 | --- | --- |
@@ -122,15 +125,15 @@ phase margin), the two agree to the digits shown.
 | ![loop gain and phase](loop.png) | |
 
 The level at code 16 peaks near 40 C, where the amplifier's designed offset puts it, and the
-three curves run nearly parallel because every resistor is of the one unit. After enable, vref stays
-near 0 V for 0.6 to 1.0 us while the start-up acts, rises with a kink near 0.4 V where the
+three curves run nearly parallel because every resistor is of the one unit. After enable, vref
+stays near 0 V for 0.7 to 1.2 us while the start-up acts, rises with a kink near 0.4 V where the
 amplifier takes over, and approaches its level with no overshoot. A dip of 4 to 11 mV below 0 V
 follows the enable edge, because MP3's channel draws part of its charge from vref as the
-start-up pulls pg down, before MP3 conducts. PSRR is 64 to 73 dB at low frequency, falls
-above about 2 kHz, and reaches its lowest, about 20 dB, near 3 MHz at tt and slow_cold and near
-0.8 MHz at fast_hot. The narrow peak near 1.9 MHz at tt and slow_cold is a cancellation. There the
-loop's leftover supply feed meets the supply that the gates of the on trim switches couple
-into the string, at equal size and opposite phase.
+start-up pulls pg down, before MP3 conducts. PSRR is 60 to 74 dB at low frequency, falls above
+about 2 kHz, and reaches its lowest near 3 MHz, about 15 dB at tt and slow_cold and 20 dB at
+fast_hot. The narrow peak between 1.3 and 1.7 MHz is a cancellation. There the loop's leftover
+supply feed meets the supply that the gates of the on trim switches couple into the string, at
+equal size and opposite phase.
 
 ## Trim
 

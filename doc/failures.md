@@ -512,6 +512,13 @@ does not keep, so once bg_amp was drawn the tail headroom row could not be measu
 now reads the tail's gate and drain voltages, which keep their names, and puts them on a kit
 device of the tail unit's size in a second operating point.
 
+The replica's gate first followed ibias through a voltage-controlled source. At fast_hot that
+moved the loop bench's figures, with the offset equal to 0.1 uV: 77.0 dB of DC gain, 877 kHz
+and 67.5 degrees against 76.5 dB, 796 kHz and 70.1 degrees without the replica or with its
+gate on a fixed source. So the source changed a state that the transient settles into outside
+va and vb, which was not found. The replica's sources are now plain sources set after the loop
+gain, and the figures equal those of the deck without it.
+
 ## Planted circuit faults on drawn cells
 
 mp3_narrow, nulling_resistor_short and hold_floating_middle were patches on the netlists of
