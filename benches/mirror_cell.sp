@@ -11,7 +11,7 @@ vvis isense 0 0.65
 vib ibias 0 0.6
 vpg pg 0 0.9
 
-* Kit devices of MP1's and MP3's sizes give MP3's intended ratio
+* Kit devices of MP1's and MP3's sizes give the intended ratio of MP3 and the sense copy
 xref1 dref1 pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
 xref3 dref3 pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6.08 ad=13.92 as=13.92 pd=96.6 ps=96.6
 vref1 dref1 0 0.65
@@ -37,7 +37,7 @@ let branch = vector(4)
 let branch[0] = i(vva)
 let branch[1] = i(vvb)
 let branch[2] = i(vvref)*i(vref1)/i(vref3)
-let branch[3] = i(vvis)
+let branch[3] = i(vvis)*i(vref1)/i(vref3)
 let mean = mean(branch)
 if mean < 4u
   echo branch current too low: $&mean

@@ -67,7 +67,7 @@ xrsb38 rsb37 rsb38 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrsb39 rsb38 rsb39 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrsb40 rsb39 sbias vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 
-* Start-up sense, one branch so its resistor stays short
-xmps isense pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6 ad=13.92 as=13.92 pd=96.6 ps=96.6
+* Start-up sense, a copy of MP3 so that the start-up sees the output branch's current
+xmps isense pg vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=6.08 ad=13.92 as=13.92 pd=96.6 ps=96.6
 .ends bg_mirror
 

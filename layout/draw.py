@@ -519,7 +519,7 @@ def draw_trim(layout):
 
 SOURCE_W = 12.0     # finger width; four fingers make each 48 um source
 SOURCE_L = 6.0
-OUTPUT_L = 6.08     # MP3, a little longer to set the output level
+OUTPUT_L = 6.08     # MP3 and the sense copy, a little longer to set the output level
 BIAS_W = 8.0
 BIAS_L = 0.5
 INNER = 0.29        # shared source strip between two gates
@@ -576,7 +576,7 @@ def draw_mirror(layout):
     # A = MP1 (va), B = MP2 (vb), C = MP3 (vref), D = sense copy (isense)
     islands = "AB CD DC BA AB CD DC BA".split()
     drain_net = {"A": "va", "B": "vb", "C": "vref", "D": "isense"}
-    length = {"A": SOURCE_L, "B": SOURCE_L, "C": OUTPUT_L, "D": SOURCE_L}
+    length = {"A": SOURCE_L, "B": SOURCE_L, "C": OUTPUT_L, "D": OUTPUT_L}
     track_of = {"va": 0, "vb": 1, "vref": 2, "isense": 3}
 
     # Floor plan: resistor row at the bottom in its substrate ring, the well with the
