@@ -142,7 +142,7 @@ datasheet give.
      - loop bench prints ``tail_headroom_mv``, project row ``tail_headroom`` (at least
        50 mV). Met at the corners: 71 mV at fast_hot, up to 250 mV when cold. Open at the
        crossing ss, low resistors, 125 C: 42.1 mV in the latest ``make crossings`` (commit
-       8e0c849, every cell extracted), with four attempts in Design failures (Tail headroom at
+       801c8d6, every cell extracted), with four attempts in Design failures (Tail headroom at
        ss, low resistors, 125 C); listed in signoff/pending.
    * - R3
      - The loop bench's AC run linearises a point that no transient chose, and its guard

@@ -104,7 +104,7 @@ cost in drift. The split of the offset and of the drift by mismatch source is in
 failures (Drift over the mismatch samples).
 
 The crossings outside the three corners (slow with low resistors, fast with high, each at both
-supply and temperature ends) are in doc/crossings.md, from `make crossings` at commit 8e0c849
+supply and temperature ends) are in doc/crossings.md, from `make crossings` at commit 801c8d6
 with every cell extracted. CI's project rows cover the crossings where a figure was found low
 before: the wake-up at ss, 1.62 V, 125 C, the phase margin at ff, 1.62 V, -40 C, the peak at
 both supply and temperature ends, and the hold at ss, 1.62 V, 125 C.

@@ -233,7 +233,7 @@ Tried on the way to the fix above and dropped:
 ## Tail headroom at ss, low resistors, 125 C
 
 At that crossing the amplifier's tail keeps 42.1 mV above saturation against the 50 mV of the
-project's row (make crossings at commit 8e0c849, every cell extracted; 40.7 mV before the cells
+project's row (make crossings at commit 801c8d6, every cell extracted; 40.7 mV before the cells
 were drawn), and every corner and every other crossing has 63 mV or more. The first three
 attempts were each run at all 16 crossings with the loop bench, bg_core and bg_trim extracted:
 
@@ -485,8 +485,11 @@ opening comes one cycle later than at 27 C.
 The 0.9 mV offset designed into the input pair raises the output at 27 C as well as tilting it,
 so the untrimmed code at tt fell to 14.0 against the project's 16 +- 1. MP3 is now 6.08 um long
 against 6 um for MP1 and MP2, which takes about 8 mV off the output and brings the code back to
-15.8 (trim bench, tt, every cell extracted). bg_mirror's own bench scales MP3's current by the
-ratio of two kit devices of the two lengths before it compares the branches.
+15.8 (trim bench, tt, every cell extracted). The offset also adds 0.9 mV/R1 to every branch,
+and the enabled current at tt rose from 33.20 to 33.26 uA (supply bench). The start-up's sense
+copy now has MP3's length as well, so it still sees the output branch's current, and the
+enabled current is back at 33.19 uA. bg_mirror's own bench scales the currents of MP3 and the
+sense copy by the ratio of two kit devices of the two lengths before it compares the branches.
 
 ## Name clashes in the layout script
 
@@ -532,3 +535,12 @@ became mp3_long, since MP3 is drawn as fingers of one width.
 bg_startup's own bench ramps the sense current up and down and takes the ratio of the
 re-engage and release currents. With 400 us each way, slow_cold read 0.737 against 0.752 for a
 slow ramp, because the detector at ss, -40 C lags the ramp. The ramp now takes 1.6 ms each way.
+
+## Mismatch trim searches aborted by the comparator
+
+With the start-up's sense copy lengthened, 3 of the 20 mismatch trim searches in CI stopped
+with "dc simulation(s) aborted" after "Too many analog/event-driven solution alternations". In
+those samples the level at one code of the DC sweep came within microvolts of the tester
+comparator's threshold, where its event output flipped between iterations. The mismatch
+searches read the levels in the control block and never use the comparator, so it now sees 0 V
+in a mismatch sample, and all 20 searches complete.
