@@ -281,4 +281,4 @@ datasheet give.
      - The hold runs with an explicit maximum step of 1 us and the clock in two bursts. The
        20 mismatch trim searches run by one DC sweep in the deck with the tester comparator's
        rule, and the co-simulated search stays at the three corners.
-     - CI on a clean clone, each configuration's time in the README. Met: 17.6 min on 8 cores for commit f2c7b2b, with every cell drawn and extracted.
+     - CI on a clean clone, each configuration's time in the README. Met: 23.8 min on 8 cores for commit 8b1aa20, with every cell drawn and extracted and a release run sharing the machine (21.6 min alone for commit 801c8d6).

@@ -70,8 +70,8 @@ has woken.
 The datasheet, doc/datasheet.md, gives every figure with its conditions, source and run, the
 typical curves, the trim procedure, the refresh mode and the use of the real-number model. The
 summary below comes from CI's `signoff run signoff/grus_wake.toml` on a clean clone of commit
-f2c7b2b on 2026-12-25, which ended SIGNOFF OPEN with one listed miss, the sampled-noise
-estimate (16.2 min on 8 cores, planted faults included). Every cell is extracted from its
+8b1aa20 on 2026-12-25, which ended SIGNOFF OPEN with one listed miss, the sampled-noise
+estimate (22.1 min on 8 cores, planted faults included). Every cell is extracted from its
 layout (capacitance only), and the top keeps its estimates for the wires between the cells. The
 corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C),
 with 20 fixed-seed mismatch samples where a row asks.
@@ -80,15 +80,15 @@ with 20 fixed-seed mismatch samples where a row asks.
 | --- | --- | --- | --- | --- |
 | error after trim, tt | within ±0.7 % | 0.100 % | tt | extracted macro |
 | error after trim, corners | within ±0.7 % | 0.022 to 0.195 % | slow_cold | extracted macro |
-| error after trim, mismatch | within ±0.7 % | -0.176 to 0.315 % | tt sample 2 | extracted macro |
+| error after trim, mismatch | within ±0.7 % | -0.366 to 0.244 % | tt sample 4 | extracted macro |
 | box drift at the trimmed code | 60 ppm/C | 16.0 to 18.8 ppm/C | fast_hot | extracted macro |
-| box drift, mismatch (stretch) | 45 ppm/C | 10.8 to 41.7 ppm/C | tt sample 10 | extracted macro |
+| box drift, mismatch (stretch) | 45 ppm/C | 16.5 to 41.7 ppm/C | tt sample 19 | extracted macro |
 | DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C | extracted macro |
 | wake-up to 1 mV | 10 us | 3.3 to 4.0 us | slow_cold | extracted macro |
-| enabled current at tt | 40 uA | 33.3 uA | tt | extracted macro |
+| enabled current at tt | 40 uA | 33.2 uA | tt | extracted macro |
 | power-down current | 200 nA | 0.60 to 7.8 nA | fast_hot | extracted macro |
-| PSRR at 10 kHz | 40 dB | 51.3 to 53.7 dB | slow_cold | extracted macro |
-| phase margin | 50 deg | 67.5 to 74.0 deg | fast_hot | extracted macro |
+| PSRR at 10 kHz | 40 dB | 51.2 to 53.7 dB | slow_cold | extracted macro |
+| phase margin | 50 deg | 67.4 to 76.1 deg | fast_hot | extracted macro |
 | start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.599 to 0.601 V | fast_hot | extracted macro |
 | model against transistors, 32 codes at -40 and 125 C | 1 mV | 0.028 to 0.074 mV | fast_hot, 125 C | model and extracted macro |
 | refresh mode: held error over 1 ms | 2.45 mV | 0.16 to 0.71 mV | fast_hot | extracted macro |
@@ -105,19 +105,19 @@ Project rows of the same run:
 | start-up engagements per enable | 1 | 1 at every corner |
 | peak of vref after enable and after 10 ns to 1 us off, corners and both supply and temperature ends | 0.66 V | 0.601 to 0.612 V |
 | amplifier tail above saturation | 50 mV | 74 mV or more |
-| amplifier input offset, 20 mismatch samples | ±4 mV | -1.06 to 3.20 mV |
+| amplifier input offset, 20 mismatch samples | ±4 mV | -1.05 to 3.19 mV |
 | DC loop gain | 60 dB | 77 to 81 dB |
-| phase margin at ff, 1.62 V, -40 C | 50 deg | 57.9 deg |
+| phase margin at ff, 1.62 V, -40 C | 50 deg | 57.5 deg |
 | wake-up at ss, 1.62 V, 125 C | 10 us | 5.0 us |
-| start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.581 to 0.619 V |
-| start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.581 to 0.617 V |
+| start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.579 to 0.612 V |
+| start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.579 to 0.610 V |
 | refresh: held error at ss, 1.62 V, 125 C | 2.45 mV | 0.55 mV |
 | refresh: vref against its settled level as ready rises | 2.45 mV | 0.01 mV or less |
 | refresh: average current at tt, 1 ms interval | 1 uA | 0.52 uA |
 | refresh: held error through a reset 0.3 to 900 us into the hold, tt | 2.45 mV | 0.42 mV |
 | bg_hold alone: droop over 1 ms at fast_hot | 1.2 mV | 0.52 mV |
 | model against the whole circuit, held level after 1 ms | 0.5 mV | 0.30 mV or less |
-| sampled noise in track mode, estimate from .noise, tt | 133 uV | 188 uV (missed) |
+| sampled noise in track mode, estimate from .noise, tt | 133 uV | 189 uV (missed) |
 
 Each drawn cell's own configuration judged one row on the extracted cell alone, at the three
 corners, in the same CI run:
@@ -126,7 +126,7 @@ corners, in the same CI run:
 | --- | --- | --- | --- | --- |
 | bg_core | vref with ttop at vss | 0.535 to 0.56 V | 0.5455 to 0.5481 V | 9603 um2 |
 | bg_trim | string error at codes 0, 16 and 31, -40, 27 and 125 C | 0.08 LSB | 0.021 to 0.043 LSB | 8230 um2 |
-| bg_mirror | systematic mismatch of the four branches | 0.1 % | 0.0007 % or less | 6001 um2 |
+| bg_mirror | systematic mismatch of the four branches | 0.1 % | 0.0005 % or less | 6016 um2 |
 | bg_amp | open-loop DC gain | 70 dB | 76.6 to 79.4 dB | 10536 um2 |
 | bg_startup | re-engage over release current | 0.70 to 0.80 | 0.750 to 0.764 | 4320 um2 |
 | bg_hold | droop over 1 ms | 1.2 mV | 0.0007 to 0.518 mV | 6661 um2 |
@@ -135,7 +135,7 @@ The drift over the mismatch samples now meets the stretch row. The amplifier's i
 ratioed to centre the temperature curve, and the split of offset and drift by source is in
 Design failures (Drift over the mismatch samples). The tail headroom at the crossing ss, low
 resistors, 125 C is 42.1 mV against the project row's 50 mV (doc/crossings.md). The sampled
-noise estimate is 188 uV rms against the 133 uV the hold budget set aside (Design failures,
+noise estimate is 189 uV rms against the 133 uV the hold budget set aside (Design failures,
 Sampled noise over its budget). Both stay listed in `signoff/pending`.
 
 Seven planted faults, each a patch on a copy, must turn a passing item into a failing one. The
@@ -152,9 +152,9 @@ the circuit faults on drawn cells change the netlist and the layout script alike
 | switch_short (bg_trim.toml) | 1 LSB switch drawn 230 um instead of 240 um | lvs |
 | mirror_drain (bg_mirror.toml) | one MP1 finger's drain taken to the vb track | lvs |
 
-One `signoff run --release` of every configuration was recorded on 2026-12-25 at commit 78d6aeb
-(the design of the CI run, with the model's defaults refitted). bg_core, bg_trim, bg_mirror,
-bg_amp, bg_startup and bg_hold each ended SIGNOFF PASS. grus_wake.toml ended RELEASE_RESULT.
+The six cell configurations each ended SIGNOFF PASS in `signoff run --release` on 2026-12-25 at
+commit 8b1aa20. No release run of grus_wake.toml is recorded here. With the sampled-noise row
+listed it cannot pass, since a release allows nothing open.
 
 The crossings of process, resistor corner, supply and temperature are in doc/crossings.md, and
 the controller's flow in doc/flow.md. Each drawn cell has its own configuration,
@@ -180,10 +180,12 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
-`.ci/run` on a fresh clone of commit f2c7b2b, with an empty HOME, took 17.6 min on 8 cores,
-including the tool checks and builds. The six cell configurations took 4 to 56 s each (all
-SIGNOFF PASS, bg_amp the longest) and grus_wake.toml 16.2 min (SIGNOFF OPEN on the listed
-sampled-noise miss), of which the rows took 10.1 min and the planted faults 6.0 min. The
+`.ci/run` on a fresh clone of commit 8b1aa20, with an empty HOME, took 23.8 min on 8 cores,
+including the tool checks and builds, while a release run of grus_wake.toml on three cores
+shared the machine. The six cell configurations took 5 to 64 s each (all SIGNOFF PASS, bg_amp
+the longest) and grus_wake.toml 22.1 min (SIGNOFF OPEN on the listed sampled-noise miss), of
+which the rows took 15.5 min and the planted faults 6.6 min. The run before it, on commit
+801c8d6 with the machine to itself, took 21.6 min and failed, because three mismatch trim searches aborted their DC sweep (Design failures, Mismatch trim searches aborted by the comparator). The
 co-simulated trim search runs at the three corners only, and the 20 mismatch samples search by
 one DC sweep each. `make split` and `make crossings` are left out of CI.
 

@@ -49,7 +49,7 @@ lows from 10 ns to 1 us.
 ## Electrical characteristics
 
 Every figure below comes from one run, CI's `signoff run signoff/grus_wake.toml` on a clean
-clone of commit f2c7b2b on 2026-12-25 (the CI run), unless another run is named. "Extracted
+clone of commit 8b1aa20 on 2026-12-25 (the CI run), unless another run is named. "Extracted
 macro" means that every cell (bg_core, bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold) is
 simulated from its layout, by capacitance-only extraction in Magic, and the top keeps its
 estimates for the wires between the cells. "Model" means the real-number model fitted in the
@@ -62,39 +62,39 @@ is measured with hold_en low, so the hold switches sit in the output path.
 | --- | --- | --- | --- | --- | --- | --- |
 | output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.60013 | 0.60060 | 0.60117 | V | extracted macro |
 | error after trim | as above, corners | 0.022 | 0.100 | 0.195 | % | extracted macro |
-| error after trim | as above, 20 mismatch samples | -0.176 | | 0.315 | % | extracted macro |
+| error after trim | as above, 20 mismatch samples | -0.366 | | 0.244 | % | extracted macro |
 | untrimmed code | code that trims the part, from the level at code 16, corners | 15.59 | 15.81 | 15.99 | | extracted macro |
-| untrimmed code | as above, 20 mismatch samples | 9.21 | | 22.44 | | extracted macro |
+| untrimmed code | as above, 20 mismatch samples | 11.72 | | 22.63 | | extracted macro |
 | LSB | mean step over 32 codes, -40 and 125 C | 2.442 | 2.445 | 2.449 | mV | extracted macro |
 | LSB | 27 C, 1.8 V, tt | | 2.454 | | mV | model |
 | DNL | largest magnitude, -40 and 125 C | | 0.017 | 0.020 | LSB | extracted macro |
 | smallest step | -40 and 125 C | 0.991 | 0.992 | | LSB | extracted macro |
 | drift, box method | -40 to 125 C at the trimmed code, corners | 16.0 | 16.0 | 18.8 | ppm/C | extracted macro |
-| drift, box method | as above, 20 mismatch samples | 10.8 | | 41.7 | ppm/C | extracted macro |
-| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 3.28 | 3.99 | us | extracted macro |
-| wake-up | as above, after 30 ns to 1 us off | | 3.28 | 3.94 | us | extracted macro |
-| wake-up | ss, high resistors, 1.62 V, 125 C | | | 5.00 | us | extracted macro |
+| drift, box method | as above, 20 mismatch samples | 16.5 | | 41.7 | ppm/C | extracted macro |
+| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 3.28 | 3.96 | us | extracted macro |
+| wake-up | as above, after 30 ns to 1 us off | | 3.27 | 3.98 | us | extracted macro |
+| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.97 | us | extracted macro |
 | low on en that powers down | wake bench's off-time sweep, corners and both supply and temperature ends; 10 ns is ignored everywhere | | | 50 | ns | extracted macro |
 | peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.601 | 0.607 | 0.612 | V | extracted macro |
 | output 20 us after enable | every node from 0 V, and from a 0.3 V output, corners | 0.5992 | 0.6006 | 0.6006 | V | extracted macro |
-| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.581 | | 0.619 | V | extracted macro |
+| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.579 | | 0.612 | V | extracted macro |
 | start-up engagements | per enable, corners | | 1 | 1 | | extracted macro |
-| supply current, enabled | corners | 27.8 | 33.3 | 40.2 | uA | extracted macro |
+| supply current, enabled | corners | 27.7 | 33.2 | 40.1 | uA | extracted macro |
 | supply current, power-down | codes 0 and 31, corners | 0.35 | 0.78 | 7.8 | nA | extracted macro |
-| PSRR | 10 kHz, mid code | 51.3 | 52.8 | 53.7 | dB | extracted macro |
-| PSRR | 100 Hz | 60.4 | 63.1 | 74.1 | dB | extracted macro |
-| PSRR | 1 MHz | 26.0 | 27.3 | 27.3 | dB | extracted macro |
+| PSRR | 10 kHz, mid code | 51.2 | 52.9 | 53.7 | dB | extracted macro |
+| PSRR | 100 Hz | 60.4 | 63.1 | 73.1 | dB | extracted macro |
+| PSRR | 1 MHz | 26.1 | 27.3 | 27.3 | dB | extracted macro |
 | loop gain at 10 Hz | loop broken at pg | 77.0 | 80.9 | 80.9 | dB | extracted macro |
-| unity-gain frequency | as above | 0.88 | 1.11 | 1.24 | MHz | extracted macro |
-| phase margin | as above | 67.5 | 72.2 | 74.0 | deg | extracted macro |
-| phase margin | ff, low resistors, 1.62 V, -40 C | 57.9 | | | deg | extracted macro |
+| unity-gain frequency | as above | 0.88 | 1.11 | 1.20 | MHz | extracted macro |
+| phase margin | as above | 67.4 | 71.9 | 76.1 | deg | extracted macro |
+| phase margin | ff, low resistors, 1.62 V, -40 C | 57.5 | | | deg | extracted macro |
 | amplifier tail vds - vdsat | operating point | 74 | 188 | 251 | mV | extracted macro |
-| amplifier input offset | vb - va with the loop closed, 20 mismatch samples, 0.9 mV of it designed in | -1.06 | 1.23 | 3.20 | mV | extracted macro |
-| output noise density | 1 kHz, continuous, tt | | 831 | | nV/rtHz | extracted macro, estimate from .noise |
+| amplifier input offset | vb - va with the loop closed, 20 mismatch samples, 0.9 mV of it designed in | -1.05 | 1.23 | 3.19 | mV | extracted macro |
+| output noise density | 1 kHz, continuous, tt | | 838 | | nV/rtHz | extracted macro, estimate from .noise |
 | output noise | 10 Hz to 100 kHz, continuous, tt | | 132 | | uV rms | extracted macro, estimate from .noise |
 
-The specification sets the enabled current at typical only (40 uA, met with 33.3 uA). At
-fast_hot, with the low resistor corner, it is 40.2 uA, since the branch currents scale as
+The specification sets the enabled current at typical only (40 uA, met with 33.2 uA). At
+fast_hot, with the low resistor corner, it is 40.1 uA, since the branch currents scale as
 VBGeff/R2.
 
 The amplifier's input pair is ratioed on purpose (bg_amp's netlist gives the reason). Its
@@ -234,10 +234,10 @@ only, with the reset 0.3, 1, 10, 100 and 900 us after the sample opens.
 
 | figure | tt | slow_cold | fast_hot | ss, 1.62 V, 125 C | limit | unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| held error over 1 ms | 0.425 | 0.161 | 0.712 | 0.548 | 2.45 | mV |
+| held error over 1 ms | 0.426 | 0.161 | 0.712 | 0.548 | 2.45 | mV |
 | vref against settled level as ready rises | 0.0003 | 0.010 | 0.007 | 0.029 | 2.45 | mV |
-| entry until ready | 30.05 | 29.85 | 30.05 | 30.05 | | us |
-| average supply current, 1 ms interval | 0.518 | 0.423 | 0.634 | 0.440 | 1 at tt | uA |
+| entry until ready | 30.05 | 29.95 | 30.05 | 30.05 | | us |
+| average supply current, 1 ms interval | 0.517 | 0.422 | 0.633 | 0.440 | 1 at tt | uA |
 | held error from a reset in mid-hold until ready rises again | 0.421 | | | | 2.45 | mV |
 | bg_hold alone: droop over 1 ms | 0.0008 | 0.0007 | 0.518 | | 1.2 | mV |
 | bg_hold alone: step as S2 opens | -0.066 | -0.035 | -0.132 | | | mV |
@@ -262,9 +262,9 @@ parts of the system.
 | 125 C | 4.3 | 4.8 | 3.8 | ms |
 
 Noise is an estimate from .noise at tt (the noise bench). In continuous operation the output
-noise density is 831 nV/rtHz at 1 kHz and the output noise from 10 Hz to 100 kHz is 132 uV rms
-(CI run, extracted macro). In track mode, with C_H attached, vref carries an estimated 188 uV
-rms from 10 Hz to 10 MHz, an estimate of what each sample freezes onto C_H. That is 0.56 mV at
+noise density is 838 nV/rtHz at 1 kHz and the output noise from 10 Hz to 100 kHz is 132 uV rms
+(CI run, extracted macro). In track mode, with C_H attached, vref carries an estimated 189 uV
+rms from 10 Hz to 10 MHz, an estimate of what each sample freezes onto C_H. That is 0.57 mV at
 3 sigma against the 0.4 mV the hold budget set aside, and it stays an open item. Added to the
 largest held error (0.71 mV at fast_hot) it gives 1.28 mV, inside 1 LSB.
 
@@ -319,10 +319,10 @@ opened.
 | corner | temp (C) | worst difference over 32 codes (mV) | settling, model / circuit (us) | peak, model / circuit (V) | held change, model / circuit (mV) | untrimmed code, model |
 | --- | --- | --- | --- | --- | --- | --- |
 | tt | -40 | 0.028 | 2.97 / 2.98 | 0.5991 / 0.5991 | -0.071 / -0.068 | 15.77 |
-| tt | 125 | 0.071 | 3.80 / 3.80 | 0.5991 / 0.5991 | -0.252 / -0.530 | 15.77 |
-| slow_cold | -40 | 0.032 | 4.00 / 3.99 | 0.5997 / 0.5997 | -0.035 / -0.019 | 15.53 |
-| slow_cold | 125 | 0.073 | 5.00 / 5.01 | 0.5993 / 0.5993 | -0.200 / -0.461 | 15.52 |
-| fast_hot | -40 | 0.031 | 2.22 / 2.23 | 0.5985 / 0.5985 | -0.117 / -0.094 | 15.95 |
+| tt | 125 | 0.071 | 3.80 / 3.80 | 0.5991 / 0.5991 | -0.252 / -0.535 | 15.77 |
+| slow_cold | -40 | 0.032 | 3.99 / 3.99 | 0.5997 / 0.5997 | -0.035 / -0.018 | 15.53 |
+| slow_cold | 125 | 0.073 | 5.01 / 5.01 | 0.5993 / 0.5993 | -0.200 / -0.458 | 15.52 |
+| fast_hot | -40 | 0.031 | 2.23 / 2.23 | 0.5985 / 0.5985 | -0.117 / -0.094 | 15.95 |
 | fast_hot | 125 | 0.074 | 3.39 / 3.39 | 0.5992 / 0.5992 | -0.312 / -0.624 | 15.98 |
 
 The project row model_hold asks for the held levels to agree within 0.5 mV, and the worst is
@@ -341,5 +341,5 @@ Two figures are not met, and both stay listed in `signoff/pending`.
 - The project's tail headroom row (50 mV) at the crossing ss, low resistors, 125 C: 42.1 mV at
   1.62 V and 43.1 mV at 1.98 V (`make crossings`, doc/crossings.md). Four attempts are
   recorded in Design failures (Tail headroom at ss, low resistors, 125 C).
-- The project's sampled-noise row (133 uV rms, the hold budget's 0.4 mV at 3 sigma): 188 uV rms,
+- The project's sampled-noise row (133 uV rms, the hold budget's 0.4 mV at 3 sigma): 189 uV rms,
   an estimate from .noise in track mode (Design failures, Sampled noise over its budget).

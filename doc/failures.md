@@ -307,7 +307,7 @@ ff, 1.62 V, -40 C:
   longer to take the level it adds back off, so the typical part trims to code 16 again and peaks
   at 40 C. The typical drift fell from 24.2 to 16.4 ppm/C, and with bg_mirror, bg_startup and
   bg_hold extracted the 20 samples drift 9.6 to 42.1 ppm/C (sample 18). With every cell
-  extracted, the CI run of commit f2c7b2b gives 16.0 ppm/C for the typical part and 10.8 to
+  extracted, the CI run of commit 8b1aa20 gives 16.0 ppm/C for the typical part and 16.5 to
   41.7 ppm/C over the 20 samples, so the stretch row is met.
 
 The third change was kept. The trimmed code also moves the peak, by about 5 C a code: the
@@ -416,8 +416,8 @@ So the cheaper fixes sit in the amplifier's bias (a larger share of current in t
 filtered ibias, which the start-up's bias speed-up would have to keep up with) rather than in
 C_H, and neither was tried. C_H is drawn at 10 pF, with its side one constant of the layout
 script and room above it to grow. With every cell drawn and extracted, the CI run of commit
-f2c7b2b gives 188 uV. The hold rows close with room, since the largest held error measured
-there is 0.71 mV at fast_hot, and 0.71 + 3 x 0.188 = 1.28 mV is well inside 1 LSB.
+8b1aa20 gives 189 uV. The hold rows close with room, since the largest held error measured
+there is 0.71 mV at fast_hot, and 0.71 + 3 x 0.189 = 1.28 mV is well inside 1 LSB.
 
 ## Overshoot after a short power-down
 
