@@ -74,13 +74,14 @@ split: rtl layout
 flow:
 	bash flow/run.sh
 
-# Cases for the router report reader and the model's fit, and the model's known answers in
+# Cases for the router report reader, the model's fit and the noise split, and the model's known answers in
 # Icarus and in Verilator
 MODEL_SIM := tests/model_sim_tb.sv rtl/grus_wake_model.sv
 
 check:
 	bash tests/flow_route_violations.sh
 	python3 tests/model_fit_test.py
+	python3 tests/noise_split_test.py
 	mkdir -p build/model_sim
 	iverilog -g2012 -s model_sim_tb -o build/model_sim/model_sim_tb.vvp $(MODEL_SIM)
 	vvp -n build/model_sim/model_sim_tb.vvp

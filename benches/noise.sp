@@ -15,12 +15,14 @@ rt1 trim1 0 1k
 rt0 trim0 0 1k
 
 * Continuous first (both low), then track mode (both high)
+* Each noise run keeps one total a device (the trailing 1), written out for the split by group
 vhold hold_s 0 0
 rhold hold_s hold_en 1k
 rsample hold_s sample 1k
 
 .control
 set num_threads=1
+set filetype=ascii
 
 * Operating point by a transient from power-up, so the start-up circuit picks the state
 optran 0 0 0 200n 20u 0
@@ -31,7 +33,7 @@ if v(vref) < 0.45
 end
 
 * Continuous: density at 1 kHz and the total from 10 Hz to 100 kHz
-noise v(vref) vsup dec 20 10 100k
+noise v(vref) vsup dec 20 10 100k 1
 setplot noise1
 let k = 0
 while frequency[k] < 999
@@ -40,6 +42,7 @@ end
 let density_1k = onoise_spectrum[k]
 setplot noise2
 let total = onoise_total
+write noise_continuous.raw all
 setplot const
 let density_1k_nv = 1e9*noise1.density_1k
 let total_uv = 1e6*noise2.total
@@ -56,9 +59,10 @@ if v(vref) < 0.45
   echo reference not in its working state in track mode
   quit 1
 end
-noise v(vref) vsup dec 20 10 10meg
+noise v(vref) vsup dec 20 10 10meg 1
 setplot noise4
 let sampled = onoise_total
+write noise_track.raw all
 setplot const
 let sampled_uv = 1e6*noise4.sampled
 echo sampled_uv = $&sampled_uv
