@@ -34,9 +34,10 @@ rt0 trim0 0 1k
 
 * Tail unit replica at the tail's gate and drain voltages, for its headroom. The drawn amplifier's
 * devices are renumbered in extraction, so the tail itself cannot be read. mult only scales the
-* kit's mismatch draw, so 1e12 keeps the replica at the typical device. Its sources are set
-* after the loop gain, because a controlled source from ibias moved the operating point that
-* the transient picks and with it the loop gain.
+* kit's mismatch draw, so 1e12 keeps the replica at the typical device. Its sources are
+* independent and take their values from the first operating point. Fed from ibias and the tail
+* by controlled sources, the replica joined the power-up transient and moved the operating point
+* it picks, and with it the loop gain.
 vgref gref 0 0
 vdref dref 0 0
 xtailref dref gref 0 0 sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=1e12
@@ -77,6 +78,13 @@ echo hold_high_mv = $&hold_high_mv
 let offset_mv = 1000*(v(vb) - v(va))
 echo offset_mv = $&offset_mv
 
+* Replica at the tail's voltages. Each ac below repeats the power-up transient for its own
+* operating point and solves the replica there, on its own, so no further op is needed.
+let tail_v = v(xamp.tail)
+let bias_v = v(ibias)
+alter vgref dc = $&bias_v
+alter vdref dc = $&tail_v
+
 * Voltage injection
 ac dec 40 10 100meg
 let tv = -v(pg)/v(pgm)
@@ -97,18 +105,9 @@ meas ac phase_at_unity find phase_deg at=unity_hz
 let pm_deg = 180 + phase_at_unity
 echo pm_deg = $&pm_deg
 
-* The replica follows the tail in a second operating point, from the same transient
-setplot op1
-let tail_v = v(xamp.tail)
-let bias_v = v(ibias)
-alter vgref dc = $&bias_v
-alter vdref dc = $&tail_v
-op
-if abs(v(va) - v(vb)) > 5m
-  echo amplifier inputs not balanced at the second operating point
-  quit 1
-end
-let tail_headroom_mv = 1000*(@m.xtailref.msky130_fd_pr__nfet_01v8[vds] - @m.xtailref.msky130_fd_pr__nfet_01v8[vdsat])
+* Replica as solved in the current-injection run
+let tail_headroom_mv = -1000
+let tail_headroom_mv = 1000*(@m.xtailref.msky130_fd_pr__nfet_01v8[vds][0] - @m.xtailref.msky130_fd_pr__nfet_01v8[vdsat][0])
 echo tail_headroom_mv = $&tail_headroom_mv
 .endc
 .end
