@@ -33,7 +33,9 @@ vmode refresh_mode 0 pwl(0 0 12u 0 12.0005u {vdd})
 vreq refresh 0 pwl(0 0 1026.51u 0 1026.5105u {vdd} 1026.71u {vdd} 1026.7105u 0)
 ven_in en_in 0 0
 ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d] logic_in
-.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+* One threshold for every controller input. With a band between two, an analog step that lands
+* inside a 0.5 ns edge gives x, and the controller takes 0 to x and x to 1 as two rising edges.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * grus_wake_ctrl in Icarus, no search (start low, stored code 16)
 actrl [clk_d rst_d zero_d zero_d one_d zero_d zero_d zero_d zero_d mode_d refresh_d en_in_d]
@@ -101,14 +103,50 @@ end
 
 tran 10n 1050u 0 1u
 
-* Openings of the first and second sample, and the ready edge
+* Edges of the entry and of the second refresh
+let t_mode = -1
+let t_enter = -1
+let t_close1 = -1
+let t_ready = -1
+let t_open1 = -1
+let t_wake2 = -1
+let t_close2 = -1
+let t_open2 = -1
 meas tran t_mode when v(refresh_mode)=0.9 rise=1
+meas tran t_enter when v(en)=0.9 rise=1 td=$&t_mode
+meas tran t_close1 when v(sample)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_open1 when v(sample)=0.9 fall=1
-meas tran t_open2 when v(sample)=0.9 fall=2
+meas tran t_wake2 when v(en)=0.9 rise=1 td=$&t_open1
 meas tran t_close2 when v(sample)=0.9 rise=2
+meas tran t_open2 when v(sample)=0.9 fall=2
+if t_mode < 0 | t_enter < 0 | t_close1 < 0 | t_ready < 0 | t_open1 < 0 | t_wake2 < 0
+  echo an edge of the entry is missing
+  quit 1
+end
+if t_close2 < 0 | t_open2 < 0
+  echo an edge of the second refresh is missing
+  quit 1
+end
+if t_close2 < t_wake2 | t_open2 < t_close2
+  echo edges of the second refresh out of order
+  quit 1
+end
 if t_open2 - t_open1 < 1m
   echo refresh interval shorter than 1 ms
+  quit 1
+end
+
+* Whole clock cycles from en's rise to sample's fall. Both edges leave the controller on a clock
+* edge, so a time more than 10 ns off a whole cycle means a lost or doubled edge.
+let entry_exact = (t_open1 - t_enter)/100n
+let entry_cycles = floor(entry_exact + 0.5)
+let sample_exact = (t_open2 - t_wake2)/100n
+let sample_cycles = floor(sample_exact + 0.5)
+echo entry_cycles = $&entry_cycles
+echo sample_cycles = $&sample_cycles
+if abs(entry_exact - entry_cycles) > 0.1 | abs(sample_exact - sample_cycles) > 0.1
+  echo en's rise to sample's fall is not a whole number of clock cycles
   quit 1
 end
 

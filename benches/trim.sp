@@ -31,7 +31,9 @@ vclk clk 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 vrst rst_n 0 pwl(0 0 500n 0 500.5n {vdd})
 vstart start 0 pwl(0 0 1u 0 1.0005u {vdd})
 ain [clk rst_n start] [clk_d rst_d start_d] logic_in
-.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+* One threshold for every controller input. With a band between two, an analog step that lands
+* inside a 0.5 ns edge gives x, and the controller takes 0 to x and x to 1 as two rising edges.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * Tester comparator at 0.6 V + LSB/2. In a mismatch sample it sees 0 V, because a level within
 * microvolts of its threshold at one code of the DC sweep made the event-driven solution

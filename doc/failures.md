@@ -544,3 +544,20 @@ those samples the level at one code of the DC sweep came within microvolts of th
 comparator's threshold, where its event output flipped between iterations. The mismatch
 searches read the levels in the control block and never use the comparator, so it now sees 0 V
 in a mismatch sample, and all 20 searches complete.
+
+## Controller clock edge counted twice
+
+With the same pins, the refresh bench opened its first sample at 42.052 us at tt, 27 C and at
+41.952 us at tt, 125 C, so the controller saw one clock edge more in one run. Its inputs
+crossed through an adc_bridge with in_low at 0.35 vdd and in_high at 0.65 vdd, which gives an
+unknown state between the two. An accepted analog step that lands inside a 0.5 ns clock edge
+then hands the controller 0, x and 1 in turn, and Verilog takes both 0 to x and x to 1 as a
+rising edge. Whether a step lands there follows the analog solution, which is why the count
+moved with the corner. With the controller's inputs printed over the entry, the run at 125 C
+had clk at x at 22.150 us, on a rising edge inside the first track, and the run at 27 C had x
+only on falling edges (12.100 and 13.100 us), which no flop counts. The refresh and trim benches
+now bridge every controller input at one threshold, half the supply, so no input is ever x.
+The refresh bench prints the whole cycles from en's rise to sample's fall for the entry
+(entry_cycles) and the second refresh (sample_cycles), and fails when either time lies more
+than 10 ns off a whole cycle. Both read 300 and 160 at tt, at tt with 125 C, at slow_cold and at
+fast_hot, and the first sample opens at 42.052 us in all four runs.
