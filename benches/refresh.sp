@@ -68,7 +68,7 @@ chold hold_en 0 50f
 .control
 set num_threads=1
 option gmin=1e-15 abstol=1e-15
-save v(vref) v(xdut.vcore) v(sample) v(ready) v(en) v(hold_en) v(refresh_mode) v(rst_n) i(vsup)
+save v(vref) v(xdut.vcore) v(xdut.xhold.g2) v(sample) v(ready) v(en) v(hold_en) v(refresh_mode) v(rst_n) i(vsup)
 
 * Reset in mid-hold: exit keeps the held output while the core wakes, and with refresh_mode
 * still high the controller enters again and tracks until ready rises
@@ -104,6 +104,7 @@ end
 tran 10n 1050u 0 1u
 
 * Edges of the entry and of the second refresh
+let supply = @vsup[dc]
 let t_mode = -1
 let t_enter = -1
 let t_close1 = -1
@@ -111,6 +112,7 @@ let t_ready = -1
 let t_open1 = -1
 let t_wake2 = -1
 let t_close2 = -1
+let t_switch2 = -1
 let t_open2 = -1
 meas tran t_mode when v(refresh_mode)=0.9 rise=1
 meas tran t_enter when v(en)=0.9 rise=1 td=$&t_mode
@@ -119,16 +121,21 @@ meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_open1 when v(sample)=0.9 fall=1
 meas tran t_wake2 when v(en)=0.9 rise=1 td=$&t_open1
 meas tran t_close2 when v(sample)=0.9 rise=2
+
+* S2's gate leaving ground ends the droop and starts the kick. S2 conducts only later, but its
+* gate edge already couples into vref.
+let g2_start = 0.1*supply
+meas tran t_switch2 when v(xdut.xhold.g2)=$&g2_start rise=1 td=$&t_open1
 meas tran t_open2 when v(sample)=0.9 fall=2
 if t_mode < 0 | t_enter < 0 | t_close1 < 0 | t_ready < 0 | t_open1 < 0 | t_wake2 < 0
   echo an edge of the entry is missing
   quit 1
 end
-if t_close2 < 0 | t_open2 < 0
+if t_close2 < 0 | t_switch2 < 0 | t_open2 < 0
   echo an edge of the second refresh is missing
   quit 1
 end
-if t_close2 < t_wake2 | t_open2 < t_close2
+if t_close2 < t_wake2 | t_switch2 < t_close2 | t_open2 < t_switch2
   echo edges of the second refresh out of order
   quit 1
 end
@@ -179,6 +186,26 @@ echo entry_us = $&entry_us
 echo ready_error_mv = $&ready_error_mv
 echo hold_error_mv = $&hold_error_mv
 echo current_ua = $&current_ua
+
+* Hold error split at S2's gate edge: droop (with S2's opening step) before it, the kick as the
+* next track starts after it
+let vref_error = abs(v(vref) - settled)
+let droop_v = -1
+let kick_v = -1
+meas tran droop_v max vref_error from=$&t_open1 to=$&t_switch2
+meas tran kick_v max vref_error from=$&t_switch2 to=$&t_open2
+let droop_mv = 1000*droop_v
+let kick_mv = 1000*kick_v
+echo droop_mv = $&droop_mv
+echo kick_mv = $&kick_mv
+let split_mv = droop_mv
+if kick_mv > droop_mv
+  let split_mv = kick_mv
+end
+if droop_v < 0 | kick_v < 0 | abs(split_mv - hold_error_mv) > 1m
+  echo droop and kick do not add up to the hold error
+  quit 1
+end
 
 * Charge of one refresh above the hold current, and the average current it gives against the
 * interval, 0.1 to 10 ms
