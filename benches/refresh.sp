@@ -207,6 +207,49 @@ if droop_v < 0 | kick_v < 0 | abs(split_mv - hold_error_mv) > 1m
   quit 1
 end
 
+* Wake of vcore with C_H held apart: from en's rise until vcore last enters +-0.25 mV of the
+* settled level, before sample rises. A wake that has not ended by then is printed as the whole
+* window, with wake_vcore_settled = 0.
+let vcore_error = abs(v(xdut.vcore) - settled)
+let wake_end = -1
+let wake_error = -1
+meas tran wake_end when vcore_error=0.25m fall=last from=$&t_wake2 to=$&t_close2
+meas tran wake_error find vcore_error at=$&t_close2
+if wake_error < 0
+  echo vcore not found as sample rises
+  quit 1
+end
+let wake_vcore_settled = 1
+let wake_vcore_us = 1e6*(wake_end - t_wake2)
+if wake_error > 0.25m
+  let wake_vcore_settled = 0
+  let wake_vcore_us = 1e6*(t_close2 - t_wake2)
+else
+  if wake_end < 0
+    echo vcore never outside the band after en's rise
+    quit 1
+  end
+end
+echo wake_vcore_us = $&wake_vcore_us
+echo wake_vcore_settled = $&wake_vcore_settled
+
+* Track time constant on the entry, where C_H starts empty and vref rises through the core's
+* output resistance and the switches: vref's error falls through 10 mV and then 1 mV
+let track_10mv = -1
+let track_1mv = -1
+meas tran track_10mv when vref_error=10m fall=last from=$&t_close1 to=$&t_open1
+meas tran track_1mv when vref_error=1m fall=last from=$&t_close1 to=$&t_open1
+if track_10mv < 0 | track_1mv < 0
+  echo entry track never reaches 1 mV of the settled level
+  quit 1
+end
+if track_10mv < t_close1 | track_1mv <= track_10mv
+  echo entry track crossings out of order
+  quit 1
+end
+let tau_track_us = 1e6*(track_1mv - track_10mv)/ln(10)
+echo tau_track_us = $&tau_track_us
+
 * Charge of one refresh above the hold current, and the average current it gives against the
 * interval, 0.1 to 10 ms
 let hold_current_na = -1e9*i_hold
