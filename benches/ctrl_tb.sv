@@ -209,13 +209,9 @@ module seq_case (
     input logic clk
 );
 
-    localparam real THRESHOLD          = 0.60125;
-    localparam real LSB_V              = 2.45e-3;
-    localparam int  WAKE_CYCLES        = 100;
-    localparam int  TRACK_CYCLES       = 60;
-    localparam int  TRACK_FIRST_CYCLES = 200;
-    localparam int  EXIT_CYCLES        = 101;
-    localparam int  SEARCH_CYCLES      = 230 + 5 * 170;
+    localparam real THRESHOLD     = 0.60125;
+    localparam real LSB_V         = 2.45e-3;
+    localparam int  SEARCH_CYCLES = 230 + 5 * 170;
 
     typedef enum {IN_CONTINUOUS, IN_WAKE, IN_TRACK, IN_RELEASE, IN_HOLD, IN_EXIT} phase_t;
 
@@ -244,6 +240,13 @@ module seq_case (
     );
 
     assign cmp = vref > THRESHOLD;
+
+    // Sequencer timing, read from the RTL's parameters so that the cases follow them. Exit lasts
+    // one cycle more than the wake-up.
+    int wake_cycles        = dut.sequencer.WAKE_CYCLES;
+    int track_cycles       = dut.sequencer.TRACK_CYCLES;
+    int track_first_cycles = dut.sequencer.TRACK_FIRST_CYCLES;
+    int exit_cycles        = dut.sequencer.WAKE_CYCLES + 1;
 
     int    checked = 0;
     int    misses = 0;
@@ -295,15 +298,15 @@ module seq_case (
 
     // Entry from continuous or exit: wake-up, first track, release
     task automatic expect_entry();
-        expect_cycles(WAKE_CYCLES, IN_WAKE, 1'b0, 1'b0, 1'b0);
-        expect_cycles(TRACK_FIRST_CYCLES, IN_TRACK, 1'b0, 1'b0, 1'b0);
+        expect_cycles(wake_cycles, IN_WAKE, 1'b0, 1'b0, 1'b0);
+        expect_cycles(track_first_cycles, IN_TRACK, 1'b0, 1'b0, 1'b0);
         expect_cycles(1, IN_RELEASE, 1'b1, 1'b0, 1'b1);
     endtask
 
     // Refresh from hold
     task automatic expect_refresh();
-        expect_cycles(WAKE_CYCLES, IN_WAKE, 1'b1, 1'b0, 1'b1);
-        expect_cycles(TRACK_CYCLES, IN_TRACK, 1'b1, 1'b0, 1'b1);
+        expect_cycles(wake_cycles, IN_WAKE, 1'b1, 1'b0, 1'b1);
+        expect_cycles(track_cycles, IN_TRACK, 1'b1, 1'b0, 1'b1);
         expect_cycles(1, IN_RELEASE, 1'b1, 1'b0, 1'b1);
     endtask
 
@@ -367,7 +370,7 @@ module seq_case (
         expect_cycles(3, IN_EXIT, 1'b0, 1'b0, at_level);
         @(negedge clk);
         rst_n = 1'b1;
-        expect_cycles(EXIT_CYCLES - 1, IN_EXIT, 1'b0, 1'b0, at_level);
+        expect_cycles(exit_cycles - 1, IN_EXIT, 1'b0, 1'b0, at_level);
     endtask
 
     // Continuous until the running search ends, with its result
@@ -406,11 +409,15 @@ module ctrl_tb;
     localparam int  ALL_CASES      = SEARCHES + SPECIAL_CASES + SEQUENCE_CASES;
     localparam int  SEARCH_CYCLES  = 230 + 5 * 170;
 
-    // Reset passes through the sequencer's exit, and a search can start once it has ended
-    localparam int  EXIT_CYCLES    = 101;
-
     logic clk = 1'b0;
     always #50 clk = ~clk;
+
+    // Sequencer timing, as in every seq_case. Reset passes through the sequencer's exit, and a
+    // search can start once it has ended.
+    int wake_cycles        = round_trip.dut.sequencer.WAKE_CYCLES;
+    int track_cycles       = round_trip.dut.sequencer.TRACK_CYCLES;
+    int track_first_cycles = round_trip.dut.sequencer.TRACK_FIRST_CYCLES;
+    int exit_cycles        = round_trip.dut.sequencer.WAKE_CYCLES + 1;
 
     int cases = 0;
     int failures = 0;
@@ -442,7 +449,7 @@ module ctrl_tb;
     initial begin
         cycles(5);
         sweep_rst_n = 1'b1;
-        cycles(EXIT_CYCLES + 5);
+        cycles(exit_cycles + 5);
         sweep_en = 1'b1;
         sweep_start = 1'b1;
     end
@@ -539,7 +546,7 @@ module ctrl_tb;
         pulse_stored = pulse.unused_code(5'd3);
         cycles(5);
         pulse_rst_n = 1'b1;
-        cycles(EXIT_CYCLES + 10);
+        cycles(exit_cycles + 10);
         pulse_start = 1'b1;
 
         // The last pulse rises five cycles before the search ends, while busy is still high
@@ -593,7 +600,7 @@ module ctrl_tb;
         mid_stored = mid.unused_code(5'd21);
         cycles(5);
         mid_rst_n = 1'b1;
-        cycles(EXIT_CYCLES + 10);
+        cycles(exit_cycles + 10);
         mid_start = 1'b1;
 
         // Reset lands 30 ns after an edge, in the third trial, with start still high
@@ -608,7 +615,7 @@ module ctrl_tb;
         cycles(5);
         mid_rst_n = 1'b1;
 
-        repeat (EXIT_CYCLES + 10) begin
+        repeat (exit_cycles + 10) begin
             @(posedge clk);
             #1;
             if (mid_busy !== 1'b0 || mid_done !== 1'b0 || mid_trim !== mid_stored)
@@ -651,7 +658,7 @@ module ctrl_tb;
         low_stored = stuck_low.unused_code(5'd2);
         cycles(5);
         stuck_rst_n = 1'b1;
-        cycles(EXIT_CYCLES + 10);
+        cycles(exit_cycles + 10);
         stuck_start = 1'b1;
         fork
             stuck_high.check_search(high_pass, high_detail);
@@ -674,7 +681,7 @@ module ctrl_tb;
 
     initial begin
         round_trip.power_up(1'b0, 1'b0);
-        round_trip.expect_cycles(100, round_trip.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        round_trip.expect_cycles(wake_cycles, round_trip.IN_EXIT, 1'b0, 1'b0, 1'b0);
         round_trip.expect_cycles(20, round_trip.IN_CONTINUOUS, 1'b0, 1'b1, 1'b0);
         round_trip.request();
         round_trip.expect_cycles(20, round_trip.IN_CONTINUOUS, 1'b0, 1'b1, 1'b0);
@@ -688,7 +695,7 @@ module ctrl_tb;
         round_trip.expect_refresh();
         round_trip.expect_cycles(20, round_trip.IN_HOLD, 1'b1, 1'b1, 1'b1);
         round_trip.set_mode(1'b0);
-        round_trip.expect_cycles(101, round_trip.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        round_trip.expect_cycles(exit_cycles, round_trip.IN_EXIT, 1'b1, 1'b0, 1'b1);
         round_trip.expect_cycles(50, round_trip.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("refresh_round_trip", round_trip);
     end
@@ -698,15 +705,17 @@ module ctrl_tb;
 
     initial begin
         fall_enter_wake.power_up(1'b1, 1'b0);
-        fall_enter_wake.expect_cycles(100, fall_enter_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        fall_enter_wake.expect_cycles(wake_cycles, fall_enter_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
         fall_enter_wake.expect_cycles(10, fall_enter_wake.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         fall_enter_wake.set_mode(1'b1);
-        fall_enter_wake.expect_cycles(50, fall_enter_wake.IN_WAKE, 1'b0, 1'b0, 1'b0);
+        fall_enter_wake.expect_cycles(wake_cycles / 2, fall_enter_wake.IN_WAKE, 1'b0, 1'b0, 1'b0);
         fall_enter_wake.set_mode(1'b0);
-        fall_enter_wake.expect_cycles(50, fall_enter_wake.IN_WAKE, 1'b0, 1'b0, 1'b0);
-        fall_enter_wake.expect_cycles(200, fall_enter_wake.IN_TRACK, 1'b0, 1'b0, 1'b0);
+        fall_enter_wake.expect_cycles(wake_cycles - wake_cycles / 2,
+                                      fall_enter_wake.IN_WAKE, 1'b0, 1'b0, 1'b0);
+        fall_enter_wake.expect_cycles(track_first_cycles,
+                                      fall_enter_wake.IN_TRACK, 1'b0, 1'b0, 1'b0);
         fall_enter_wake.expect_cycles(1, fall_enter_wake.IN_RELEASE, 1'b1, 1'b0, 1'b1);
-        fall_enter_wake.expect_cycles(101, fall_enter_wake.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        fall_enter_wake.expect_cycles(exit_cycles, fall_enter_wake.IN_EXIT, 1'b1, 1'b0, 1'b1);
         fall_enter_wake.expect_cycles(20, fall_enter_wake.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("mode_fall_enter_wake", fall_enter_wake);
     end
@@ -715,15 +724,17 @@ module ctrl_tb;
 
     initial begin
         fall_enter_track.power_up(1'b1, 1'b0);
-        fall_enter_track.expect_cycles(100, fall_enter_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        fall_enter_track.expect_cycles(wake_cycles, fall_enter_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
         fall_enter_track.expect_cycles(10, fall_enter_track.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         fall_enter_track.set_mode(1'b1);
-        fall_enter_track.expect_cycles(100, fall_enter_track.IN_WAKE, 1'b0, 1'b0, 1'b0);
-        fall_enter_track.expect_cycles(100, fall_enter_track.IN_TRACK, 1'b0, 1'b0, 1'b0);
+        fall_enter_track.expect_cycles(wake_cycles, fall_enter_track.IN_WAKE, 1'b0, 1'b0, 1'b0);
+        fall_enter_track.expect_cycles(track_first_cycles / 2,
+                                       fall_enter_track.IN_TRACK, 1'b0, 1'b0, 1'b0);
         fall_enter_track.set_mode(1'b0);
-        fall_enter_track.expect_cycles(100, fall_enter_track.IN_TRACK, 1'b0, 1'b0, 1'b0);
+        fall_enter_track.expect_cycles(track_first_cycles - track_first_cycles / 2,
+                                       fall_enter_track.IN_TRACK, 1'b0, 1'b0, 1'b0);
         fall_enter_track.expect_cycles(1, fall_enter_track.IN_RELEASE, 1'b1, 1'b0, 1'b1);
-        fall_enter_track.expect_cycles(101, fall_enter_track.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        fall_enter_track.expect_cycles(exit_cycles, fall_enter_track.IN_EXIT, 1'b1, 1'b0, 1'b1);
         fall_enter_track.expect_cycles(20, fall_enter_track.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("mode_fall_enter_track", fall_enter_track);
     end
@@ -734,13 +745,13 @@ module ctrl_tb;
 
     initial begin
         fall_hold.power_up(1'b1, 1'b1);
-        fall_hold.expect_cycles(100, fall_hold.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        fall_hold.expect_cycles(wake_cycles, fall_hold.IN_EXIT, 1'b0, 1'b0, 1'b0);
         fall_hold.expect_entry();
         fall_hold.expect_cycles(20, fall_hold.IN_HOLD, 1'b1, 1'b1, 1'b1);
         fall_hold.request();
         fall_hold.expect_cycles(1, fall_hold.IN_HOLD, 1'b1, 1'b0, 1'b1);
         fall_hold.set_mode(1'b0);
-        fall_hold.expect_cycles(101, fall_hold.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        fall_hold.expect_cycles(exit_cycles, fall_hold.IN_EXIT, 1'b1, 1'b0, 1'b1);
         fall_hold.expect_cycles(20, fall_hold.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         fall_hold.set_mode(1'b1);
         fall_hold.expect_entry();
@@ -753,17 +764,19 @@ module ctrl_tb;
 
     initial begin
         fall_refresh_wake.power_up(1'b1, 1'b1);
-        fall_refresh_wake.expect_cycles(100, fall_refresh_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        fall_refresh_wake.expect_cycles(wake_cycles, fall_refresh_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
         fall_refresh_wake.expect_entry();
         fall_refresh_wake.expect_cycles(20, fall_refresh_wake.IN_HOLD, 1'b1, 1'b1, 1'b1);
         fall_refresh_wake.request();
         fall_refresh_wake.expect_cycles(1, fall_refresh_wake.IN_HOLD, 1'b1, 1'b0, 1'b1);
-        fall_refresh_wake.expect_cycles(50, fall_refresh_wake.IN_WAKE, 1'b1, 1'b0, 1'b1);
+        fall_refresh_wake.expect_cycles(wake_cycles / 2,
+                                        fall_refresh_wake.IN_WAKE, 1'b1, 1'b0, 1'b1);
         fall_refresh_wake.set_mode(1'b0);
-        fall_refresh_wake.expect_cycles(50, fall_refresh_wake.IN_WAKE, 1'b1, 1'b0, 1'b1);
-        fall_refresh_wake.expect_cycles(60, fall_refresh_wake.IN_TRACK, 1'b1, 1'b0, 1'b1);
+        fall_refresh_wake.expect_cycles(wake_cycles - wake_cycles / 2,
+                                        fall_refresh_wake.IN_WAKE, 1'b1, 1'b0, 1'b1);
+        fall_refresh_wake.expect_cycles(track_cycles, fall_refresh_wake.IN_TRACK, 1'b1, 1'b0, 1'b1);
         fall_refresh_wake.expect_cycles(1, fall_refresh_wake.IN_RELEASE, 1'b1, 1'b0, 1'b1);
-        fall_refresh_wake.expect_cycles(101, fall_refresh_wake.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        fall_refresh_wake.expect_cycles(exit_cycles, fall_refresh_wake.IN_EXIT, 1'b1, 1'b0, 1'b1);
         fall_refresh_wake.expect_cycles(20, fall_refresh_wake.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("mode_fall_refresh_wake", fall_refresh_wake);
     end
@@ -772,17 +785,19 @@ module ctrl_tb;
 
     initial begin
         fall_refresh_track.power_up(1'b1, 1'b1);
-        fall_refresh_track.expect_cycles(100, fall_refresh_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        fall_refresh_track.expect_cycles(wake_cycles, fall_refresh_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
         fall_refresh_track.expect_entry();
         fall_refresh_track.expect_cycles(20, fall_refresh_track.IN_HOLD, 1'b1, 1'b1, 1'b1);
         fall_refresh_track.request();
         fall_refresh_track.expect_cycles(1, fall_refresh_track.IN_HOLD, 1'b1, 1'b0, 1'b1);
-        fall_refresh_track.expect_cycles(100, fall_refresh_track.IN_WAKE, 1'b1, 1'b0, 1'b1);
-        fall_refresh_track.expect_cycles(30, fall_refresh_track.IN_TRACK, 1'b1, 1'b0, 1'b1);
+        fall_refresh_track.expect_cycles(wake_cycles, fall_refresh_track.IN_WAKE, 1'b1, 1'b0, 1'b1);
+        fall_refresh_track.expect_cycles(track_cycles / 2,
+                                         fall_refresh_track.IN_TRACK, 1'b1, 1'b0, 1'b1);
         fall_refresh_track.set_mode(1'b0);
-        fall_refresh_track.expect_cycles(30, fall_refresh_track.IN_TRACK, 1'b1, 1'b0, 1'b1);
+        fall_refresh_track.expect_cycles(track_cycles - track_cycles / 2,
+                                         fall_refresh_track.IN_TRACK, 1'b1, 1'b0, 1'b1);
         fall_refresh_track.expect_cycles(1, fall_refresh_track.IN_RELEASE, 1'b1, 1'b0, 1'b1);
-        fall_refresh_track.expect_cycles(101, fall_refresh_track.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        fall_refresh_track.expect_cycles(exit_cycles, fall_refresh_track.IN_EXIT, 1'b1, 1'b0, 1'b1);
         fall_refresh_track.expect_cycles(20, fall_refresh_track.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("mode_fall_refresh_track", fall_refresh_track);
     end
@@ -792,9 +807,9 @@ module ctrl_tb;
 
     initial begin
         fall_exit.power_up(1'b1, 1'b1);
-        fall_exit.expect_cycles(50, fall_exit.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        fall_exit.expect_cycles(wake_cycles / 2, fall_exit.IN_EXIT, 1'b0, 1'b0, 1'b0);
         fall_exit.set_mode(1'b0);
-        fall_exit.expect_cycles(50, fall_exit.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        fall_exit.expect_cycles(wake_cycles - wake_cycles / 2, fall_exit.IN_EXIT, 1'b0, 1'b0, 1'b0);
         fall_exit.expect_cycles(20, fall_exit.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("mode_fall_exit", fall_exit);
     end
@@ -804,7 +819,7 @@ module ctrl_tb;
 
     initial begin
         high_at_reset.power_up(1'b0, 1'b1);
-        high_at_reset.expect_cycles(100, high_at_reset.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        high_at_reset.expect_cycles(wake_cycles, high_at_reset.IN_EXIT, 1'b0, 1'b0, 1'b0);
         high_at_reset.expect_entry();
         high_at_reset.expect_cycles(20, high_at_reset.IN_HOLD, 1'b1, 1'b1, 1'b1);
         high_at_reset.request();
@@ -819,7 +834,7 @@ module ctrl_tb;
 
     initial begin
         high_in_search.power_up(1'b1, 1'b0);
-        high_in_search.expect_cycles(100, high_in_search.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        high_in_search.expect_cycles(wake_cycles, high_in_search.IN_EXIT, 1'b0, 1'b0, 1'b0);
         high_in_search.expect_cycles(10, high_in_search.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         high_in_search.set_start(1'b1);
         high_in_search.expect_cycles(300, high_in_search.IN_CONTINUOUS, 1'b0, 1'b0, 1'b0);
@@ -835,7 +850,7 @@ module ctrl_tb;
 
     initial begin
         pulse_in_search.power_up(1'b1, 1'b0);
-        pulse_in_search.expect_cycles(100, pulse_in_search.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        pulse_in_search.expect_cycles(wake_cycles, pulse_in_search.IN_EXIT, 1'b0, 1'b0, 1'b0);
         pulse_in_search.expect_cycles(10, pulse_in_search.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         pulse_in_search.set_start(1'b1);
         pulse_in_search.expect_cycles(300, pulse_in_search.IN_CONTINUOUS, 1'b0, 1'b0, 1'b0);
@@ -853,13 +868,13 @@ module ctrl_tb;
     initial begin
         start_in_mode.power_up(1'b1, 1'b1);
         start_in_mode.search_forbidden = 1'b1;
-        start_in_mode.expect_cycles(100, start_in_mode.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        start_in_mode.expect_cycles(wake_cycles, start_in_mode.IN_EXIT, 1'b0, 1'b0, 1'b0);
         start_in_mode.expect_entry();
         start_in_mode.expect_cycles(20, start_in_mode.IN_HOLD, 1'b1, 1'b1, 1'b1);
         start_in_mode.set_start(1'b1);
         start_in_mode.expect_cycles(20, start_in_mode.IN_HOLD, 1'b1, 1'b1, 1'b1);
         start_in_mode.set_mode(1'b0);
-        start_in_mode.expect_cycles(101, start_in_mode.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        start_in_mode.expect_cycles(exit_cycles, start_in_mode.IN_EXIT, 1'b1, 1'b0, 1'b1);
         start_in_mode.expect_cycles(50, start_in_mode.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         start_in_mode.set_start(1'b0);
         start_in_mode.expect_cycles(5, start_in_mode.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
@@ -874,15 +889,18 @@ module ctrl_tb;
 
     initial begin
         request_in_refresh.power_up(1'b1, 1'b1);
-        request_in_refresh.expect_cycles(100, request_in_refresh.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        request_in_refresh.expect_cycles(wake_cycles, request_in_refresh.IN_EXIT, 1'b0, 1'b0, 1'b0);
         request_in_refresh.expect_entry();
         request_in_refresh.expect_cycles(20, request_in_refresh.IN_HOLD, 1'b1, 1'b1, 1'b1);
         request_in_refresh.request();
         request_in_refresh.expect_cycles(1, request_in_refresh.IN_HOLD, 1'b1, 1'b0, 1'b1);
-        request_in_refresh.expect_cycles(50, request_in_refresh.IN_WAKE, 1'b1, 1'b0, 1'b1);
+        request_in_refresh.expect_cycles(wake_cycles / 2,
+                                         request_in_refresh.IN_WAKE, 1'b1, 1'b0, 1'b1);
         request_in_refresh.request();
-        request_in_refresh.expect_cycles(50, request_in_refresh.IN_WAKE, 1'b1, 1'b0, 1'b1);
-        request_in_refresh.expect_cycles(60, request_in_refresh.IN_TRACK, 1'b1, 1'b0, 1'b1);
+        request_in_refresh.expect_cycles(wake_cycles - wake_cycles / 2,
+                                         request_in_refresh.IN_WAKE, 1'b1, 1'b0, 1'b1);
+        request_in_refresh.expect_cycles(track_cycles,
+                                         request_in_refresh.IN_TRACK, 1'b1, 1'b0, 1'b1);
         request_in_refresh.expect_cycles(1, request_in_refresh.IN_RELEASE, 1'b1, 1'b0, 1'b1);
         request_in_refresh.expect_cycles(1, request_in_refresh.IN_HOLD, 1'b1, 1'b0, 1'b1);
         request_in_refresh.expect_refresh();
@@ -894,13 +912,15 @@ module ctrl_tb;
 
     initial begin
         request_in_entry.power_up(1'b1, 1'b0);
-        request_in_entry.expect_cycles(100, request_in_entry.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        request_in_entry.expect_cycles(wake_cycles, request_in_entry.IN_EXIT, 1'b0, 1'b0, 1'b0);
         request_in_entry.expect_cycles(10, request_in_entry.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         request_in_entry.set_mode(1'b1);
-        request_in_entry.expect_cycles(100, request_in_entry.IN_WAKE, 1'b0, 1'b0, 1'b0);
-        request_in_entry.expect_cycles(100, request_in_entry.IN_TRACK, 1'b0, 1'b0, 1'b0);
+        request_in_entry.expect_cycles(wake_cycles, request_in_entry.IN_WAKE, 1'b0, 1'b0, 1'b0);
+        request_in_entry.expect_cycles(track_first_cycles / 2,
+                                       request_in_entry.IN_TRACK, 1'b0, 1'b0, 1'b0);
         request_in_entry.request();
-        request_in_entry.expect_cycles(100, request_in_entry.IN_TRACK, 1'b0, 1'b0, 1'b0);
+        request_in_entry.expect_cycles(track_first_cycles - track_first_cycles / 2,
+                                       request_in_entry.IN_TRACK, 1'b0, 1'b0, 1'b0);
         request_in_entry.expect_cycles(1, request_in_entry.IN_RELEASE, 1'b1, 1'b0, 1'b1);
         request_in_entry.expect_cycles(1, request_in_entry.IN_HOLD, 1'b1, 1'b0, 1'b1);
         request_in_entry.expect_refresh();
@@ -915,7 +935,7 @@ module ctrl_tb;
 
     initial begin
         reset_continuous.power_up(1'b1, 1'b0);
-        reset_continuous.expect_cycles(100, reset_continuous.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        reset_continuous.expect_cycles(wake_cycles, reset_continuous.IN_EXIT, 1'b0, 1'b0, 1'b0);
         reset_continuous.expect_cycles(20, reset_continuous.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         reset_continuous.reset_now(1'b0, 1'b0);
         reset_continuous.expect_cycles(20, reset_continuous.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
@@ -926,10 +946,10 @@ module ctrl_tb;
 
     initial begin
         reset_enter_wake.power_up(1'b1, 1'b0);
-        reset_enter_wake.expect_cycles(100, reset_enter_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        reset_enter_wake.expect_cycles(wake_cycles, reset_enter_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
         reset_enter_wake.expect_cycles(10, reset_enter_wake.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         reset_enter_wake.set_mode(1'b1);
-        reset_enter_wake.expect_cycles(50, reset_enter_wake.IN_WAKE, 1'b0, 1'b0, 1'b0);
+        reset_enter_wake.expect_cycles(wake_cycles / 2, reset_enter_wake.IN_WAKE, 1'b0, 1'b0, 1'b0);
         reset_enter_wake.reset_now(1'b0, 1'b1);
         reset_enter_wake.expect_entry();
         reset_enter_wake.expect_cycles(20, reset_enter_wake.IN_HOLD, 1'b1, 1'b1, 1'b1);
@@ -940,11 +960,12 @@ module ctrl_tb;
 
     initial begin
         reset_enter_track.power_up(1'b1, 1'b0);
-        reset_enter_track.expect_cycles(100, reset_enter_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        reset_enter_track.expect_cycles(wake_cycles, reset_enter_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
         reset_enter_track.expect_cycles(10, reset_enter_track.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         reset_enter_track.set_mode(1'b1);
-        reset_enter_track.expect_cycles(100, reset_enter_track.IN_WAKE, 1'b0, 1'b0, 1'b0);
-        reset_enter_track.expect_cycles(150, reset_enter_track.IN_TRACK, 1'b0, 1'b0, 1'b0);
+        reset_enter_track.expect_cycles(wake_cycles, reset_enter_track.IN_WAKE, 1'b0, 1'b0, 1'b0);
+        reset_enter_track.expect_cycles(track_first_cycles * 3 / 4,
+                                        reset_enter_track.IN_TRACK, 1'b0, 1'b0, 1'b0);
         reset_enter_track.reset_now(1'b0, 1'b0);
         reset_enter_track.expect_cycles(20, reset_enter_track.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("reset_in_enter_track", reset_enter_track);
@@ -954,7 +975,7 @@ module ctrl_tb;
 
     initial begin
         reset_hold.power_up(1'b1, 1'b1);
-        reset_hold.expect_cycles(100, reset_hold.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        reset_hold.expect_cycles(wake_cycles, reset_hold.IN_EXIT, 1'b0, 1'b0, 1'b0);
         reset_hold.expect_entry();
         reset_hold.expect_cycles(40, reset_hold.IN_HOLD, 1'b1, 1'b1, 1'b1);
         reset_hold.reset_now(1'b1, 1'b0);
@@ -966,12 +987,13 @@ module ctrl_tb;
 
     initial begin
         reset_refresh_wake.power_up(1'b1, 1'b1);
-        reset_refresh_wake.expect_cycles(100, reset_refresh_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        reset_refresh_wake.expect_cycles(wake_cycles, reset_refresh_wake.IN_EXIT, 1'b0, 1'b0, 1'b0);
         reset_refresh_wake.expect_entry();
         reset_refresh_wake.expect_cycles(20, reset_refresh_wake.IN_HOLD, 1'b1, 1'b1, 1'b1);
         reset_refresh_wake.request();
         reset_refresh_wake.expect_cycles(1, reset_refresh_wake.IN_HOLD, 1'b1, 1'b0, 1'b1);
-        reset_refresh_wake.expect_cycles(40, reset_refresh_wake.IN_WAKE, 1'b1, 1'b0, 1'b1);
+        reset_refresh_wake.expect_cycles(wake_cycles * 2 / 5,
+                                         reset_refresh_wake.IN_WAKE, 1'b1, 1'b0, 1'b1);
         reset_refresh_wake.reset_now(1'b1, 1'b1);
         reset_refresh_wake.expect_entry();
         reset_refresh_wake.expect_cycles(20, reset_refresh_wake.IN_HOLD, 1'b1, 1'b1, 1'b1);
@@ -982,13 +1004,16 @@ module ctrl_tb;
 
     initial begin
         reset_refresh_track.power_up(1'b1, 1'b1);
-        reset_refresh_track.expect_cycles(100, reset_refresh_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        reset_refresh_track.expect_cycles(wake_cycles,
+                                          reset_refresh_track.IN_EXIT, 1'b0, 1'b0, 1'b0);
         reset_refresh_track.expect_entry();
         reset_refresh_track.expect_cycles(20, reset_refresh_track.IN_HOLD, 1'b1, 1'b1, 1'b1);
         reset_refresh_track.request();
         reset_refresh_track.expect_cycles(1, reset_refresh_track.IN_HOLD, 1'b1, 1'b0, 1'b1);
-        reset_refresh_track.expect_cycles(100, reset_refresh_track.IN_WAKE, 1'b1, 1'b0, 1'b1);
-        reset_refresh_track.expect_cycles(30, reset_refresh_track.IN_TRACK, 1'b1, 1'b0, 1'b1);
+        reset_refresh_track.expect_cycles(wake_cycles,
+                                          reset_refresh_track.IN_WAKE, 1'b1, 1'b0, 1'b1);
+        reset_refresh_track.expect_cycles(track_cycles / 2,
+                                          reset_refresh_track.IN_TRACK, 1'b1, 1'b0, 1'b1);
         reset_refresh_track.reset_now(1'b1, 1'b0);
         reset_refresh_track.expect_cycles(20, reset_refresh_track.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("reset_in_refresh_track", reset_refresh_track);
@@ -998,11 +1023,11 @@ module ctrl_tb;
 
     initial begin
         reset_exit.power_up(1'b1, 1'b1);
-        reset_exit.expect_cycles(100, reset_exit.IN_EXIT, 1'b0, 1'b0, 1'b0);
+        reset_exit.expect_cycles(wake_cycles, reset_exit.IN_EXIT, 1'b0, 1'b0, 1'b0);
         reset_exit.expect_entry();
         reset_exit.expect_cycles(20, reset_exit.IN_HOLD, 1'b1, 1'b1, 1'b1);
         reset_exit.set_mode(1'b0);
-        reset_exit.expect_cycles(60, reset_exit.IN_EXIT, 1'b1, 1'b0, 1'b1);
+        reset_exit.expect_cycles(wake_cycles * 3 / 5, reset_exit.IN_EXIT, 1'b1, 1'b0, 1'b1);
         reset_exit.reset_now(1'b1, 1'b0);
         reset_exit.expect_cycles(20, reset_exit.IN_CONTINUOUS, 1'b0, 1'b1, 1'b1);
         `SEQUENCE_REPORT("reset_in_exit", reset_exit);

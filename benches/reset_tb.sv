@@ -4,7 +4,6 @@
 module reset_tb;
 
     localparam int WINDOW_CYCLES = 30;
-    localparam int EXIT_CYCLES   = 101;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
@@ -25,6 +24,12 @@ module reset_tb;
         .trim(trim), .busy(busy), .done(done),
         .en(en), .sample(sample), .hold_en(hold_en), .ready(ready), .idle(idle)
     );
+
+    // Sequencer timing, read from the RTL's parameters. Exit lasts one cycle more than the wake-up.
+    int wake_cycles        = dut.sequencer.WAKE_CYCLES;
+    int track_cycles       = dut.sequencer.TRACK_CYCLES;
+    int track_first_cycles = dut.sequencer.TRACK_FIRST_CYCLES;
+    int exit_cycles        = dut.sequencer.WAKE_CYCLES + 1;
 
     int unknown_outputs = 0;
     int wrong_trim = 0;
@@ -121,7 +126,7 @@ module reset_tb;
 
     // Wait out the exit that follows a reset
     task automatic to_continuous();
-        cycles(EXIT_CYCLES - WINDOW_CYCLES);
+        cycles(exit_cycles - WINDOW_CYCLES);
     endtask
 
     // Search with a fixed comparator pattern, cut off after a number of cycles
@@ -189,7 +194,7 @@ module reset_tb;
 
         // Reset in each state of refresh mode, 30 ns after an edge
         refresh_mode = 1'b1;
-        cycles(50);
+        cycles(wake_cycles / 2);
         reached("ENTER", 1'b0);
         @(posedge clk);
         #30;
@@ -198,7 +203,7 @@ module reset_tb;
 
         // Exit leads straight into entry with the mode high
         to_continuous();
-        cycles(250);
+        cycles(wake_cycles + track_first_cycles * 3 / 4);
         reached("ENTER", 1'b1);
         @(posedge clk);
         #30;
@@ -206,7 +211,7 @@ module reset_tb;
         release_and_check("reset_in_enter_track");
 
         to_continuous();
-        cycles(350);
+        cycles(wake_cycles + track_first_cycles + 50);
         reached("HOLD", 1'b0);
         @(posedge clk);
         #30;
@@ -214,11 +219,11 @@ module reset_tb;
         release_and_check("reset_in_hold");
 
         to_continuous();
-        cycles(350);
+        cycles(wake_cycles + track_first_cycles + 50);
         refresh = 1'b1;
         cycles(1);
         refresh = 1'b0;
-        cycles(50);
+        cycles(wake_cycles / 2);
         reached("REFRESH", 1'b0);
         @(posedge clk);
         #30;
@@ -226,11 +231,11 @@ module reset_tb;
         release_and_check("reset_in_refresh_wake");
 
         to_continuous();
-        cycles(350);
+        cycles(wake_cycles + track_first_cycles + 50);
         refresh = 1'b1;
         cycles(1);
         refresh = 1'b0;
-        cycles(130);
+        cycles(wake_cycles + track_cycles / 2);
         reached("REFRESH", 1'b1);
         @(posedge clk);
         #30;
@@ -238,9 +243,9 @@ module reset_tb;
         release_and_check("reset_in_refresh_track");
 
         to_continuous();
-        cycles(350);
+        cycles(wake_cycles + track_first_cycles + 50);
         refresh_mode = 1'b0;
-        cycles(40);
+        cycles(wake_cycles * 2 / 5);
         reached("EXIT", 1'b0);
         @(posedge clk);
         #30;
