@@ -4,7 +4,7 @@ The three corners of the specification tie the resistor corner to the process (s
 resistors, fast with low). The crossings below also take slow with low resistors and fast with
 high, each at 1.62 and 1.98 V and at -40 and 125 C: 16 cases. `make crossings` runs them from
 signoff/crossings/grus_wake_crossings.toml, which CI does not run, with the benches drift, wake,
-supply, psrr, loop and startup and the limits of the specification and the project's rows.
+supply, psrr, loop, startup and refresh and the limits of the specification and the project's rows.
 
 The figures are from that run on 2026-12-25 at commit 801c8d6 (869 s of benches on 8 cores), with every
 cell extracted from its layout: bg_core, bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold.
@@ -40,3 +40,20 @@ signoff/pending. The start-up engages once at every crossing, the highest peak i
 (ff, low resistors, 1.98 V, -40 C).
 
 The drift stays within 16.0 to 18.8 ppm/C, well inside the 60 ppm/C of the specification.
+
+## Refresh
+
+The refresh bench joined the crossings after the run above, so that the wake of vcore and the
+track are measured where each is slowest, and WAKE_CYCLES and TRACK_CYCLES can be set from
+them. So far it has run at those two crossings alone, with `signoff sim` and the bench of commit
+45dc0be. The wake is the time from en's rise until vcore stays within 0.25 mV of its settled
+level, with C_H held apart, and the time constant is read from the entry track between 10 mV
+and 1 mV of error.
+
+| crossing | hold (mV) | droop (mV) | kick (mV) | ready error (mV) | wake of vcore (us) | track tau (us) | charge (nC) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ff, high res, 1.62 V, 125 C | 0.555 | 0.555 | 0.430 | 0.029 | 5.29 | 2.01 | 0.448 |
+| ss, high res, 1.62 V, 125 C | 0.548 | 0.548 | 0.394 | 0.029 | 5.22 | 2.02 | 0.440 |
+
+Both hold rows are met with more than 1.8 mV to spare. At both crossings the droop sets the held
+error, and the kick figure at 125 C is mostly the drooped level that S2 finds as it closes.
