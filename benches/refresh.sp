@@ -187,8 +187,8 @@ echo ready_error_mv = $&ready_error_mv
 echo hold_error_mv = $&hold_error_mv
 echo current_ua = $&current_ua
 
-* Hold error split at S2's gate edge: droop (with S2's opening step) before it, the kick as the
-* next track starts after it
+* Hold error split at S2's gate edge: the droop before it, with S2's opening step and the dip as
+* S1 closes, and the kick as the next track starts after it
 let vref_error = abs(v(vref) - settled)
 let droop_v = -1
 let kick_v = -1
@@ -219,16 +219,15 @@ if wake_error < 0
   echo vcore not found as sample rises
   quit 1
 end
-let wake_vcore_settled = 1
-let wake_vcore_us = 1e6*(wake_end - t_wake2)
-if wake_error > 0.25m
-  let wake_vcore_settled = 0
-  let wake_vcore_us = 1e6*(t_close2 - t_wake2)
-else
+let wake_vcore_settled = 0
+let wake_vcore_us = 1e6*(t_close2 - t_wake2)
+if wake_error <= 0.25m
   if wake_end < 0
     echo vcore never outside the band after en's rise
     quit 1
   end
+  let wake_vcore_settled = 1
+  let wake_vcore_us = 1e6*(wake_end - t_wake2)
 end
 echo wake_vcore_us = $&wake_vcore_us
 echo wake_vcore_settled = $&wake_vcore_settled
