@@ -560,4 +560,5 @@ now bridge every controller input at one threshold, half the supply, so no input
 The refresh bench prints the whole cycles from en's rise to sample's fall for the entry
 (entry_cycles) and the second refresh (sample_cycles), and fails when either time lies more
 than 10 ns off a whole cycle. Both read 300 and 160 at tt, at tt with 125 C, at slow_cold and at
-fast_hot, and the first sample opens at 42.052 us in all four runs.
+fast_hot, and the first sample opens at 42.052 us in all four runs. The reset cases keep their
+times, so the first of them (0.3 us) now lands 0.2 us into the hold at any temperature.
