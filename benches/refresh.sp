@@ -33,7 +33,9 @@ vmode refresh_mode 0 pwl(0 0 12u 0 12.0005u {vdd})
 vreq refresh 0 pwl(0 0 1026.51u 0 1026.5105u {vdd} 1026.71u {vdd} 1026.7105u 0)
 ven_in en_in 0 0
 ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d] logic_in
-.model logic_in adc_bridge in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=100p fall_delay=100p
+* One threshold for every controller input. With a band between two, an analog step that lands
+* inside a 0.5 ns edge gives x, and the controller takes 0 to x and x to 1 as two rising edges.
+.model logic_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=100p fall_delay=100p
 
 * grus_wake_ctrl in Icarus, no search (start low, stored code 16)
 actrl [clk_d rst_d zero_d zero_d one_d zero_d zero_d zero_d zero_d mode_d refresh_d en_in_d]
@@ -66,7 +68,7 @@ chold hold_en 0 50f
 .control
 set num_threads=1
 option gmin=1e-15 abstol=1e-15
-save v(vref) v(xdut.vcore) v(sample) v(ready) v(en) v(hold_en) v(refresh_mode) v(rst_n) i(vsup)
+save v(vref) v(xdut.vcore) v(xdut.xhold.g2) v(sample) v(ready) v(en) v(hold_en) v(refresh_mode) v(rst_n) i(vsup)
 
 * Reset in mid-hold: exit keeps the held output while the core wakes, and with refresh_mode
 * still high the controller enters again and tracks until ready rises
@@ -101,14 +103,57 @@ end
 
 tran 10n 1050u 0 1u
 
-* Openings of the first and second sample, and the ready edge
+* Edges of the entry and of the second refresh
+let supply = @vsup[dc]
+let t_mode = -1
+let t_enter = -1
+let t_close1 = -1
+let t_ready = -1
+let t_open1 = -1
+let t_wake2 = -1
+let t_close2 = -1
+let t_switch2 = -1
+let t_open2 = -1
 meas tran t_mode when v(refresh_mode)=0.9 rise=1
+meas tran t_enter when v(en)=0.9 rise=1 td=$&t_mode
+meas tran t_close1 when v(sample)=0.9 rise=1
 meas tran t_ready when v(ready)=0.9 rise=1
 meas tran t_open1 when v(sample)=0.9 fall=1
-meas tran t_open2 when v(sample)=0.9 fall=2
+meas tran t_wake2 when v(en)=0.9 rise=1 td=$&t_open1
 meas tran t_close2 when v(sample)=0.9 rise=2
+
+* S2's gate leaving ground ends the droop and starts the kick. S2 conducts only later, but its
+* gate edge already couples into vref.
+let g2_start = 0.1*supply
+meas tran t_switch2 when v(xdut.xhold.g2)=$&g2_start rise=1 td=$&t_open1
+meas tran t_open2 when v(sample)=0.9 fall=2
+if t_mode < 0 | t_enter < 0 | t_close1 < 0 | t_ready < 0 | t_open1 < 0 | t_wake2 < 0
+  echo an edge of the entry is missing
+  quit 1
+end
+if t_close2 < 0 | t_switch2 < 0 | t_open2 < 0
+  echo an edge of the second refresh is missing
+  quit 1
+end
+if t_close2 < t_wake2 | t_switch2 < t_close2 | t_open2 < t_switch2
+  echo edges of the second refresh out of order
+  quit 1
+end
 if t_open2 - t_open1 < 1m
   echo refresh interval shorter than 1 ms
+  quit 1
+end
+
+* Whole clock cycles from en's rise to sample's fall. Both edges leave the controller on a clock
+* edge, so a time more than 10 ns off a whole cycle means a lost or doubled edge.
+let entry_exact = (t_open1 - t_enter)/100n
+let entry_cycles = floor(entry_exact + 0.5)
+let sample_exact = (t_open2 - t_wake2)/100n
+let sample_cycles = floor(sample_exact + 0.5)
+echo entry_cycles = $&entry_cycles
+echo sample_cycles = $&sample_cycles
+if abs(entry_exact - entry_cycles) > 0.1 | abs(sample_exact - sample_cycles) > 0.1
+  echo en's rise to sample's fall is not a whole number of clock cycles
   quit 1
 end
 
@@ -141,6 +186,68 @@ echo entry_us = $&entry_us
 echo ready_error_mv = $&ready_error_mv
 echo hold_error_mv = $&hold_error_mv
 echo current_ua = $&current_ua
+
+* Hold error split at S2's gate edge: the droop before it, with S2's opening step and the dip as
+* S1 closes, and the kick as the next track starts after it
+let vref_error = abs(v(vref) - settled)
+let droop_v = -1
+let kick_v = -1
+meas tran droop_v max vref_error from=$&t_open1 to=$&t_switch2
+meas tran kick_v max vref_error from=$&t_switch2 to=$&t_open2
+let droop_mv = 1000*droop_v
+let kick_mv = 1000*kick_v
+echo droop_mv = $&droop_mv
+echo kick_mv = $&kick_mv
+let split_mv = droop_mv
+if kick_mv > droop_mv
+  let split_mv = kick_mv
+end
+if droop_v < 0 | kick_v < 0 | abs(split_mv - hold_error_mv) > 1m
+  echo droop and kick do not add up to the hold error
+  quit 1
+end
+
+* Wake of vcore with C_H held apart: from en's rise until vcore last enters +-0.25 mV of the
+* settled level, before sample rises. A wake that has not ended by then is printed as the whole
+* window, with wake_vcore_settled = 0.
+let vcore_error = abs(v(xdut.vcore) - settled)
+let wake_end = -1
+let wake_error = -1
+meas tran wake_end when vcore_error=0.25m fall=last from=$&t_wake2 to=$&t_close2
+meas tran wake_error find vcore_error at=$&t_close2
+if wake_error < 0
+  echo vcore not found as sample rises
+  quit 1
+end
+let wake_vcore_settled = 0
+let wake_vcore_us = 1e6*(t_close2 - t_wake2)
+if wake_error <= 0.25m
+  if wake_end < 0
+    echo vcore never outside the band after en's rise
+    quit 1
+  end
+  let wake_vcore_settled = 1
+  let wake_vcore_us = 1e6*(wake_end - t_wake2)
+end
+echo wake_vcore_us = $&wake_vcore_us
+echo wake_vcore_settled = $&wake_vcore_settled
+
+* Track time constant on the entry, where C_H starts empty and vref rises through the core's
+* output resistance and the switches: vref's error falls through 10 mV and then 1 mV
+let track_10mv = -1
+let track_1mv = -1
+meas tran track_10mv when vref_error=10m fall=last from=$&t_close1 to=$&t_open1
+meas tran track_1mv when vref_error=1m fall=last from=$&t_close1 to=$&t_open1
+if track_10mv < 0 | track_1mv < 0
+  echo entry track never reaches 1 mV of the settled level
+  quit 1
+end
+if track_10mv < t_close1 | track_1mv <= track_10mv
+  echo entry track crossings out of order
+  quit 1
+end
+let tau_track_us = 1e6*(track_1mv - track_10mv)/ln(10)
+echo tau_track_us = $&tau_track_us
 
 * Charge of one refresh above the hold current, and the average current it gives against the
 * interval, 0.1 to 10 ms
