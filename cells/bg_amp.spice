@@ -9,7 +9,7 @@
 * local positive loop around the second stage (pg down, more sink current, pg further down)
 * strong enough to upset the main loop, and a resistor bias from vdd instead cost 18 dB of
 * supply rejection at 10 kHz. The bias units are short (l = 2) so ibias, which carries the
-* gates of 22 units, follows the core; while the start-up is engaged a five-fold copy of the
+* gates of 22 units, follows the core; while the start-up is engaged a twenty-fold copy of the
 * bias branch speeds it up further (below).
 
 .subckt bg_amp inp inn out ibias rel hold en_b vdd vss
@@ -53,6 +53,12 @@ xmn2g out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58
 xmn2h out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2i out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* Bias line capacitor, 4 pF. The diode's noise is copied ninefold into the sink and peaked
+* near the loop's unity gain, where the track mode samples it. The capacitor puts a pole at the
+* diode's gm/C, which took the track-mode noise at tt from 188.5 to 173.2 uV and raised the
+* phase margin at ff, 1.62 V, -40 C by 12 degrees.
+xcb ibias vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+
 * Miller capacitor and nulling resistor, 8 units
 xrz1 z z1 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrz2 z1 z2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
@@ -88,23 +94,21 @@ xmsn x en_b out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xmnbd ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up bias speed-up. The degenerated bias copy gives ibias about 1 uA, which charges the
-* 22 unit gates on ibias too slowly to keep up with the start-up: at the release the sink and
-* the tail carried a tenth of their current, the second stage held pg up and the core hunted.
-* While engaged, a five-fold copy of bg_mirror's bias branch (five times the device on pg over
-* a fifth of its 40-unit resistor) feeds five diode units on ibd, which is switched onto ibias.
-* Both branches sit at the same current density, so the switch carries only the charging
-* current and ibias has the same level with it open or closed; released, the copy is cut off
-* and the switch opens with nothing to kick. A copy the size of the main branch still released
-* with the sink near zero at ss, 1.62 V, -40 C after a 200 ns power-down, and peaked at 0.67 V.
-xmpbs ibs out sbs vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+* 22 unit gates and the bias line capacitor on ibias too slowly to keep up with the start-up: at
+* the release the sink and the tail carried a tenth of their current, the second stage held pg up
+* and the core hunted. While engaged, a twenty-fold copy of bg_mirror's bias branch (twenty times
+* the device on pg over a twentieth of its 40-unit resistor) feeds twenty diode units on ibd,
+* which is switched onto ibias. Both branches sit at the same current density, so the switch
+* carries only the charging current and ibias has the same level with it open or closed;
+* released, the copy is cut off and the switch opens with nothing to kick. A copy the size of
+* the main branch still released with the sink near zero at ss, 1.62 V, -40 C after a 200 ns
+* power-down, and peaked at 0.67 V.
+* The copy grows with the capacitor, about 4 uA for each pF on ibias. A ten-fold copy with
+* the 4 pF capacitor peaked at 0.67 V after 200 ns off at ss, 1.62 V, -40 C, and at 0.81 V
+* there at 1.98 V.
+xmpbs ibs out sbs vdd sky130_fd_pr__pfet_01v8 w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xrbs1 vdd rbs1 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrbs2 rbs1 rbs2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrbs3 rbs2 rbs3 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrbs4 rbs3 rbs4 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrbs5 rbs4 rbs5 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrbs6 rbs5 rbs6 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrbs7 rbs6 rbs7 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrbs8 rbs7 sbs vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrbs2 rbs1 sbs vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xmpbw ibd rel ibs vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbw ibias hold ibd vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbs1 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -112,6 +116,21 @@ xmnbs2 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 xmnbs3 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbs4 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmnbs5 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs6 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs7 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs8 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs9 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs10 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs11 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs12 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs13 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs14 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs15 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs16 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs17 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs18 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs19 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnbs20 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Start-up: x held on a replica of the second stage carrying the sink current. While the
 * start-up pulls pg down, the second stage then sources what the sink takes, and x leaves the
