@@ -2,10 +2,23 @@
 
 .include $ROOT/cells/grus_wake.spice
 
+* Sequencer counts, equal to refresh_seq's parameters. The stimulus times follow from them, and
+* the run fails when the measured cycles from en's rise to sample's fall differ.
+.param wake_cycles = 100
+.param track_cycles = 60
+.param track_first_cycles = 200
+.param t_entry_end = {12.05u + (wake_cycles + track_first_cycles)*100n}
+.param t_request = {t_entry_end + 1000.46u - (wake_cycles + track_cycles)*100n}
+.param t_stop = {t_request + (wake_cycles + track_cycles)*100n + 7.5u}
+vcycles cycles_entry 0 {wake_cycles + track_first_cycles}
+vcycles2 cycles_refresh 0 {wake_cycles + track_cycles}
+vtstop tstop 0 {t_stop}
+vtrecover trecover 0 {(2*wake_cycles + track_first_cycles + 1)*100n + 5u}
+
 * Reset case: reset_after > 0 resets the controller that many us after the first sample opens,
 * which the run checks
 .param reset_after = 0
-.param t_open = 41.95u
+.param t_open = {t_entry_end - 0.1u}
 .param t_reset = {t_open + max(reset_after, 0.01)*1u}
 vcase reset_case 0 {reset_after > 0 ? 1 : 0}
 vtreset treset 0 {t_reset}
@@ -19,18 +32,18 @@ cload vref 0 2p
 
 * 10 MHz clock in two bursts, so the hold runs without clock edges: entry, then the second
 * refresh (or the reset)
-.param t_burst = {reset_after > 0 ? max(t_reset - 0.95u, 50.1u) : 1025.05u}
-vclock1 clk clock2 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n 500)
-vclock2 clock2 0 pulse(0 {vdd} {t_burst} 0.5n 0.5n 49.5n 100n 500)
+.param t_burst = {reset_after > 0 ? max(t_reset - 0.95u, t_entry_end + 8.05u) : t_request - 1.46u}
+vclock1 clk clock2 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n {floor(t_entry_end/100n) + 80})
+vclock2 clock2 0 pulse(0 {vdd} {t_burst} 0.5n 0.5n 49.5n 100n {2*wake_cycles + track_first_cycles + 100})
 
 * Microcontroller pins: reset released at 0.5 us, refresh mode from 12 us, one refresh request
-* 1 ms after the first (or the reset)
+* timed so that the second sample opens 1 ms after the first
 vrst rst_a 0 pwl(0 0 500n 0 500.5n {vdd})
 vrst2 rst_b 0 pwl(0 0 500n 0 500.5n {vdd} {t_reset} {vdd} {t_reset + 0.5n} 0 {t_reset + 300n} 0
 + {t_reset + 300.5n} {vdd})
 brst rst_n 0 v = v(reset_case) > 0.5 ? v(rst_b) : v(rst_a)
 vmode refresh_mode 0 pwl(0 0 12u 0 12.0005u {vdd})
-vreq refresh 0 pwl(0 0 1026.51u 0 1026.5105u {vdd} 1026.71u {vdd} 1026.7105u 0)
+vreq refresh 0 pwl(0 0 {t_request} 0 {t_request + 0.5n} {vdd} {t_request + 200n} {vdd} {t_request + 200.5n} 0)
 ven_in en_in 0 0
 ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d] logic_in
 * One threshold for every controller input. With a band between two, an analog step that lands
@@ -73,7 +86,7 @@ save v(vref) v(xdut.vcore) v(xdut.xhold.g2) v(sample) v(ready) v(en) v(hold_en) 
 * Reset in mid-hold: exit keeps the held output while the core wakes, and with refresh_mode
 * still high the controller enters again and tracks until ready rises
 if @vcase[dc] > 0.5
-  let stop_time = @vtreset[dc] + 45u
+  let stop_time = @vtreset[dc] + @vtrecover[dc]
   tran 10n $&stop_time 0 1u
   meas tran t_reset when v(rst_n)=0.9 fall=1
   meas tran t_open1 when v(sample)=0.9 fall=1
@@ -101,7 +114,8 @@ if @vcase[dc] > 0.5
   quit 0
 end
 
-tran 10n 1050u 0 1u
+let stop_time = @vtstop[dc]
+tran 10n $&stop_time 0 1u
 
 * Edges of the entry and of the second refresh
 let supply = @vsup[dc]
@@ -154,6 +168,10 @@ echo entry_cycles = $&entry_cycles
 echo sample_cycles = $&sample_cycles
 if abs(entry_exact - entry_cycles) > 0.1 | abs(sample_exact - sample_cycles) > 0.1
   echo en's rise to sample's fall is not a whole number of clock cycles
+  quit 1
+end
+if entry_cycles <> @vcycles[dc] | sample_cycles <> @vcycles2[dc]
+  echo the controller's cycles differ from the bench's wake_cycles, track_cycles and track_first_cycles
   quit 1
 end
 
