@@ -1348,7 +1348,8 @@ def spans_of(reach):
 
 
 # Bias array: every island is two units round a shared source (one is single). b = xmnb,
-# t = tail, s = second-stage sink, r = replica sink on ns, d = speed-up diode.
+# t = tail, s = second-stage sink, r = replica sink on ns, d = speed-up diode (five of the
+# twenty, the rest beside the stage).
 BIAS_ARRAY = "ds rr sd sd rr ts r bt st rr ds ds rr ss".split()
 BIAS_DRAIN = {"b": "ibias", "t": "tail", "s": "out", "r": "xr", "d": "ibd"}
 BIAS_TRACK = ["vss", "ns", "xr", "out", "tail"]
@@ -1598,7 +1599,7 @@ SWITCH_GROUPS = [   # nMOS and pMOS, each (w, l, strip nets left to right, gate,
     ([], [(6.0, 0.15, ["ibd", "ibs"], "rel", False)]),
     ([(1.0, 0.5, ["ibias", "vss"], "en_b", False), (6.0, 0.15, ["ibias", "ibd"], "hold", False),
       (4.0, 0.15, ["ns", "vss"], "hold", False)],
-     [(5.0, 0.5, ["sbs", "ibs"] * 4 + ["sbs"], "out", False)]),
+     [(10.0, 0.5, ["sbs", "ibs"] * 8 + ["sbs"], "out", False)]),
 ]
 
 
@@ -1700,68 +1701,114 @@ def draw_switches(cell, x0, y_vss):
     return tracks, spans, vdd_rail, x_end
 
 
+AMP_RESISTORS = {"rbs": 2, "rz": 8}
+
+
 def draw_amp_resistors(cell, x0, y0, y_pair_top):
-    """Two rows of ten units with a dummy at each end, the speed-up resistor (vdd to sbs)
-    below Rz (z to out). The ring's bottom is the bias array's top side and its right side
-    carries on from the pair ring's left side. Returns both chain ends of each row."""
+    """Two rows with a dummy at each end, the two speed-up units (vdd to sbs) below the
+    eight of Rz (z to out). The ring's bottom is the bias array's top side and its right
+    side carries on from the pair ring's left side. Returns both chain ends of each row."""
     x_of = lambda column: x0 + 2.31 + PITCH * column
     rows = {"rbs": y0 + 3.7, "rz": y0 + 29.0}
     ends = {}
     for name, row_y in rows.items():
-        for column in range(10):
+        last = AMP_RESISTORS[name] + 1
+        for column in range(last + 1):
             resistor_unit(cell, x_of(column), row_y)
-        resistor_implants(cell, x_of(0), x_of(9), row_y)
-        for column in range(1, 8):
+        resistor_implants(cell, x_of(0), x_of(last), row_y)
+        for column in range(1, last - 1):
             jumper(cell, x_of(column), row_y, "bottom" if column % 2 else "top")
-        for column in (0, 9):
+        for column in (0, last):
             x = x_of(column)
             box(cell, "m1", x - 0.6, row_y - HEAD + 0.04, x + 0.6, row_y + UNIT_L + HEAD - 0.04)
         y_head = sum(head_span(row_y, "top")) / 2
-        ends[name] = [(x_of(1), y_head), (x_of(8), y_head)]
+        ends[name] = [(x_of(1), y_head), (x_of(last - 1), y_head)]
 
     ring_top = rows["rz"] + UNIT_L + HEAD + 0.7 + 0.505
-    right = x_of(9) + 0.705 + 1.285 + 0.505
+    right = x_of(AMP_RESISTORS["rz"] + 1) + 0.705 + 1.285 + 0.505
     tap_strip(cell, x0 + 0.3, y0 + 0.805, x0 + 0.805, ring_top)
     tap_strip(cell, x0 + 0.805, ring_top - 0.505, right, ring_top)
     tap_strip(cell, right - 0.505, y_pair_top, right, ring_top - 0.505)
-    for column in (0, 9):
+    for column in (0, AMP_RESISTORS["rbs"] + 1):
         stub(cell, x_of(column), y0 + 0.25, head_tip(rows["rbs"], "bottom"))
+    for column in (0, AMP_RESISTORS["rz"] + 1):
         stub(cell, x_of(column), head_tip(rows["rz"], "top"), ring_top - 0.25)
     return ends, ring_top
 
 
-CC_COLUMNS = 4          # Cc as eight square units of 450 um2
+CC_COLUMNS = 4          # Cc as eight square units of 500 um2
 CC_ROWS = 2
 CC_UNIT = 22.36
 CC_GAP = 1.0
+CB_SIDE = 44.7          # bias line capacitor, w = l of the schematic's single device
+CB_UNIT = snap(CB_SIDE / 2)     # four units under MIM_MAX, drawn in one row
 
 
-def draw_cc(cell, x0, y0):
-    """Cc from (x0, y0): capm units on one metal3 bottom plate (z), joined by metal4 straps (x).
+def draw_mim(cell, x0, y0, columns, rows, unit):
+    """capm units from (x0, y0) on one metal3 bottom plate, their tops joined by metal4
+    straps down to a bar under the plate. Returns the width and height of the units.
 
     Each column of units has one line of contacts under a narrow strap. Magic counts
     metal4 over capm as wiring capacitance besides the device, so a full metal4 plate
     would add about 330 fF (5 %) to Cc in the extracted netlist.
     """
-    width = CC_COLUMNS * CC_UNIT + (CC_COLUMNS - 1) * CC_GAP
-    height = CC_ROWS * CC_UNIT + (CC_ROWS - 1) * CC_GAP
+    width = columns * unit + (columns - 1) * CC_GAP
+    height = rows * unit + (rows - 1) * CC_GAP
     box(cell, "m3", x0 - 0.6, y0 - 0.6, x0 + width + 0.6, y0 + height + 0.6)
-    for i in range(CC_COLUMNS):
-        x = x0 + i * (CC_UNIT + CC_GAP)
-        centre = x + CC_UNIT / 2
-        for j in range(CC_ROWS):
-            y = y0 + j * (CC_UNIT + CC_GAP)
-            box(cell, "capm", x, y, x + CC_UNIT, y + CC_UNIT)
-            cut_array(cell, "via3", centre - 0.1, y + 0.5, centre + 0.1, y + CC_UNIT - 0.5, 0.2, 0.8)
+    for i in range(columns):
+        x = x0 + i * (unit + CC_GAP)
+        centre = x + unit / 2
+        for j in range(rows):
+            y = y0 + j * (unit + CC_GAP)
+            box(cell, "capm", x, y, x + unit, y + unit)
+            cut_array(cell, "via3", centre - 0.1, y + 0.5, centre + 0.1, y + unit - 0.5, 0.2, 0.8)
         box(cell, "m4", centre - 0.3, y0 - 1.2, centre + 0.3, y0 + height - 0.2)
     box(cell, "m4", x0 - 0.2, y0 - 1.2, x0 + width + 0.2, y0 - 0.6)
+    return width, height
+
+
+# Speed-up diodes beyond the five in the bias array. Only their current density has to
+# follow the bias diode's, so they are the array's unit in two plain islands with no dummies.
+SPEEDUP_ISLANDS = (8, 7)
+
+
+def draw_speedup_diodes(cell, x0, y0):
+    """Two islands from (x0, y0) with their gate heads facing on one bar, between two
+    substrate taps. Even strips are vss and odd ones ibd, tied to the bar in li.
+
+    Returns the head points, the taps' centre lines and the right end.
+    """
+    y_low = y0 + 0.905
+    edge = y_low + ARRAY_W
+    y_high = edge + 0.85        # the upper heads land on the lower ones
+    y_tap = y_high + ARRAY_W + 0.4
+    lower = fet_row(cell, x0, y_low, ARRAY_W, [ARRAY_L] * SPEEDUP_ISLANDS[0], 1)
+    upper = fet_row(cell, x0, y_high, ARRAY_W, [ARRAY_L] * SPEEDUP_ISLANDS[1], -1)
+    join_heads(cell, lower[1], edge, 1)
+    right = lower[3]
+
+    for (strips, _, _, end), y, side, tap in ((lower, y_low, 1, y0 + 0.25),
+                                               (upper, y_high, -1, y_tap + 0.25)):
+        box(cell, "nsdm", x0 - 0.125, y - 0.125, end + 0.125, y + ARRAY_W + 0.125)
+        island_edge = y + ARRAY_W if side > 0 else y
+        for k, centre in enumerate(strips):
+            if k % 2:
+                tie_head(cell, centre, centre, island_edge, side)
+            else:
+                strip_stub(cell, centre, tap, y + ARRAY_W / 2)
+    box(cell, "npc", x0, edge + 0.2, right, edge + 0.65)
+
+    tap_strip(cell, x0, y0, right, y0 + 0.505)
+    tap_strip(cell, x0, y_tap, right, y_tap + 0.505)
+    return lower[2], (y0 + 0.25, y_tap + 0.25), right
 
 
 def draw_amp(layout):
     cell = layout.create_cell("bg_amp")
 
     # The bias array runs along the bottom with the resistors, the pair and the switches
-    # above it. The load and second stage sit over the pair, and Cc across the top.
+    # above it. The load and second stage sit over the pair with the speed-up diodes
+    # beside them, and Cc across the top under Cb.
     top = array_top(0.0)
     pair_ring, pair_tracks, pair_gates, pair_span = draw_pair(cell, 22.0, top - 0.805)
     stage = draw_stage(cell, pair_span[1] - STAGE_INSET, pair_ring[3] + 0.6)
@@ -1770,8 +1817,13 @@ def draw_amp(layout):
     array_ring, array_tracks, array_spans = draw_bias_array(cell, 0.0, 0.0, switch_end + 0.5)
     ends, ring_top = draw_amp_resistors(cell, 0.0, array_ring[3] - 0.805, pair_ring[3])
     cc_y = ring_top + 1.9
-    draw_cc(cell, 1.0, cc_y)
+    _, cc_height = draw_mim(cell, 1.0, cc_y, CC_COLUMNS, CC_ROWS, CC_UNIT)
+    cb_y = cc_y + cc_height + 2.2       # plates 1 um apart
+    cb_width, _ = draw_mim(cell, 1.0, cb_y, 4, 1, CB_UNIT)
+    cb_right = 1.0 + cb_width
     stage_tracks = stage["tracks"]
+    well = stage["well"]
+    diode_heads, diode_taps, diode_end = draw_speedup_diodes(cell, well[2] + 1.5, switch_rail[1] + 1.3)
 
     def extend(tracks, spans, net, x):
         low, high = spans[net]
@@ -1848,9 +1900,47 @@ def draw_amp(layout):
     box(cell, "m1", stage["well"][0] + 1.0, load_rail[0], x + 0.3, load_rail[1])
     for rail in (switch_rail, load_rail, top_rail):
         amp_via(cell, x, sum(rail) / 2)
-    riser3(cell, x, sum(switch_rail) / 2, sum(top_rail) / 2)
+    riser3(cell, x, min(sum(switch_rail) / 2, y_vdd), sum(top_rail) / 2)
     via2(cell, x, sum(load_rail) / 2)
     via2(cell, x, y_vdd)
+    via2(cell, x, sum(switch_rail) / 2)
+
+    # The switch well ends within 1.27 um of the stage's, so the gap is filled
+    box(cell, "nwell", pair_ring[2] + 0.3, switch_rail[1], well[2], well[1])
+
+    # Speed-up diodes onto the switch's ibd track
+    middle = sum(switch_spans["ibd"]) / 2
+    x, y = min(diode_heads, key=lambda head: abs(head[0] - middle))
+    amp_via(cell, x, y)
+    riser3(cell, x, switch_tracks["ibd"], y)
+    extend(switch_tracks, switch_spans, "ibd", x)
+
+    # Cb has its bottom plate on vss, so both plates reach the circuit in one column on
+    # the right: vss in metal3 from the array ring, ibias in metal4 above it from the
+    # switch track. The column keeps 1.34 um from Cc's capm.
+    column = (cb_right + 1.6, cb_right + 2.6)
+    y_ring = array_ring[1] + 6.0
+    x = array_ring[2] - 0.25
+    via1(cell, x, y_ring)
+    via2(cell, x, y_ring, 0.2, 0.25)
+    box(cell, "m3", x - 0.25, y_ring - 0.25, column[1], y_ring + 0.25)
+    box(cell, "m3", column[0], y_ring - 0.25, column[1], cb_y + CB_UNIT + 0.6)
+    box(cell, "m3", cb_right, cb_y - 0.6, column[1], cb_y + CB_UNIT + 0.6)
+    x_tap = sum(column) / 2
+    for y in diode_taps:
+        box(cell, "m1", diode_end, y - 0.35, x_tap + 0.2, y + 0.355)
+        via1(cell, x_tap, y)
+        via2(cell, x_tap, y, 0.2, 0.25)
+
+    y = switch_tracks["ibias"]
+    x = column[0] - 0.8
+    extend(switch_tracks, switch_spans, "ibias", x)
+    via2(cell, x, y)
+    box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    box(cell, "m3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    box(cell, "m4", x - 0.3, y - 0.3, column[1], y + 0.3)
+    box(cell, "m4", column[0], y - 0.3, column[1], cb_y - 0.6)
+    box(cell, "m4", cb_right, cb_y - 1.2, column[1], cb_y - 0.6)
 
     # Input gate tracks linked over the pair ring
     for net, x in (("inn", pair_ring[0] + 0.25), ("inp", pair_ring[0] + 1.0)):
