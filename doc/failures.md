@@ -562,3 +562,13 @@ The refresh bench prints the whole cycles from en's rise to sample's fall for th
 than 10 ns off a whole cycle. Both read 300 and 160 at tt, at tt with 125 C, at slow_cold and at
 fast_hot, and the first sample opens at 42.052 us in all four runs. The reset cases keep their
 times, so the first of them (0.3 us) now lands 0.2 us into the hold at any temperature.
+
+## Speed-up resistor cut off from vdd
+
+Drawn at w = 160 as sixteen fingers of w = 10, the speed-up copy raised the amplifier's switch
+row by 4 um, and with it the vdd rail where the vdd riser began. The metal2 track that brings
+vdd to the speed-up resistor now lay below the riser, so its via2 stood on a lone metal3 pad:
+LVS found the resistor's vdd end on a net of its own, and both DRC decks flagged the pad's
+area (met3.6). The riser now starts at the lower of the rail and the track. In the same run a
+via1 placed on a tap centre off the 5 nm grid snapped to 0.155 um (via.1a_b), so the speed-up
+diodes' taps are contacted on the grid.
