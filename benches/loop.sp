@@ -49,8 +49,11 @@ ix 0 pg dc 0 ac 0
 .control
 set num_threads=1
 
-* Operating point by a transient from power-up, so the start-up circuit picks the state
-optran 0 0 0 200n 20u 0
+* Operating point by a transient from power-up, so the start-up circuit picks the state. The
+* linearisation keeps the last step's charge currents, which the trapezoidal rule leaves ringing
+* in the PNPs' base current, so the transient runs by Gear to 1 ms and ends on long steps.
+option method=gear
+optran 0 0 0 1u 1m 0
 save v(pg) v(pgm) v(va) v(vb) v(vref) v(vdd) v(rel) v(hold) v(ibias) v(xamp.tail) vx#branch
 save @m.xtailref.msky130_fd_pr__nfet_01v8[vdsat] @m.xtailref.msky130_fd_pr__nfet_01v8[vds]
 op

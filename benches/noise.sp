@@ -24,8 +24,11 @@ rsample hold_s sample 1k
 set num_threads=1
 set filetype=ascii
 
-* Operating point by a transient from power-up, so the start-up circuit picks the state
-optran 0 0 0 200n 20u 0
+* Operating point by a transient from power-up, so the start-up circuit picks the state. The
+* linearisation keeps the last step's charge currents, which the trapezoidal rule leaves ringing
+* in the PNPs' base current, so the transient runs by Gear to 1 ms and ends on long steps.
+option method=gear
+optran 0 0 0 1u 1m 0
 op
 if v(vref) < 0.45
   echo reference not in its working state

@@ -22,8 +22,11 @@ rt0 trim0 0 1k
 .control
 set num_threads=1
 
-* Operating point by a transient from power-up, so the start-up circuit picks the state
-optran 0 0 0 200n 20u 0
+* Operating point by a transient from power-up, so the start-up circuit picks the state. The
+* linearisation keeps the last step's charge currents, which the trapezoidal rule leaves ringing
+* in the PNPs' base current, so the transient runs by Gear to 1 ms and ends on long steps.
+option method=gear
+optran 0 0 0 1u 1m 0
 save v(vref) v(vdd) v(xdut.rel) v(xdut.hold)
 op
 if v(vref) < 0.45

@@ -23,8 +23,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Operating point by a transient from power-up
-optran 0 0 0 200n 20u 0
+* Operating point by a transient from power-up, by Gear and ending on long steps as in the
+* loop and psrr benches
+option method=gear
+optran 0 0 0 1u 1m 0
 save v(vref)
 op
 if v(vref) < 0.45
