@@ -2,14 +2,14 @@
 
 * inp (vb) drives the side whose drain is x, so pg rises with vb through the PMOS second stage.
 * The loop's second pole is pg with about 7 pF of mirror gates, so the second stage runs at
-* 9 uA and Rz = 8 units puts the Miller zero near it. Cc = 8 pF then keeps the margin above
+* 6 uA and Rz = 8 units puts the Miller zero near it. Cc = 8 pF then keeps the margin above
 * 55 degrees over the corners and the crossings (loop bench, every cell extracted).
 *
 * The bias is a pg copy with a source resistor in bg_mirror. An undegenerated copy closes a
 * local positive loop around the second stage (pg down, more sink current, pg further down)
 * strong enough to upset the main loop, and a resistor bias from vdd instead cost 18 dB of
 * supply rejection at 10 kHz. The bias units are short (l = 2) so ibias, which carries the
-* gates of 22 units, follows the core; while the start-up is engaged a twenty-fold copy of the
+* gates of 16 units, follows the core; while the start-up is engaged a twenty-fold copy of the
 * bias branch speeds it up further (below).
 
 .subckt bg_amp inp inn out ibias rel hold en_b vdd vss
@@ -38,25 +38,23 @@ xmi2 x  inp tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.
 xml1 xm xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xml2 x  xm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* Second stage, six loads wide for nine sink units against 1.5 in each load, so x sits at xm
+* Second stage, four loads wide for six sink units against 1.5 in each load, so x sits at xm
 * and the first stage adds no systematic offset
-xm2 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.6 ps=96.6
+xm2 out x vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=13.92 as=13.92 pd=96.6 ps=96.6
 
-* Second-stage sink, nine units
+* Second-stage sink, six units. Nine gave 3 uA more in every refresh for no less noise, and the
+* bias line capacitor below pays back the phase margin that six cost.
 xmn2a out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2b out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2c out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2d out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2e out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmn2f out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn2g out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn2h out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn2i out ibias vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Bias line capacitor, 4 pF. The diode's noise is copied ninefold into the sink and peaked
+* Bias line capacitor, 4 pF. The diode's noise is copied sixfold into the sink and peaked
 * near the loop's unity gain, where the track mode samples it. The capacitor puts a pole at the
-* diode's gm/C, which took the track-mode noise at tt from 188.5 to 173.2 uV and raised the
-* phase margin at ff, 1.62 V, -40 C by 12 degrees.
+* diode's gm/C. With the nine-unit sink of the time it took the track-mode noise at tt from 188.5
+* to 173.2 uV and raised the phase margin at ff, 1.62 V, -40 C by 12 degrees (schematic runs).
 xcb ibias vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * Miller capacitor and nulling resistor, 8 units
@@ -94,7 +92,7 @@ xmsn x en_b out vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 xmnbd ibias en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up bias speed-up. The degenerated bias copy gives ibias about 1 uA, which charges the
-* 22 unit gates and the bias line capacitor on ibias too slowly to keep up with the start-up: at
+* 16 unit gates and the bias line capacitor on ibias too slowly to keep up with the start-up: at
 * the release the sink and the tail carried a tenth of their current, the second stage held pg up
 * and the core hunted. While engaged, a twenty-fold copy of bg_mirror's bias branch (twenty times
 * the device on pg over a twentieth of its 40-unit resistor) feeds twenty diode units on ibd,
@@ -142,15 +140,15 @@ xmnbs20 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58
 * xg goes to vdd, which keeps the replica's gate off x (a floating replica left on x cost 7
 * degrees of margin at ff, 1.62 V, -40 C).
 * The replica sink is switched at its sources: a drain switch let xr fall to vss at the
-* release, and the gate-drain charge of nine units pulled ibias down by 20 to 28 mV just as
+* release, and the gate-drain charge of the units pulled ibias down by 20 to 28 mV just as
 * the loop took over.
-xmr xr xg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.6 ps=96.6
+xmr xr xg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=13.92 as=13.92 pd=96.6 ps=96.6
 * Gate switch, wide because it charges 1.7 pF of replica gate as fast as x moves (w = 1 lagged
 * x by 40 mV); the p side is standard Vt against leakage into x when released
 xmgn x hold xg vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmgp x rel xg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmgu xg hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Replica sink source switch, short and wide so it drops under 1 mV at 9 uA
+* Replica sink source switch, short and wide so it drops under 1 mV at 6 uA
 xmrh ns hold vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmrsa xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrsb xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -158,9 +156,6 @@ xmrsc xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 p
 xmrsd xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrse xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmrsf xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsg xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsh xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmrsi xr ibias ns vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * Replica drain switch. The p side is standard Vt and long: released, xr floats up to vdd, and
 * a low-Vt device leaked enough into x at ff, 125 C for 1.4 mV of offset.
