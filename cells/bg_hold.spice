@@ -21,19 +21,19 @@
 *   from a step dV0 then leaves e_on = e_b ln(dV0/e_b) (ron_w/W)/R more. The trim search
 *   (8 LSB into 22 pF) is the harder window, ln(19.6/0.25) = 4.36, against 2.28 for the
 *   refresh's track (1 LSB into C_H + 2 pF); C cancels.
-*   e_on/0.25 mV = A/W,  A = 4.36 ron_w/R = 0.239 um at wf = 0.55
-*  Off, fast_hot: droop over 1 ms into C_H + 2 pF = 11.0 pF (low capacitor corner)
-*   e_off/1.2 mV = B W + B0,  B = 3.01 pA/um * 1 ms/11.0 pF/1.2 mV = 0.228 /um, B0 = 0.199
-*  W = sqrt(A/B) = 1.02 um (1.08 um with the figure at wf = 0.5). S2 is two fingers of
-*  0.55 um, W = 1.1:
-*   e_on  = 0.217 of 0.25 mV = 0.054 mV (0.028 mV in the track window), Ron 6.5 kOhm
-*   e_off = 0.251 + 0.199 of 1.2 mV = 0.54 mV (5.9 pA)
-*   injection grows with W too, 0.13 mV against 0.3 mV at fast_hot (block run)
-*  Block runs (bg_hold alone, 120 kOhm source, 2 pF on vref):
-*   droop over 1 ms at fast_hot 0.54 mV; step at S2's opening -0.13 mV at fast_hot,
-*   -0.07 mV at tt, -0.05 mV at slow_cold; S1 + S2 on-resistance 7.5 kOhm at slow_cold,
-*   6.4 kOhm at ss, 1.62 V, 125 C, 2.4 kOhm at tt and 1.7 kOhm at fast_hot
-*
+*   e_on/0.25 mV = A/W,  A = 4.36 ron_w/R = 0.209 um at wf = 0.67 (ron_w 6.2 kOhm.um, between
+*   the figures at 0.64 and 1)
+*  Off, fast_hot: droop over 1 ms into C_H + 2 pF = 21.8 pF (low capacitor corner)
+*   e_off/1.2 mV = B W + B0,  B = 3.01 pA/um * 1 ms/21.8 pF/1.2 mV = 0.115 /um, B0 = 0.101
+*  W = sqrt(A/B) = 1.35 um. S2 is two fingers of 0.67 um, W = 1.34:
+*   e_on  = 0.156 of 0.25 mV = 0.039 mV, Ron 4.6 kOhm
+*   e_off = 0.154 + 0.101 of 1.2 mV = 0.31 mV (6.7 pA)
+*  C_H was 10 pF when S2 was first balanced (two fingers of 0.55 um). It grew to 22 pF for the
+*  sampled noise, which halves B, so the balance moved to the wider switch. Injection grows with
+*  W and falls with C_H, so its share of the hold budget falls too.
+*  Block runs (bg_hold alone, 120 kOhm source, 2 pF on vref) are printed by the hold_block
+*  bench: the droop over 1 ms, the step at S2's opening and the on-resistance of S1 and S2.
+
 * S1 is wide and short for a low on-resistance. In hold it leaks 2 nA from vdd into vcore
 * at ff, 125 C, which the powered-down core takes to vss through R3.
 *
@@ -50,14 +50,16 @@
 * Series switches
 xs1 vcore g1 m vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * S2 as two fingers sharing the held-side strip; each carries half of its area and its ends
-xs2a m g2 vref vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.07975 pd=1.68 ps=0.84
-xs2b m g2 vref vss sky130_fd_pr__nfet_01v8 w=0.55 l=0.15 ad=0.1595 as=0.07975 pd=1.68 ps=0.84
+xs2a m g2 vref vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.09715 pd=1.92 ps=0.96
+xs2b m g2 vref vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.09715 pd=1.92 ps=0.96
 
 * Middle node pull-up, small because it only carries S1's leakage
 xp m gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Hold capacitor, 10 pF at tt, top plate on the held node
-xch vref b sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+* Hold capacitor, 22 pF at tt, top plate on the held node. 10 pF left 189 uV of sampled noise
+* against the 133 uV of the hold budget; 22 pF with the amplifier's bias line capacitor gives
+* about 131 uV, and the track then still fits the refresh's charge.
+xch vref b sky130_fd_pr__cap_mim_m3_1 w=105 l=105
 xk b gk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gate logic, all long channel because it stays powered

@@ -1024,9 +1024,12 @@ def gate_contact(cell, x, y):
     mcon_pad(cell, x, y)
 
 
+S2_FINGER = 0.67        # S2's finger width, from the balance at the head of bg_hold
+
+
 def draw_hold(layout):
     cell = layout.create_cell("bg_hold")
-    cap_side = 71.0     # C_H, w = l of the schematic's single MIM device
+    cap_side = 105.0    # C_H, w = l of the schematic's single MIM device
 
     # Gate logic, two rows sharing one n-well. Row A runs left to right from the
     # inputs to g1, row B back from g1 to the S2 and P drivers.
@@ -1161,25 +1164,25 @@ def draw_hold(layout):
     # S2, two fingers on one held strip. No other diffusion may join vref, because
     # every junction on the held node adds to the droop at fast_hot.
     x_s2 = x_g2 + 0.315
-    box(cell, "diff", x_s2, row_y, x_s2 + 0.55, row_y + 1.17)
-    box(cell, "nsdm", x_s2 - 0.125, row_y - 0.125, x_s2 + 0.675, row_y + 1.295)
+    box(cell, "diff", x_s2, row_y, x_s2 + S2_FINGER, row_y + 1.17)
+    box(cell, "nsdm", x_s2 - 0.125, row_y - 0.125, x_s2 + S2_FINGER + 0.125, row_y + 1.295)
     for y_gate in (row_y + 0.29, row_y + 0.73):
-        box(cell, "poly", x_g2 - 0.185, y_gate, x_s2 + 0.68, y_gate + 0.15)
+        box(cell, "poly", x_g2 - 0.185, y_gate, x_s2 + S2_FINGER + 0.13, y_gate + 0.15)
     box(cell, "poly", x_g2 - 0.185, row_y + 0.29, x_s2 - 0.13, row_y + 0.88)
     gate_contact(cell, x_g2, row_y + 0.585)
-    s2_centre = x_s2 + 0.275
+    s2_centre = x_s2 + S2_FINGER / 2
     strips = {"ma": row_y + 0.145, "held": row_y + 0.585, "mb": row_y + 1.025}
     for yc in strips.values():
         box(cell, "licon", s2_centre - 0.085, yc - 0.085, s2_centre + 0.085, yc + 0.085)
     box(cell, "li", s2_centre - 0.165, row_y - 0.45, s2_centre + 0.165, strips["ma"] + 0.085)
     box(cell, "li", s2_centre - 0.165, strips["mb"] - 0.085, s2_centre + 0.165, row_y + 1.6)
-    x_held = x_s2 + 1.45
+    x_held = x_s2 + S2_FINGER + 0.9
     box(cell, "li", s2_centre - 0.165, strips["held"] - 0.085, x_held + 0.15, strips["held"] + 0.085)
 
     # m from both outer strips, around the held strip's li, down to the bus
     mcon_pad(cell, s2_centre, row_y - 0.3)
     mcon_pad(cell, s2_centre, row_y + 1.45)
-    loop_x = x_s2 + 0.9
+    loop_x = x_s2 + S2_FINGER + 0.35
     box(cell, "m1", s2_centre - 0.145, row_y - 0.445, loop_x + 0.15, row_y - 0.155)
     box(cell, "m1", s2_centre - 0.145, row_y + 1.305, loop_x + 0.15, row_y + 1.595)
     box(cell, "m1", loop_x - 0.15, row_y - 0.445, loop_x + 0.15, row_y + 1.595)
