@@ -9,17 +9,17 @@
 // value in exit until hold_en falls, and is low in continuous and after a reset.
 
 module refresh_seq #(
-    // Covers the 10 us wake-up limit at 10 MHz
-    parameter int WAKE_CYCLES = 100,
+    // The slowest wake of vcore to within 0.25 mV with C_H held apart, plus 20 % (refresh bench,
+    // wake_vcore_us, at the crossings ss and ff with high resistors, 1.62 V, 125 C)
+    parameter int WAKE_CYCLES = 60,
 
-    // The track time constant at slow_cold is (127 kOhm output + 45 kOhm of switches) x (10 pF of
-    // C_H + 2 pF of load + wiring), about 2.2 us. Taking a 1 LSB error to 0.1 LSB needs
-    // ln(10) tau = 5.1 us.
-    parameter int TRACK_CYCLES = 60,
+    // 2.3 track time constants at the slowest track, ss, high resistors, 1.62 V, 125 C (refresh
+    // bench, tau_track_us), which takes a 1 LSB error to 0.1 LSB
+    parameter int TRACK_CYCLES = 90,
 
     // At entry C_H may sit anywhere between 0 V and vdd, up to 1.4 V from the output, and
-    // ln(1.4 V / 0.25 mV) tau = 8.6 tau = 19 us brings it within 0.1 LSB.
-    parameter int TRACK_FIRST_CYCLES = 200
+    // ln(1.4 V / 0.25 mV) tau = 8.6 tau brings it within 0.1 LSB
+    parameter int TRACK_FIRST_CYCLES = 340
 ) (
     input  logic clk,
     input  logic rst_n,
