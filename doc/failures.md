@@ -255,6 +255,10 @@ the start-up engaged twice. It released 1.06 us after enable with vref at only 0
 core current fell back under the re-engage point 0.3 us later, because the two-unit tail slews
 x a third slower. With the amplifier from its schematic it engaged once. It was not kept.
 
+The noise work that followed changed the amplifier's bias line and its second stage, but not
+the first stage (pair, tail and load are as in the kept design), so no fifth attempt was made
+with it and the row stays listed with the same figure.
+
 ## Phase margin of the drawn amplifier
 
 With bg_amp extracted the crossing ff, low resistors, 1.98 V, -40 C kept 49.6 degrees against 50
@@ -572,3 +576,27 @@ LVS found the resistor's vdd end on a net of its own, and both DRC decks flagged
 area (met3.6). The riser now starts at the lower of the rail and the track. In the same run a
 via1 placed on a tap centre off the 5 nm grid snapped to 0.155 um (via.1a_b), so the speed-up
 diodes' taps are contacted on the grid.
+
+## Operating point carrying the transient's charge currents
+
+The noise, loop and psrr benches take their operating point from a transient from power-up
+(optran), because a plain operating point of the self-biased core can land at zero current.
+ngspice keeps the last step's device state as the operating point, and with the trapezoidal
+rule the PNPs' junction charge currents keep ringing from step to step long after the voltages
+have settled. So the stored base current, which sets the PNPs' flicker noise, and their small-
+signal conductances carried a share of the last step. Q1's stored base current read 156 nA in
+one run and 262 nA in another that only ended the transient at 1.3 s instead of 1 s, and the
+1 kHz density moved from 818 to 955 nV/rtHz, while vref, va, vb and pg agreed within a few
+microvolts between such runs. Across
+netlists that differed only in C_H, the PNP group's track-mode share jumped between 55 and
+64 uV, and the same design read 70.1 degrees of phase margin at fast_hot in the plot deck and
+67.4 degrees in the loop bench, whose operating points had the PNPs' gpi at 12.2 and 0.87 uS
+with equal base current.
+
+The three benches and their plot decks now run the operating-point transient by Gear and to
+1 ms, so it ends on long steps. With that, the noise bench gave 810.2 to 810.7 nV/rtHz,
+130.78 uV and 135.07 to 135.08 uV in seven runs whose transients ended at 1 ms to 2 s on steps
+of 1 us to 200 ms, on one netlist (C_H at 19 pF, bg_amp from its schematic), where trapezoidal
+runs of the same netlist had spread over 722 to 955 nV/rtHz and 132.4 to 137.4 uV. A Gear
+transient of only 20 us on 200 ns steps still read 747 nV/rtHz, so the length matters as well
+as the method. Each operating point takes about 3 s more.
