@@ -1349,8 +1349,9 @@ def spans_of(reach):
 
 # Bias array: every island is two units round a shared source (one is single). b = xmnb,
 # t = tail, s = second-stage sink, r = replica sink on ns, d = speed-up diode (five of the
-# twenty, the rest beside the stage).
-BIAS_ARRAY = "ds rr sd sd rr ts r bt st rr ds ds rr ss".split()
+# twenty, the rest beside the stage). b sits in the middle, and the centroids of t and s lie
+# within 0.15 um of it and that of r within 0.4 um.
+BIAS_ARRAY = "ds rr ts ds rr b dt st ds ds rr".split()
 BIAS_DRAIN = {"b": "ibias", "t": "tail", "s": "out", "r": "xr", "d": "ibd"}
 BIAS_TRACK = ["vss", "ns", "xr", "out", "tail"]
 ARRAY_W = 6.0
@@ -1363,7 +1364,7 @@ def array_top(y0):
 
 
 def draw_bias_array(cell, x0, y0, right):
-    """The 27 units with a dummy at each end, gates down onto the ibias and ibd tracks and
+    """The 21 units with a dummy at each end, gates down onto the ibias and ibd tracks and
     strips up into a channel. The ring reaches at least to right, under the switches.
     Returns the ring, the tracks and the span of each track."""
     y_diff = y0 + 3.0
@@ -1507,7 +1508,7 @@ def draw_pair(cell, x0, y0):
 # the replica xmr beside it, all low Vt in one n-well
 LOAD_W = 4.0
 LOAD_L = 4.0
-STAGE_W = 12.0
+STAGE_W = 8.0           # four fingers make each 32 um device
 STAGE_L = 4.0
 STAGE_NETS = "vdd out vdd out vdd xr vdd xr vdd".split()
 
