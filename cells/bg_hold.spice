@@ -23,12 +23,12 @@
 *   refresh's track (1 LSB into C_H + 2 pF); C cancels.
 *   e_on/0.25 mV = A/W,  A = 4.36 ron_w/R = 0.209 um at wf = 0.67 (ron_w 6.2 kOhm.um, between
 *   the figures at 0.64 and 1)
-*  Off, fast_hot: droop over 1 ms into C_H + 2 pF = 21.8 pF (low capacitor corner)
-*   e_off/1.2 mV = B W + B0,  B = 3.01 pA/um * 1 ms/21.8 pF/1.2 mV = 0.115 /um, B0 = 0.101
-*  W = sqrt(A/B) = 1.35 um. S2 is two fingers of 0.67 um, W = 1.34:
+*  Off, fast_hot: droop over 1 ms into C_H + 2 pF = 20.9 pF (low capacitor corner)
+*   e_off/1.2 mV = B W + B0,  B = 3.01 pA/um * 1 ms/20.9 pF/1.2 mV = 0.120 /um, B0 = 0.105
+*  W = sqrt(A/B) = 1.32 um. S2 is two fingers of 0.67 um, W = 1.34:
 *   e_on  = 0.156 of 0.25 mV = 0.039 mV, Ron 4.6 kOhm
-*   e_off = 0.154 + 0.101 of 1.2 mV = 0.31 mV (6.7 pA)
-*  C_H was 10 pF when S2 was first balanced (two fingers of 0.55 um). It grew to 22 pF for the
+*   e_off = 0.161 + 0.105 of 1.2 mV = 0.32 mV (6.7 pA)
+*  C_H was 10 pF when S2 was first balanced (two fingers of 0.55 um). It grew to 21 pF for the
 *  sampled noise, which halves B, so the balance moved to the wider switch. Injection grows with
 *  W and falls with C_H, so its share of the hold budget falls too.
 *  Block runs (bg_hold alone, 120 kOhm source, 2 pF on vref) are printed by the hold_block
@@ -56,10 +56,10 @@ xs2b m g2 vref vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.15 ad=0.1943 as=0.09715 pd
 * Middle node pull-up, small because it only carries S1's leakage
 xp m gp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Hold capacitor, 22 pF at tt, top plate on the held node. 10 pF left 189 uV of sampled noise
-* against the 133 uV of the hold budget; 22 pF with the amplifier's bias line capacitor gives
-* about 131 uV, and the track then still fits the refresh's charge.
-xch vref b sky130_fd_pr__cap_mim_m3_1 w=105 l=105
+* Hold capacitor, 21 pF at tt, top plate on the held node. 10 pF left 189 uV of sampled noise
+* against the 133 uV of the hold budget. With the amplifier's bias line capacitor, 21 pF meets it
+* and the track still fits the charge a refresh may take; 22 pF left under 1 % of that charge.
+xch vref b sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5
 xk b gk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Gate logic, all long channel because it stays powered

@@ -1029,7 +1029,7 @@ S2_FINGER = 0.67        # S2's finger width, from the balance at the head of bg_
 
 def draw_hold(layout):
     cell = layout.create_cell("bg_hold")
-    cap_side = 105.0    # C_H, w = l of the schematic's single MIM device
+    cap_side = 102.5    # C_H, w = l of the schematic's single MIM device
 
     # Gate logic, two rows sharing one n-well. Row A runs left to right from the
     # inputs to g1, row B back from g1 to the S2 and P drivers.

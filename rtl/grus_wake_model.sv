@@ -53,8 +53,8 @@ module grus_wake_model #(
     // Hold: C_H, tracking through the switches, S2's charge injection as it opens, and the
     // leakage droop of the held node, DROOP(T) = DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C).
     // The step and droop defaults are the model bench's fit of the bg_hold block runs at tt.
-    parameter real C_HOLD_F         = 22.0e-12,
-    parameter real TRACK_TAU_NS     = 2940.0,
+    parameter real C_HOLD_F         = 21.0e-12,
+    parameter real TRACK_TAU_NS     = 2810.0,
     parameter real HOLD_STEP_V      = -66.0e-6,
     parameter real DROOP_27         = 3.71190e-03,
     parameter real DROOP_DOUBLING_C = 17.9629,

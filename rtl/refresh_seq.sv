@@ -9,17 +9,17 @@
 // value in exit until hold_en falls, and is low in continuous and after a reset.
 
 module refresh_seq #(
-    // The slowest wake of vcore to within 0.25 mV with C_H held apart, plus 20 % (refresh bench,
-    // wake_vcore_us, at the crossings ss and ff with high resistors, 1.62 V, 125 C)
-    parameter int WAKE_CYCLES = 60,
+    // Slowest wake of vcore to within 0.25 mV with C_H held apart, 5.05 us at ss and at ff with
+    // high resistors, 1.62 V, 125 C (refresh bench, wake_vcore_us), plus 20 %
+    parameter int WAKE_CYCLES = 61,
 
-    // 2.3 track time constants at the slowest track, ss, high resistors, 1.62 V, 125 C (refresh
-    // bench, tau_track_us), which takes a 1 LSB error to 0.1 LSB
-    parameter int TRACK_CYCLES = 90,
+    // 2.3 track time constants at the slowest track, 3.68 us at ss, high resistors, 1.62 V,
+    // 125 C (refresh bench, tau_track_us), which takes a 1 LSB error to 0.1 LSB
+    parameter int TRACK_CYCLES = 85,
 
     // At entry C_H may sit anywhere between 0 V and vdd, up to 1.4 V from the output, and
-    // ln(1.4 V / 0.25 mV) tau = 8.6 tau brings it within 0.1 LSB
-    parameter int TRACK_FIRST_CYCLES = 340
+    // ln(1.4 V / 0.25 mV) tau = 8.6 tau = 31.6 us brings it within 0.1 LSB
+    parameter int TRACK_FIRST_CYCLES = 320
 ) (
     input  logic clk,
     input  logic rst_n,
