@@ -282,3 +282,99 @@ datasheet give.
        20 mismatch trim searches run by one DC sweep in the deck with the tester comparator's
        rule, and the co-simulated search stays at the three corners.
      - CI on a clean clone, each configuration's time in the README. Met: 23.8 min on 8 cores for commit 8b1aa20, with every cell drawn and extracted and a release run sharing the machine (21.6 min alone for commit 801c8d6).
+   * - C1
+     - The co-simulated controller's first sample opening moved by a clock cycle between
+       analog corners with the same stimulus (42.052 us at tt, 41.952 us at tt, 125 C).
+     - Medium
+     - The controller's inputs crossed an adc_bridge with a band between two thresholds, so
+       an analog step inside a clock edge gave x, and Verilog counts 0 to x and x to 1 as two
+       rising edges. Every controller input of the refresh and trim benches now crosses at one
+       threshold, half the supply.
+     - refresh bench prints ``entry_cycles`` and ``sample_cycles`` and fails unless each is a
+       whole number of cycles equal to the sequencer's counts. {CI:C1}
+   * - C2
+     - The loop bench was reported at 70.1 degrees at fast_hot under ``signoff sim`` and
+       67.4 in CI.
+     - Low
+     - The 70.1 was the plot deck benches/plots/loop.sp at commit 78d6aeb, set against CI's
+       loop bench on a later design. Both commands give one figure on one design (67.412 at
+       fast_hot both ways, before and after the change for C3). The two decks differed because
+       the transient operating point kept the last step's charge currents in the PNPs, so
+       each deck's small-signal model depended on how its transient ended. The noise, loop
+       and psrr benches and their plot decks now take a Gear transient to 1 ms (Design
+       failures, Operating point carrying the transient's charge currents).
+     - loop bench at fast_hot with ``signoff sim`` and ``signoff run``. {CI:C2}
+   * - C3
+     - The loop bench ran its 20 us power-up transient once more only to set the tail replica.
+     - Low
+     - The replica's sources are set from the first operating point and read in the AC runs,
+       with every printed figure unchanged at tt, slow_cold, fast_hot, ff, 1.62 V, -40 C and
+       ss, low resistors, 1.62 V, 125 C.
+     - loop bench, no second ``op``. Closed.
+   * - C4
+     - Design failures gave the noise figures from before every cell was extracted, and the
+       datasheet's longest-interval table came from schematic runs of bg_hold.
+     - Low
+     - Both now come from extracted runs, each named.
+     - Design failures (Sampled noise over its budget) and the datasheet's refresh section
+       against the CI run named in the README. Closed.
+   * - C5
+     - The hold row's figure read as leakage droop, but at tt it was the kick of m's charge as
+       S2 closes for the next track.
+     - Low
+     - The refresh bench prints ``droop_mv`` (from the first opening to S2's gate edge) and
+       ``kick_mv`` (from that edge to the second opening), and checks that the larger equals
+       the hold error. The datasheet gives both. The kick was not lowered.
+     - refresh bench at every corner and crossing. {CI:C5}
+   * - N1
+     - The noise split's groups added to 184.8 of 188.7 uV. The second stage's sink and xm2
+       were in no group, so the first budget left out 38 uV.
+     - Medium
+     - The noise bench writes the per-device totals of both .noise runs and
+       benches/noise_split.py puts every device in a group by its cell and nets, with the
+       groups added as powers checked against the total.
+     - noise bench, project rows ``noise_split_track`` and ``noise_split_continuous``
+       (within 1 %). {CI:N1}
+   * - N2
+     - The budget's cuts for MP1 to MP3 and for the pair could not be reached with the levers
+       named, because both are white noise.
+     - High
+     - Every lever costed in uV and nC before one was drawn (Design failures, Sampled noise
+       over its budget). The 4 pF capacitor on ibias, the second stage on six sink units and
+       C_H at 21 pF went in.
+     - project rows ``sampled_noise``, ``continuous_noise_density``, ``continuous_noise_total``
+       and ``refresh_charge_tt``. {CI:N2}
+   * - N3
+     - A filtered bias line puts its capacitor on the start-up speed-up, and the wake peaks
+       over 0.66 V unless the speed-up grows with it.
+     - Medium
+     - The speed-up copy went from five to twenty times the bias branch with the 4 pF
+       capacitor. Ten times peaked at 0.67 V after 200 ns off at slow_cold.
+     - wake bench's off-time sweep (rows ``wake_peak``, ``wake_peak_crossings``) and the
+       crossings. {CI:N3}
+   * - N4
+     - Listing the top in place of the six leaves breaks the benches that need them.
+     - Medium
+     - The top is listed beside the leaves once it is drawn whole, and the loop bench runs on a
+       variant with two pg pins.
+     - Not built yet: the macro drawn whole is the next piece of work. Open.
+   * - N5
+     - The cells as drawn do not pack into the sketched two rows within the area budget.
+     - Medium
+     - The floorplan starts from the real outlines, with the area held as the cells' share.
+     - Not built yet, as N4. Open.
+   * - N6
+     - The top's wire estimates would fail the top's LVS as ideal elements, and removing them
+       leaves the crossings and plots configurations without wire loads.
+     - Low
+     - They move to the drawn macro in the same change.
+     - Not built yet, as N4. Open.
+   * - N7
+     - WAKE_CYCLES and TRACK_CYCLES were tied to the wrong corners and covered the wake-up
+       limit instead of the wake.
+     - Medium
+     - WAKE_CYCLES is the slowest wake of vcore to 0.25 mV with C_H apart plus 20 % (61),
+       TRACK_CYCLES 2.3 track time constants at ss, high resistors, 1.62 V, 125 C (85). The
+       refresh bench joined the crossings configuration.
+     - refresh bench's ``wake_vcore_us`` and ``tau_track_us`` at every crossing
+       (doc/crossings.md), row ``refresh_charge_tt``. {CI:N7}

@@ -405,23 +405,72 @@ figures (0.515 mV held error, trim code 15).
 
 ## Sampled noise over its budget
 
-The hold budget gives sampled noise 0.4 mV at 3 sigma, about 133 uV rms, from an estimate of
-120 uV for the core's noise up to the track bandwidth. With bg_hold in place, .noise of vref in
-track mode at tt gives 191 to 193 uV rms from 10 Hz to 10 MHz. The white floor of about 360 nV/rtHz
-above 10 kHz, up to the track pole, gives most of it, and the flicker part below 1 kHz gives
-about 50 uV. A run of the same deck with C_H at 20 pF gave 140 uV and at 40 pF 110 uV, so the
-line is met only with a hold capacitor of about 25 pF and track windows to match.
+Each refresh freezes the output noise of the track onto C_H. The hold budget sets aside 0.4 mV
+at 3 sigma for it, 133 uV rms, which the project's row sampled_noise holds. With C_H at 10 pF
+and every cell extracted, the noise bench gave 188.7 uV in track mode and 132.4 uV and
+838 nV/rtHz in continuous operation (CI run of commit 8b1aa20). The bench now splits both by
+group from the per-device totals of the .noise runs (benches/noise_split.py), with every
+device in a group and the groups added as powers checked against the run's total within 1 %.
+Devices of an extraction are renumbered, so the groups are found from each device's cell and
+the nets it touches, read from the run's own netlist. Before any change the split gave, with
+every cell extracted (`signoff sim` of the noise bench at tt, commit 73ba343, on the transient
+operating point that the next entry but one replaced):
 
-Split by device (the noise bench's track-mode run at tt with per-device contributions printed,
-bg_core and bg_trim extracted, the other cells from their schematics), 148 of the 193 uV lie
-above 100 kHz. The largest single source is the amplifier's bias diode xmnb at 89 uV, which the
-second-stage sink copies nine-fold onto pg, then MP2 at 52 uV and each input device at 45 uV.
-So the cheaper fixes sit in the amplifier's bias (a larger share of current in the diode, or a
-filtered ibias, which the start-up's bias speed-up would have to keep up with) rather than in
-C_H, and neither was tried. C_H is drawn at 10 pF, with its side one constant of the layout
-script and room above it to grow. With every cell drawn and extracted, the CI run of commit
-8b1aa20 gives 189 uV. The hold rows close with room, since the largest held error measured
-there is 0.71 mV at fast_hot, and 0.71 + 3 x 0.189 = 1.28 mV is well inside 1 LSB.
+| group | track mode, 10 Hz to 10 MHz (uV) | continuous, 10 Hz to 100 kHz (uV) |
+| --- | --- | --- |
+| MP1 to MP3 | 91.5 | 74.7 |
+| bg_amp bias diode | 90.4 | 22.4 |
+| input pair | 85.5 | 66.5 |
+| PNPs | 67.3 | 64.5 |
+| core and trim resistors | 48.1 | 37.2 |
+| load mirror | 46.1 | 37.0 |
+| second stage (sink and xm2) | 37.6 | 8.1 |
+| bias branch in bg_mirror | 26.6 | 4.9 |
+| nulling resistor | 24.6 | 4.1 |
+| hold switches and C_H | 6.3 | 1.9 |
+| tail, switches, start-up, trim switches, bench | 3.4 | 1.3 |
+| total | 188.7 | 132.4 |
+
+Most of it is white noise up to the track's pole, so every lever has a price, and each was
+costed before one was drawn. The runs are `signoff sim` of the noise, supply, loop and wake
+benches on copies of the netlists in which the changed cell comes from its schematic and
+every other cell is extracted, each against a baseline with the same cells from their
+schematics. Noise and current are at tt, the phase margin at ff, 1.62 V, -40 C (the lowest
+crossing), and the peak after 200 ns off at slow_cold with its worst over both supply and
+temperature ends in brackets. These runs used the transient operating point of the time, so
+their noise figures scatter by a few uV. The charge is computed, not simulated. It takes the
+C_H that would bring each lever to 133 uV if the noise power fell as 1/(C_H + 2.2 pF), which
+the C_H runs follow to about 10 % and which runs low once the flicker part counts, a track of
+2.3 time constants at ss, high resistors, 1.62 V, 125 C (0.51 us + 0.151 us/pF C_H, fitted to
+the refresh bench there at 10 and 21 pF), a wake of 61 cycles plus any slower wake the lever
+brings, and 0.098 pC a cycle for each uA of enabled current (refresh bench at tt).
+
+| lever | change | sampled (uV) | current (uA) | margin (deg) | peak (V) | other cost | charge (nC) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| none | bg_amp from its schematic | 188.5 | 33.17 | 61.2 | 0.602 (0.615) | | 0.49 at 22 pF |
+| C_H alone | 10, 13, 16, 19 and 22 pF, bg_hold from its schematic | 190.1, 168.1, 156.3, 140.9, 131.6 | 33.17 | unchanged | unchanged | 6 200 um2 more MIM at 22 pF | 0.50 |
+| diode, 3 units | bg_mirror's bias copy tripled, sink copy ratio 3 | 174.0 (183.2 with bg_mirror schematic) | 35.02 | 56.9 | 0.602 (0.614) | pg load of the larger copy | 0.49 |
+| diode, 9 units | copy ratio 1 | 168.3 (183.2) | 40.44 | 55.8 | 0.602 (0.614) | over the 40 uA limit | 0.54 |
+| RC filter, res_high_po | 40 units and 2 pF between the diode and the sink gates, bypassed while engaged | 171.7 | 33.17 | 74.1 | 0.606 (0.636) | 3 000 um2, wake 0.9 us slower at slow_cold | 0.47 |
+| RC filter, long nfets | 4 nfet_01v8 w = 0.55 l = 20 and 2 pF | 159.7 | 33.17 | 70.3 | 0.604 (0.620) | wake 4.6 us slower at slow_cold | 0.56 |
+| capacitor on ibias | 4 pF MIM, start-up speed-up copy from 5 to 20 times | 173.2 | 33.17 | 73.6 | 0.602 (0.628) | 2 400 um2 | 0.45 |
+| capacitor on ibias | 6 pF, speed-up 20 times | 167.4 | 33.17 | 74.5 | 0.617 (0.704) | peak over 0.66 V at ss, 1.98 V, -40 C | 0.43 |
+| degeneration | 9 res_high_po units under each diode, tail and sink unit | 170.3 | 33.15 | 64.1 | 0.602 (0.615) | tail headroom 39 mV at fast_hot | 0.44 |
+| pair current | tail of 6 units, pair 82.2/80, second stage w = 24 | 172.0 | 35.91 | 26.3 | 0.602 (0.614) | Cc would have to double | 0.48 |
+| mirror length | MP1 to MP3 and the sense copy at l = 12 | 163.2 (184.7 with bg_mirror schematic) | 36.19 | 62.2 (66.6) | 0.613 (0.647) | bias current up with pg's lower level | 0.49 |
+| second-stage current | six sink units instead of nine, with the 4 pF capacitor and C_H at 20.6 pF | 132.2 (130.3 with nine) | 30.28 | 61.5 (73.6) | 0.602 (0.614) | wake of vcore 0.8 us faster at ff, high resistors, 1.62 V, 125 C | 0.39 |
+
+The capacitor on ibias is the cheapest cut of the bias line. It costs no current, and the loop
+bench showed more phase margin with it, not less. The speed-up copy has to grow with it (about 4 uA for each pF on ibias,
+the third review's finding N3), and 6 pF peaked over 0.66 V even so. The filters with a series
+element cut more noise but slowed the wake, and the wake is paid in every refresh. The pair
+current and the mirror length both cost current, phase margin or both. None of the bias-line
+levers reaches 133 uV alone, and C_H alone would take 22 pF and about 0.50 nC a refresh against
+the 0.45 nC that the project's row allows. What went in is the 4 pF capacitor on ibias with
+the twenty-fold speed-up, the second stage on six sink units (it drew 27 % of the enabled
+current, and six units cost under 2 uV of sampled noise), and C_H at 21 pF, with S2 balanced again for it. With the
+cells drawn again and extracted, the design point at tt came to {CI:noise} in the CI run named
+in the README, with a refresh charge of {CI:charge} nC.
 
 ## Overshoot after a short power-down
 
