@@ -4,7 +4,7 @@
 
 * Sequencer counts, equal to refresh_seq's parameters. The stimulus times follow from them, and
 * the run fails when the measured cycles from en's rise to sample's fall differ.
-.param wake_cycles = 61
+.param wake_cycles = 62
 .param track_cycles = 85
 .param track_first_cycles = 320
 .param t_entry_end = {12.05u + (wake_cycles + track_first_cycles)*100n}

@@ -9,12 +9,12 @@
 // value in exit until hold_en falls, and is low in continuous and after a reset.
 
 module refresh_seq #(
-    // Slowest wake of vcore to within 0.25 mV with C_H held apart, 5.05 us at ss and at ff with
-    // high resistors, 1.62 V, 125 C (refresh bench, wake_vcore_us), plus 20 %
-    parameter int WAKE_CYCLES = 61,
+    // Slowest wake of vcore to within 0.25 mV with C_H held apart, 5.16 us at ff, high resistors,
+    // 1.62 V, 125 C (refresh bench, wake_vcore_us, make crossings at commit bf57505), plus 20 %
+    parameter int WAKE_CYCLES = 62,
 
     // 2.3 track time constants at the slowest track, 3.68 us at ss, high resistors, 1.62 V,
-    // 125 C (refresh bench, tau_track_us), which takes a 1 LSB error to 0.1 LSB
+    // 125 C (refresh bench, tau_track_us, same run), which takes a 1 LSB error to 0.1 LSB
     parameter int TRACK_CYCLES = 85,
 
     // At entry C_H may sit anywhere between 0 V and vdd, up to 1.4 V from the output, and

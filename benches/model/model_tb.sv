@@ -55,7 +55,7 @@ module model_tb;
         #20000;
         en      = 1'b1;
         hold_en = 1'b1;
-        #6100;
+        #6200;
         sample = 1'b1;
         #31900;
         $display("tracked %.9f", vref);

@@ -13,11 +13,11 @@ rt2 trim2 0 1k
 rt1 trim1 0 1k
 rt0 trim0 0 1k
 
-* The sequencer's entry: enable and hold_en at 2 us, sample from 8.1 to 40.1 us (WAKE_CYCLES and
+* The sequencer's entry: enable and hold_en at 2 us, sample from 8.2 to 40.2 us (WAKE_CYCLES and
 * TRACK_FIRST_CYCLES), enable low a cycle after sample
-ven enr 0 pwl(0 0 2u 0 2.003u {vdd} 40.2u {vdd} 40.203u 0)
+ven enr 0 pwl(0 0 2u 0 2.003u {vdd} 40.3u {vdd} 40.303u 0)
 vhold holdr 0 pwl(0 0 2u 0 2.003u {vdd})
-vsample sampler 0 pwl(0 0 8.1u 0 8.103u {vdd} 40.1u {vdd} 40.103u 0)
+vsample sampler 0 pwl(0 0 8.2u 0 8.203u {vdd} 40.2u {vdd} 40.203u 0)
 ren enr en 1k
 rhold holdr hold_en 1k
 rsample sampler sample 1k
@@ -30,8 +30,8 @@ set num_threads=1
 option gmin=1e-15 abstol=1e-15
 save v(vref)
 tran 10n 1050u 0 1u
-meas tran tracked find v(vref) at=40u
-meas tran held find v(vref) at=1040.1u
+meas tran tracked find v(vref) at=40.1u
+meas tran held find v(vref) at=1040.2u
 if tracked < 0.45
   echo reference not in its working state at the end of the track
   quit 1
