@@ -649,3 +649,28 @@ of 1 us to 200 ms, on one netlist (C_H at 19 pF, bg_amp from its schematic), whe
 runs of the same netlist had spread over 722 to 955 nV/rtHz and 132.4 to 137.4 uV. A Gear
 transient of only 20 us on 200 ns steps still read 747 nV/rtHz, so the length matters as well
 as the method. Each operating point takes about 3 s more.
+
+## Start-up engaging twice at the high-resistor 1.98 V crossings
+
+With the bias line capacitor and the twenty-fold speed-up, the start-up engages twice per enable
+at the four crossings with high resistors and 1.98 V (ss and ff, -40 and 125 C, make crossings at
+commit bf57505, every cell extracted). The output still settles to 0.5996 V or more and peaks at
+0.613 V at most, and every corner and every other crossing engages once. Two things meet at the
+release there. At ss, 1.98 V, -40 C the start-up releases 0.75 us after enable with ibias still
+33 mV under its level, because the speed-up stops with the 4 pF not yet charged, so the sink runs
+short, pg rises and the current dips under the re-engage point (bg_amp from its schematic). With
+a forty-fold copy at ss, 1.98 V, 125 C, ibias was in place at the release, but va stood 23 mV over
+vb and the amplifier, at full bias, lifted pg from 0.97 to 1.02 V, far enough for the same dip.
+The waveform of the kept design at 125 C was not examined. Three attempts, with the startup bench
+at those crossings:
+
+- Speed-up copy at thirty and at forty times (bg_amp from its schematic): once at -40 C, but twice
+  at 125 C, since a faster bias makes the amplifier's lift at the release stronger.
+- Bias line capacitor at 3 pF with the twenty-fold copy, from its schematic: once at both. Drawn
+  as three of Cc's units and extracted, it engaged twice at ss, 1.98 V, 125 C and at ff, high
+  resistors, 1.98 V, both temperatures, and the sampled noise rose to 131.7 uV.
+- The 4 pF capacitor as drawn: twice at the four crossings above.
+
+The 4 pF design is kept and the case is listed in signoff/pending. A fix would have to hold the
+amplifier back for the first few hundred nanoseconds after the release, or keep the speed-up
+on until ibias has reached its level, rather than trade one temperature against the other.
