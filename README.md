@@ -12,14 +12,16 @@ error at the hot end, which maximises the smaller of the two margins. The deriva
 
 At enable the start-up pulls the PMOS gate line pg down until a copy of the core current passes
 its trip. Meanwhile the amplifier's first-stage output is held on a replica of its second stage
-that carries the sink current, and a five-fold copy of the amplifier's bias branch charges the
-bias node, so the amplifier takes over at its working point with its bias in place: the
-start-up engages once and the output does not overshoot (at most 0.66 V is asked). A low on en
+that carries the sink current, and a twenty-fold copy of the amplifier's bias branch charges the
+bias node and its 4 pF noise capacitor, so the amplifier takes over at its working point with
+its bias in place: the start-up engages once at every corner and the output does not overshoot
+(at most 0.66 V is asked). At the four crossings with high resistors and 1.98 V it engages
+twice, which is listed (doc/crossings.md). A low on en
 of 50 ns or more starts a full power-down, which lasts until the start-up has re-engaged, so the
 next wake begins like the first, and a low of 10 ns is ignored (the wake bench's off-time sweep
 at every corner and crossing, extracted macro, in the CI run named under Results).
 
-In refresh mode the core sleeps between wake-ups while bg_hold keeps vref on a 10 pF MIM
+In refresh mode the core sleeps between wake-ups while bg_hold keeps vref on a 21 pF MIM
 capacitor. Two series switches connect the core's output vcore to the pin, and while they are
 open their middle node is pulled to vdd, so the held-side switch has its gate 0.6 V below its
 source and only its junction leaks. The held-side switch is sized by worst-case balancing like
@@ -214,6 +216,6 @@ each deck found the working state. They are no part of the sign-off.
 | flow | the OpenROAD flow of grus_wake_ctrl: script, ORFS configuration, SDC and timing sessions |
 | benches | ngspice testbenches, one for each group of rows and one for each drawn cell alone, the model bench in benches/model, the controller benches, the mismatch split script, and the plot decks in benches/plots |
 | signoff | the sign-off configurations, the locked limits, the pending list, and the crossings and plot configurations |
-| tests | the fit tests of the model bench, the model's known-answer testbench for Icarus and Verilator, and the router report cases of the flow (`make check`) |
+| tests | the fit tests of the model bench, the known-answer tests of the noise split, the model's known-answer testbench for Icarus and Verilator, and the router report cases of the flow (`make check`) |
 | tests/cases | the planted circuit, layout and logic faults, the model fit's garbled input, and router reports and logs under flow |
 | doc | design review, design failures, crossings, the controller flow, the layout picture, and the datasheet plots with their script |

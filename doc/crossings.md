@@ -4,56 +4,73 @@ The three corners of the specification tie the resistor corner to the process (s
 resistors, fast with low). The crossings below also take slow with low resistors and fast with
 high, each at 1.62 and 1.98 V and at -40 and 125 C: 16 cases. `make crossings` runs them from
 signoff/crossings/grus_wake_crossings.toml, which CI does not run, with the benches drift, wake,
-supply, psrr, loop, startup and refresh and the limits of the specification and the project's rows.
+supply, psrr, loop, startup and refresh and the limits of the specification and the project's
+rows.
 
-The figures are from that run on 2026-12-25 at commit 801c8d6 (869 s of benches on 8 cores), with every
-cell extracted from its layout: bg_core, bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold.
-The top keeps its estimates for the wires between the cells. The dnl bench was not run at the
-crossings. bg_trim's own row (signoff/bg_trim.toml) covers the string at -40, 27 and 125 C at
-the three corners.
+The figures are from that run on 2026-12-26 at commit bf57505 (836 s of benches with six jobs,
+while `make plots` shared the machine), with every cell extracted from its layout: bg_core,
+bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold. The top keeps its estimates for the wires
+between the cells. The dnl bench was not run at the crossings. bg_trim's own row
+(signoff/bg_trim.toml) covers the string at -40, 27 and 125 C at the three corners.
 
 | crossing | drift (ppm/C) | wake (us) | peak (V) | PM (deg) | tail (mV) | gain (dB) | PSRR (dB) | off (nA) | start (V) | engaged |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, high res, 1.62 V, 125 C | 17.0 | 5.07 | 0.604 | 81.9 | 94 | 76 | 49.8 | 7.6 | 0.599 | 1 |
-| ff, high res, 1.62 V, -40 C | 17.0 | 3.85 | 0.603 | 65.1 | 283 | 81 | 50.6 | 0.6 | 0.599 | 1 |
-| ff, high res, 1.98 V, 125 C | 16.0 | 4.47 | 0.612 | 83.9 | 95 | 77 | 50.5 | 7.8 | 0.599 | 1 |
-| ff, high res, 1.98 V, -40 C | 16.0 | 3.22 | 0.615 | 57.5 | 284 | 82 | 51.3 | 0.7 | 0.599 | 1 |
-| ff, low res, 1.62 V, 125 C | 18.4 | 3.81 | 0.603 | 65.5 | 72 | 76 | 53.0 | 7.6 | 0.599 | 1 |
-| ff, low res, 1.62 V, -40 C | 18.4 | 2.76 | 0.601 | 57.5 | 268 | 80 | 53.7 | 0.6 | 0.598 | 1 |
-| ff, low res, 1.98 V, 125 C | 18.8 | 3.37 | 0.608 | 67.4 | 74 | 77 | 53.7 | 7.8 | 0.599 | 1 |
-| ff, low res, 1.98 V, -40 C | 18.8 | 2.21 | 0.609 | 56.2 | 270 | 81 | 54.6 | 0.7 | 0.599 | 1 |
-| ss, high res, 1.62 V, 125 C | 18.2 | 4.97 | 0.603 | 84.3 | 63 | 80 | 50.4 | 6.3 | 0.599 | 1 |
-| ss, high res, 1.62 V, -40 C | 18.2 | 3.98 | 0.602 | 76.1 | 251 | 81 | 51.2 | 0.6 | 0.600 | 1 |
-| ss, high res, 1.98 V, 125 C | 17.8 | 4.28 | 0.609 | 86.4 | 65 | 81 | 50.6 | 6.4 | 0.600 | 1 |
-| ss, high res, 1.98 V, -40 C | 17.8 | 3.27 | 0.612 | 67.3 | 253 | 82 | 51.8 | 0.7 | 0.600 | 1 |
-| ss, low res, 1.62 V, 125 C | 18.3 | 3.60 | 0.603 | 69.1 | 42 | 79 | 53.4 | 6.3 | 0.600 | 1 |
-| ss, low res, 1.62 V, -40 C | 18.3 | 2.93 | 0.601 | 69.9 | 237 | 80 | 54.2 | 0.6 | 0.599 | 1 |
-| ss, low res, 1.98 V, 125 C | 18.5 | 2.98 | 0.607 | 71.1 | 43 | 80 | 54.3 | 6.4 | 0.600 | 1 |
-| ss, low res, 1.98 V, -40 C | 18.5 | 2.30 | 0.606 | 63.6 | 238 | 82 | 55.2 | 0.7 | 0.599 | 1 |
+| ff, high res, 1.62 V, 125 C | 17.0 | 4.64 | 0.604 | 78.5 | 94 | 76 | 50.1 | 6.6 | 0.599 | 1 |
+| ff, high res, 1.62 V, -40 C | 17.0 | 3.17 | 0.603 | 75.9 | 283 | 81 | 50.8 | 0.7 | 0.599 | 1 |
+| ff, high res, 1.98 V, 125 C | 16.0 | 3.66 | 0.610 | 81.4 | 95 | 77 | 50.8 | 6.9 | 0.599 | 2 |
+| ff, high res, 1.98 V, -40 C | 16.0 | 2.96 | 0.613 | 78.2 | 284 | 82 | 51.5 | 0.8 | 0.599 | 2 |
+| ff, low res, 1.62 V, 125 C | 18.4 | 3.91 | 0.607 | 62.1 | 72 | 76 | 53.1 | 6.6 | 0.599 | 1 |
+| ff, low res, 1.62 V, -40 C | 18.4 | 2.61 | 0.601 | 60.1 | 268 | 80 | 54.2 | 0.7 | 0.598 | 1 |
+| ff, low res, 1.98 V, 125 C | 18.8 | 2.64 | 0.608 | 65.0 | 74 | 77 | 53.9 | 6.9 | 0.599 | 1 |
+| ff, low res, 1.98 V, -40 C | 18.8 | 2.05 | 0.607 | 63.2 | 270 | 81 | 54.8 | 0.8 | 0.599 | 1 |
+| ss, high res, 1.62 V, 125 C | 18.2 | 4.99 | 0.603 | 80.6 | 63 | 80 | 50.6 | 5.6 | 0.599 | 1 |
+| ss, high res, 1.62 V, -40 C | 18.2 | 3.45 | 0.602 | 80.3 | 251 | 81 | 51.4 | 0.7 | 0.600 | 1 |
+| ss, high res, 1.98 V, 125 C | 17.8 | 3.85 | 0.608 | 83.6 | 65 | 81 | 51.1 | 5.8 | 0.600 | 2 |
+| ss, high res, 1.98 V, -40 C | 17.8 | 3.25 | 0.610 | 82.7 | 253 | 82 | 52.0 | 0.8 | 0.600 | 2 |
+| ss, low res, 1.62 V, 125 C | 18.3 | 3.39 | 0.606 | 65.1 | 42 | 79 | 53.8 | 5.6 | 0.600 | 1 |
+| ss, low res, 1.62 V, -40 C | 18.3 | 2.73 | 0.601 | 65.3 | 237 | 80 | 54.8 | 0.7 | 0.599 | 1 |
+| ss, low res, 1.98 V, 125 C | 18.5 | 2.68 | 0.606 | 68.1 | 43 | 80 | 54.4 | 5.8 | 0.600 | 1 |
+| ss, low res, 1.98 V, -40 C | 18.5 | 2.23 | 0.606 | 68.6 | 238 | 82 | 55.4 | 0.8 | 0.599 | 1 |
 
-Every limit holds at every crossing except one: the amplifier's tail keeps only
-42.1 mV (1.62 V) and 43.1 mV (1.98 V) above saturation at ss with low resistors
-and 125 C, against the 50 mV of the project's row. Four attempts to lift it are recorded in
-Design failures (Tail headroom at ss, low resistors, 125 C), and it stays listed in
-signoff/pending. The start-up engages once at every crossing, the highest peak is
-0.615 V, the slowest wake-up 5.07 us and the lowest phase margin 56.2 degrees
-(ff, low resistors, 1.98 V, -40 C).
-
-The drift stays within 16.0 to 18.8 ppm/C, well inside the 60 ppm/C of the specification.
+The tail headroom at ss with low resistors and 125 C stays at 42.1 mV (1.62 V) and 43.1 mV
+(1.98 V) against the 50 mV of the project's row. The four attempts to lift it are in Design
+failures (Tail headroom at ss, low resistors, 125 C), and the row stays listed in
+signoff/pending. At the four crossings with high resistors and 1.98 V the start-up engages twice
+per enable, though the output settles to its level and peaks at 0.613 V at most. That came with
+the bias line capacitor, is described in Design failures (Start-up engaging twice at the
+high-resistor 1.98 V crossings) and is listed as well. Every other limit holds at every crossing.
+The lowest phase margin is 60.1 degrees (ff, low resistors, 1.62 V, -40 C), the slowest wake-up
+4.99 us and the drift 16.0 to 18.8 ppm/C.
 
 ## Refresh
 
-The refresh bench joined the crossings after the run above, so that the wake of vcore and the
-track are measured where each is slowest, and WAKE_CYCLES and TRACK_CYCLES can be set from
-them. So far it has run at those two crossings alone, with `signoff sim` and the bench of commit
-45dc0be. The wake is the time from en's rise until vcore stays within 0.25 mV of its settled
-level, with C_H held apart, and the time constant is read from the entry track between 10 mV
-and 1 mV of error.
+The refresh bench runs entry, a 1 ms hold and a second refresh with the controller co-simulated.
+The wake of vcore is the time from en's rise until vcore stays within 0.25 mV of its settled
+level, with C_H held apart, and the track time constant is read from the entry track between
+10 mV and 1 mV of error. The droop runs from the first opening to S2's gate edge and the kick
+from that edge to the second opening, and the hold error is the larger of the two.
 
 | crossing | hold (mV) | droop (mV) | kick (mV) | ready error (mV) | wake of vcore (us) | track tau (us) | charge (nC) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, high res, 1.62 V, 125 C | 0.555 | 0.555 | 0.430 | 0.029 | 5.29 | 2.01 | 0.448 |
-| ss, high res, 1.62 V, 125 C | 0.548 | 0.548 | 0.394 | 0.029 | 5.22 | 2.02 | 0.440 |
+| ff, high res, 1.62 V, 125 C | 0.315 | 0.263 | 0.315 | 0.178 | 5.16 | 3.41 | 0.371 |
+| ff, high res, 1.62 V, -40 C | 0.258 | 0.203 | 0.258 | 0.038 | 3.59 | 3.46 | 0.366 |
+| ff, high res, 1.98 V, 125 C | 0.780 | 0.344 | 0.780 | 0.048 | 5.15 | 3.54 | 0.398 |
+| ff, high res, 1.98 V, -40 C | 1.047 | 0.385 | 1.047 | 0.039 | 2.47 | 3.43 | 0.388 |
+| ff, low res, 1.62 V, 125 C | 0.395 | 0.395 | 0.265 | 0.004 | 4.36 | 2.34 | 0.499 |
+| ff, low res, 1.62 V, -40 C | 0.229 | 0.156 | 0.229 | 0.008 | 2.94 | 2.14 | 0.490 |
+| ff, low res, 1.98 V, 125 C | 0.463 | 0.463 | 0.392 | 0.000 | 3.93 | 2.31 | 0.524 |
+| ff, low res, 1.98 V, -40 C | 0.782 | 0.340 | 0.782 | 0.006 | 2.27 | 2.11 | 0.513 |
+| ss, high res, 1.62 V, 125 C | 0.370 | 0.370 | 0.202 | 0.042 | 5.05 | 3.68 | 0.365 |
+| ss, high res, 1.62 V, -40 C | 0.182 | 0.182 | 0.161 | 0.034 | 3.52 | 3.47 | 0.363 |
+| ss, high res, 1.98 V, 125 C | 0.480 | 0.481 | 0.457 | 0.081 | 3.55 | 3.68 | 0.389 |
+| ss, high res, 1.98 V, -40 C | 0.838 | 0.838 | 0.745 | 0.031 | 3.34 | 3.38 | 0.385 |
+| ss, low res, 1.62 V, 125 C | 0.378 | 0.377 | 0.210 | 0.017 | 4.05 | 2.34 | 0.492 |
+| ss, low res, 1.62 V, -40 C | 0.159 | 0.137 | 0.159 | 0.009 | 3.03 | 2.17 | 0.486 |
+| ss, low res, 1.98 V, 125 C | 0.462 | 0.462 | 0.302 | 0.007 | 3.38 | 2.29 | 0.514 |
+| ss, low res, 1.98 V, -40 C | 0.610 | 0.610 | 0.502 | 0.006 | 2.10 | 2.08 | 0.511 |
 
-Both hold rows are met with more than 1.8 mV to spare. At both crossings the droop sets the held
-error, and the kick figure at 125 C is mostly the drooped level that S2 finds as it closes.
+The slowest wake of vcore, 5.16 us at ff, high resistors, 1.62 V, 125 C, sets WAKE_CYCLES at 62
+(6.2 us, the wake plus 20 %), and the slowest track, 3.68 us at ss, high resistors, 1.62 V, 125 C,
+sets TRACK_CYCLES at 85 (8.5 us, 2.3 time constants). This run counted 61 wake cycles. The
+largest held error is 1.05 mV at ff, high resistors, 1.98 V, -40 C, where the kick of m's charge
+as S2 closes sets it, against 2.45 mV.

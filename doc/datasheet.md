@@ -6,7 +6,7 @@ check and off in between. From enable it settles to within 1 mV in under 5 us at
 and it draws a few nA when off. A 5-bit trim string at the ground end of the output resistor
 sets the level in 2.45 mV steps, and the on-chip controller trim_search finds the code against a
 tester comparator in one pass at production test. In refresh mode the core sleeps between
-short wake-ups while a 10 pF hold capacitor keeps vref within 1 LSB, for about 0.5 uA on
+short wake-ups while a 21 pF hold capacitor keeps vref within 1 LSB, for about 0.45 uA on
 average at one refresh a millisecond.
 
 The core is a Banba current-mode bandgap with pnp_05v5 devices at 1:8 and res_high_po
@@ -180,7 +180,7 @@ level, so the ADC reference buffer and the brown-out comparator still see 0.6 V 
 current falls to about half a microampere. bg_hold sits between the core's output vcore and the
 pin. Two series switches S1 and S2 connect them, and while both are open a small PMOS pulls
 their middle node to vdd, so S2's gate sits 0.6 V below its source and only its held-side
-junction leaks. C_H (cap_mim_m3_1, 10 pF at tt) hangs on vref with its bottom plate switched to
+junction leaks. C_H (cap_mim_m3_1, 21 pF at tt) hangs on vref with its bottom plate switched to
 vss by K. S2 is sized by worst-case balancing of its on-resistance at slow_cold against its
 junction leakage at fast_hot, and the derivation heads `cells/bg_hold.spice`. With hold_en low
 the switches are closed and K is open, so continuous operation sees only the switches'
@@ -197,10 +197,12 @@ on-resistance (1.7 to 7.5 kOhm).
 | ready | grus_wake_ctrl | out | vref carries a completed track |
 | idle | grus_wake_ctrl | out | clk may stop |
 
-grus_wake_ctrl runs the mode on its 10 MHz clock. WAKE_CYCLES is 100 (10 us), TRACK_FIRST_CYCLES
-200 (20 us) and TRACK_CYCLES 60 (6 us). The track time constant at slow_cold is about 2.2 us, so
-the first track brings C_H from anywhere between 0 V and vdd to within 0.1 LSB and each later
-track takes a 1 LSB error to 0.1 LSB.
+grus_wake_ctrl runs the mode on its 10 MHz clock. WAKE_CYCLES is 62 (6.2 us), the slowest wake
+of vcore to within 0.25 mV with C_H held apart (5.16 us at ff, high resistors, 1.62 V, 125 C)
+plus 20 %. TRACK_CYCLES is 85 (8.5 us), 2.3 time constants of the slowest track (3.68 us at ss,
+high resistors, 1.62 V, 125 C), which takes a 1 LSB error to 0.1 LSB, and TRACK_FIRST_CYCLES is
+320 (32 us), which brings C_H from anywhere between 0 V and vdd to within 0.1 LSB. The wake and
+the time constants come from the refresh bench at every crossing (doc/crossings.md).
 
 | state | en | hold_en | sample | leaves for |
 | --- | --- | --- | --- | --- |
@@ -294,8 +296,9 @@ follows the core's output first-order with TRACK_TAU_NS. As sample falls it step
 (charge injection of the held-side switch) and then droops at
 DROOP_27 x 2^((T - 27 C)/DROOP_DOUBLING_C) volts a second (junction leakage). The model bench
 fits HOLD_STEP_V, DROOP_27 and DROOP_DOUBLING_C from bg_hold block runs at -40, 27, 85 and
-125 C. C_HOLD_F and TRACK_TAU_NS keep their defaults (10 pF and 1.5 us), because the microcontroller
-only uses vref once ready has risen and the track has ended.
+125 C. C_HOLD_F and TRACK_TAU_NS keep their defaults (21 pF, the drawn C_H, and 2.81 us, the
+refresh bench's track constant at tt), because the microcontroller only uses vref once ready has
+risen and the track has ended.
 
 The other defaults are the fit at tt, 27 C named below. For another corner, take the parameters from that
 corner's model bench run (`model_fit.txt` in its run folder). SPREAD moves the untrimmed level
