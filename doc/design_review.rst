@@ -291,7 +291,7 @@ datasheet give.
        rising edges. Every controller input of the refresh and trim benches now crosses at one
        threshold, half the supply.
      - refresh bench prints ``entry_cycles`` and ``sample_cycles`` and fails unless each is a
-       whole number of cycles equal to the sequencer's counts. {CI:C1}
+       whole number of cycles equal to the sequencer's counts. Met in the CI run of commit 5feb389: 382 and 147 cycles at tt, slow_cold, fast_hot and ss, 1.62 V, 125 C, and at all 16 crossings (``make crossings``).
    * - C2
      - The loop bench was reported at 70.1 degrees at fast_hot under ``signoff sim`` and
        67.4 in CI.
@@ -303,7 +303,7 @@ datasheet give.
        each deck's small-signal model depended on how its transient ended. The noise, loop
        and psrr benches and their plot decks now take a Gear transient to 1 ms (Design
        failures, Operating point carrying the transient's charge currents).
-     - loop bench at fast_hot with ``signoff sim`` and ``signoff run``. {CI:C2}
+     - loop bench at fast_hot with ``signoff sim`` and ``signoff run``. Not reproduced on one design: 65.002 degrees with ``signoff sim`` on commit 5feb389 and 65.0023 in its CI run. Closed.
    * - C3
      - The loop bench ran its 20 us power-up transient once more only to set the tail replica.
      - Low
@@ -325,7 +325,7 @@ datasheet give.
      - The refresh bench prints ``droop_mv`` (from the first opening to S2's gate edge) and
        ``kick_mv`` (from that edge to the second opening), and checks that the larger equals
        the hold error. The datasheet gives both. The kick was not lowered.
-     - refresh bench at every corner and crossing. {CI:C5}
+     - refresh bench at every corner and crossing. Met: at tt the droop is 0.235 mV and the kick 0.483 mV, and the largest held error at any crossing is 1.05 mV, set by the kick (CI run of commit 5feb389, ``make crossings``).
    * - N1
      - The noise split's groups added to 184.8 of 188.7 uV. The second stage's sink and xm2
        were in no group, so the first budget left out 38 uV.
@@ -334,7 +334,7 @@ datasheet give.
        benches/noise_split.py puts every device in a group by its cell and nets, with the
        groups added as powers checked against the total.
      - noise bench, project rows ``noise_split_track`` and ``noise_split_continuous``
-       (within 1 %). {CI:N1}
+       (within 1 %). Met: the groups meet the total to under 1e-10 % in the CI run of commit 5feb389.
    * - N2
      - The budget's cuts for MP1 to MP3 and for the pair could not be reached with the levers
        named, because both are white noise.
@@ -343,7 +343,7 @@ datasheet give.
        over its budget). The 4 pF capacitor on ibias, the second stage on six sink units and
        C_H at 21 pF went in.
      - project rows ``sampled_noise``, ``continuous_noise_density``, ``continuous_noise_total``
-       and ``refresh_charge_tt``. {CI:N2}
+       and ``refresh_charge_tt``. Met in the CI run of commit 5feb389: 130.8 uV sampled, 808 nV/rtHz and 130.6 uV continuous, 0.437 nC a refresh.
    * - N3
      - A filtered bias line puts its capacitor on the start-up speed-up, and the wake peaks
        over 0.66 V unless the speed-up grows with it.
@@ -351,7 +351,7 @@ datasheet give.
      - The speed-up copy went from five to twenty times the bias branch with the 4 pF
        capacitor. Ten times peaked at 0.67 V after 200 ns off at slow_cold.
      - wake bench's off-time sweep (rows ``wake_peak``, ``wake_peak_crossings``) and the
-       crossings. {CI:N3}
+       crossings. Met at every corner (0.610 V at most). The start-up engages twice at the four crossings with high resistors and 1.98 V, which is listed in signoff/pending.
    * - N4
      - Listing the top in place of the six leaves breaks the benches that need them.
      - Medium
@@ -377,4 +377,4 @@ datasheet give.
        TRACK_CYCLES 2.3 track time constants at ss, high resistors, 1.62 V, 125 C (85). The
        refresh bench joined the crossings configuration.
      - refresh bench's ``wake_vcore_us`` and ``tau_track_us`` at every crossing
-       (doc/crossings.md), row ``refresh_charge_tt``. {CI:N7}
+       (doc/crossings.md), row ``refresh_charge_tt``. Met: 5.16 us of wake (62 cycles) and 3.68 us of track constant (85 cycles) at the slowest crossings, 0.437 nC a refresh at tt.

@@ -72,28 +72,27 @@ has woken.
 The datasheet, doc/datasheet.md, gives every figure with its conditions, source and run, the
 typical curves, the trim procedure, the refresh mode and the use of the real-number model. The
 summary below comes from CI's `signoff run signoff/grus_wake.toml` on a clean clone of commit
-8b1aa20 on 2026-12-25, which ended SIGNOFF OPEN with one listed miss, the sampled-noise
-estimate (22.1 min on 8 cores, planted faults included). Every cell is extracted from its
-layout (capacitance only), and the top keeps its estimates for the wires between the cells. The
-corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and fast_hot (ff, 1.98 V, 125 C),
-with 20 fixed-seed mismatch samples where a row asks.
+5feb389 on 2026-12-26 (every spec row met, 15.9 min on 8 cores with the planted faults). Every
+cell is extracted from its layout (capacitance only), and the top keeps its estimates for the
+wires between the cells. The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C) and
+fast_hot (ff, 1.98 V, 125 C), with 20 fixed-seed mismatch samples where a row asks.
 
 | figure | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
-| error after trim, tt | within ±0.7 % | 0.100 % | tt | extracted macro |
-| error after trim, corners | within ±0.7 % | 0.022 to 0.195 % | slow_cold | extracted macro |
-| error after trim, mismatch | within ±0.7 % | -0.366 to 0.244 % | tt sample 4 | extracted macro |
-| box drift at the trimmed code | 60 ppm/C | 16.0 to 18.8 ppm/C | fast_hot | extracted macro |
-| box drift, mismatch (stretch) | 45 ppm/C | 16.5 to 41.7 ppm/C | tt sample 19 | extracted macro |
+| error after trim, tt | within ±0.7 % | 0.102 % | tt | extracted macro |
+| error after trim, corners | within ±0.7 % | 0.022 to 0.200 % | slow_cold | extracted macro |
+| error after trim, mismatch | within ±0.7 % | -0.297 to 0.269 % | tt sample 15 | extracted macro |
+| box drift at the trimmed code | 60 ppm/C | 15.9 to 18.8 ppm/C | fast_hot | extracted macro |
+| box drift, mismatch (stretch) | 45 ppm/C | 15.0 to 45.4 ppm/C (missed, listed) | tt sample 7 | extracted macro |
 | DNL at -40 and 125 C | 0.5 LSB | 0.016 to 0.020 LSB | fast_hot, 125 C | extracted macro |
-| wake-up to 1 mV | 10 us | 3.3 to 4.0 us | slow_cold | extracted macro |
-| enabled current at tt | 40 uA | 33.2 uA | tt | extracted macro |
-| power-down current | 200 nA | 0.60 to 7.8 nA | fast_hot | extracted macro |
-| PSRR at 10 kHz | 40 dB | 51.2 to 53.7 dB | slow_cold | extracted macro |
-| phase margin | 50 deg | 67.4 to 76.1 deg | fast_hot | extracted macro |
+| wake-up to 1 mV | 10 us | 2.6 to 3.4 us | slow_cold | extracted macro |
+| enabled current at tt | 40 uA | 30.3 uA | tt | extracted macro |
+| power-down current | 200 nA | 0.70 to 6.9 nA | fast_hot | extracted macro |
+| PSRR at 10 kHz | 40 dB | 51.4 to 53.9 dB | slow_cold | extracted macro |
+| phase margin | 50 deg | 65.0 to 80.3 deg | fast_hot | extracted macro |
 | start-up from 0 V and from 0.3 V | 0.561 to 0.639 V | 0.599 to 0.601 V | fast_hot | extracted macro |
-| model against transistors, 32 codes at -40 and 125 C | 1 mV | 0.028 to 0.074 mV | fast_hot, 125 C | model and extracted macro |
-| refresh mode: held error over 1 ms | 2.45 mV | 0.16 to 0.71 mV | fast_hot | extracted macro |
+| model against transistors, 32 codes at -40 and 125 C | 1 mV | 0.028 to 0.075 mV | fast_hot, 125 C | model and extracted macro |
+| refresh mode: held error over 1 ms | 2.45 mV | 0.18 to 0.48 mV | tt | extracted macro |
 | controller bench | 0 failures, at least 32 cases | 0 of 92 | | Icarus, model |
 | reset test | 0 unknown outputs | 0 in 11 scenarios | | Icarus |
 | controller flow | 0 router violations, slack at least 0 | 0; setup 9.39 ns, hold 0.16 ns worst | fast corner (hold) | OpenROAD, sky130_fd_sc_hd |
@@ -102,47 +101,54 @@ Project rows of the same run:
 
 | figure | limit | result |
 | --- | --- | --- |
-| untrimmed code at tt, trim bench | 16 ± 1 | 15.81 |
-| untrimmed code at tt, model | 16 ± 1 | 15.77 |
+| untrimmed code at tt, trim bench | 16 ± 1 | 15.80 |
+| untrimmed code at tt, model | 16 ± 1 | 15.76 |
 | start-up engagements per enable | 1 | 1 at every corner |
-| peak of vref after enable and after 10 ns to 1 us off, corners and both supply and temperature ends | 0.66 V | 0.601 to 0.612 V |
-| amplifier tail above saturation | 50 mV | 74 mV or more |
-| amplifier input offset, 20 mismatch samples | ±4 mV | -1.05 to 3.19 mV |
+| peak of vref after enable and after 10 ns to 1 us off, corners and both supply and temperature ends | 0.66 V | 0.601 to 0.610 V |
+| amplifier tail above saturation | 50 mV | 73.5 mV or more |
+| amplifier input offset, 20 mismatch samples | ±4 mV | -0.52 to 3.10 mV |
 | DC loop gain | 60 dB | 77 to 81 dB |
-| phase margin at ff, 1.62 V, -40 C | 50 deg | 57.5 deg |
+| phase margin at ff, 1.62 V, -40 C | 50 deg | 60.1 deg |
 | wake-up at ss, 1.62 V, 125 C | 10 us | 5.0 us |
-| start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.579 to 0.612 V |
-| start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.579 to 0.610 V |
-| refresh: held error at ss, 1.62 V, 125 C | 2.45 mV | 0.55 mV |
-| refresh: vref against its settled level as ready rises | 2.45 mV | 0.01 mV or less |
-| refresh: average current at tt, 1 ms interval | 1 uA | 0.52 uA |
-| refresh: held error through a reset 0.3 to 900 us into the hold, tt | 2.45 mV | 0.42 mV |
-| bg_hold alone: droop over 1 ms at fast_hot | 1.2 mV | 0.52 mV |
-| model against the whole circuit, held level after 1 ms | 0.5 mV | 0.30 mV or less |
-| sampled noise in track mode, estimate from .noise, tt | 133 uV | 189 uV (missed) |
+| start-up, 20 mismatch samples at slow_cold | 0.561 to 0.639 V | 0.584 to 0.622 V |
+| start-up, 20 mismatch samples at tt, -40 C | 0.561 to 0.639 V | 0.584 to 0.620 V |
+| refresh: held error at ss, 1.62 V, 125 C | 2.45 mV | 0.36 mV |
+| refresh: vref against its settled level as ready rises | 2.45 mV | 0.04 mV or less |
+| refresh: average current at tt, 1 ms interval | 1 uA | 0.44 uA |
+| refresh: charge of one refresh at tt | 0.45 nC | 0.437 nC |
+| refresh: held error through a reset 0.3 to 900 us into the hold, tt | 2.45 mV | 0.46 mV |
+| bg_hold alone: droop over 1 ms at fast_hot | 1.2 mV | 0.31 mV |
+| model against the whole circuit, held level after 1 ms | 0.5 mV | 0.29 mV or less |
+| sampled noise in track mode, estimate from .noise, tt | 133 uV | 130.8 uV |
+| continuous noise density at 1 kHz, tt | 838 nV/rtHz | 808 nV/rtHz |
+| continuous noise from 10 Hz to 100 kHz, tt | 132 uV | 130.6 uV |
+| noise split by group against the total, track mode and continuous | ±1 % | under 1e-10 % |
 
 Each drawn cell's own configuration judged one row on the extracted cell alone, at the three
-corners, in the same CI run:
+corners, in the same CI run, and each ended SIGNOFF PASS:
 
 | cell | row | limit | result | area |
 | --- | --- | --- | --- | --- |
 | bg_core | vref with ttop at vss | 0.535 to 0.56 V | 0.5455 to 0.5481 V | 9603 um2 |
 | bg_trim | string error at codes 0, 16 and 31, -40, 27 and 125 C | 0.08 LSB | 0.021 to 0.043 LSB | 8230 um2 |
 | bg_mirror | systematic mismatch of the four branches | 0.1 % | 0.0005 % or less | 6016 um2 |
-| bg_amp | open-loop DC gain | 70 dB | 76.6 to 79.4 dB | 10536 um2 |
+| bg_amp | open-loop DC gain | 70 dB | 76.7 to 79.4 dB | 13108 um2 |
 | bg_startup | re-engage over release current | 0.70 to 0.80 | 0.750 to 0.764 | 4320 um2 |
-| bg_hold | droop over 1 ms | 1.2 mV | 0.0007 to 0.518 mV | 6661 um2 |
+| bg_hold | droop over 1 ms | 1.2 mV | 0.0004 to 0.31 mV | 13046 um2 |
 
-The drift over the mismatch samples now meets the stretch row. The amplifier's input pair is
-ratioed to centre the temperature curve, and the split of offset and drift by source is in
-Design failures (Drift over the mismatch samples). The tail headroom at the crossing ss, low
-resistors, 125 C is 42.1 mV against the project row's 50 mV (doc/crossings.md). The sampled
-noise estimate is 189 uV rms against the 133 uV the hold budget set aside (Design failures,
-Sampled noise over its budget). Both stay listed in `signoff/pending`.
+The sampled noise now meets its row. The amplifier's bias diode is filtered by a 4 pF MIM
+capacitor on ibias, its second stage runs on six sink units instead of nine, and C_H is 21 pF.
+Design failures (Sampled noise over its budget) gives the noise split before the change and the
+costing of every lever in uV and nC, and the datasheet gives the split of the design as it is.
+The stretch drift row over the mismatch samples, met at 41.7 ppm/C before the amplifier was drawn
+again, reads 45.4 ppm/C at one sample and is listed. The tail headroom at the crossing ss, low
+resistors, 125 C is 42.1 mV against the project row's 50 mV, and at the four crossings with high
+resistors and 1.98 V the start-up engages twice (doc/crossings.md). Both are listed in
+`signoff/pending` too.
 
-Seven planted faults, each a patch on a copy, must turn a passing item into a failing one. The
-CI run caught each of them, five in grus_wake.toml and one each in bg_trim.toml and bg_mirror.toml, and
-the circuit faults on drawn cells change the netlist and the layout script alike:
+Planted faults, each a patch on a copy, must turn a passing item into a failing one. The CI run
+of commit 5feb389 caught six of seven, four in grus_wake.toml and one each in bg_trim.toml and
+bg_mirror.toml. The circuit faults on drawn cells change the netlist and the layout script alike.
 
 | fault | slip | caught by |
 | --- | --- | --- |
@@ -150,13 +156,18 @@ the circuit faults on drawn cells change the netlist and the layout script alike
 | nulling_resistor_short | a strap joins Rz's bottom heads, two units instead of eight | phase_margin |
 | cmp_inverted | comparator sense inverted in trim_search | logic_bench |
 | sample_early | refresh_seq raises sample 40 cycles before the wake-up count ends | logic_bench |
-| hold_floating_middle | drain of bg_hold's middle-node pull-up left open | hold |
+| hold_floating_middle | drain of bg_hold's middle-node pull-up left open | hold: not caught, listed (2.24 mV at fast_hot against 2.45) |
+| hold_floating_middle_droop | the same patch | hold_droop (2.21 mV against 1.2 mV with `signoff sim` at fast_hot) |
 | switch_short (bg_trim.toml) | 1 LSB switch drawn 230 um instead of 240 um | lvs |
 | mirror_drain (bg_mirror.toml) | one MP1 finger's drain taken to the vb track | lvs |
 
-The six cell configurations each ended SIGNOFF PASS in `signoff run --release` on 2026-12-25 at
-commit 8b1aa20. No release run of grus_wake.toml is recorded here. With the sampled-noise row
-listed it cannot pass, since a release allows nothing open.
+hold_floating_middle was caught at 10 pF. With C_H at 21 pF the same slip halves its droop, and
+the held error stays inside 1 LSB, so the entry stays as a listed miss and
+hold_floating_middle_droop aims the same patch at bg_hold's own droop row. That entry was added
+after the CI run of 5feb389.
+
+No release run is recorded here for this design. With rows listed, grus_wake.toml cannot pass
+one, since a release allows nothing open.
 
 The crossings of process, resistor corner, supply and temperature are in doc/crossings.md, and
 the controller's flow in doc/flow.md. Each drawn cell has its own configuration,
@@ -182,14 +193,13 @@ and the tests (every configuration in `signoff/`, then the pending list):
 
     make test
 
-`.ci/run` on a fresh clone of commit 8b1aa20, with an empty HOME, took 23.8 min on 8 cores,
-including the tool checks and builds, while a release run of grus_wake.toml on three cores
-shared the machine. The six cell configurations took 5 to 64 s each (all SIGNOFF PASS, bg_amp
-the longest) and grus_wake.toml 22.1 min (SIGNOFF OPEN on the listed sampled-noise miss), of
-which the rows took 15.5 min and the planted faults 6.6 min. The run before it, on commit
-801c8d6 with the machine to itself, took 21.6 min and failed, because three mismatch trim searches aborted their DC sweep (Design failures, Mismatch trim searches aborted by the comparator). The
-co-simulated trim search runs at the three corners only, and the 20 mismatch samples search by
-one DC sweep each. `make split` and `make crossings` are left out of CI.
+`.ci/run` on a fresh clone of commit 5feb389, with an empty HOME, took 17.5 min on 8 cores,
+including the tool checks and builds. The six cell configurations took 3 to 65 s each (all
+SIGNOFF PASS, bg_amp the longest) and grus_wake.toml 15.9 min, of which the rows took 9.9 min
+and the planted faults 5.9 min. It ended with rc 2, because hold_floating_middle was not caught
+and was not yet listed; the fault entries above are the change that followed. The co-simulated
+trim search runs at the three corners only, and the 20 mismatch samples search by one DC sweep
+each. `make split`, `make crossings` and `make plots` are left out of CI.
 
 `make ctrl` and `make reset` run the controller's testbench and reset test in Icarus.
 `make layout` draws the six cells into build/gds, `make plot` redraws doc/layout.png,

@@ -52,25 +52,30 @@ from that edge to the second opening, and the hold error is the larger of the tw
 
 | crossing | hold (mV) | droop (mV) | kick (mV) | ready error (mV) | wake of vcore (us) | track tau (us) | charge (nC) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| ff, high res, 1.62 V, 125 C | 0.315 | 0.263 | 0.315 | 0.178 | 5.16 | 3.41 | 0.371 |
-| ff, high res, 1.62 V, -40 C | 0.258 | 0.203 | 0.258 | 0.038 | 3.59 | 3.46 | 0.366 |
-| ff, high res, 1.98 V, 125 C | 0.780 | 0.344 | 0.780 | 0.048 | 5.15 | 3.54 | 0.398 |
-| ff, high res, 1.98 V, -40 C | 1.047 | 0.385 | 1.047 | 0.039 | 2.47 | 3.43 | 0.388 |
-| ff, low res, 1.62 V, 125 C | 0.395 | 0.395 | 0.265 | 0.004 | 4.36 | 2.34 | 0.499 |
-| ff, low res, 1.62 V, -40 C | 0.229 | 0.156 | 0.229 | 0.008 | 2.94 | 2.14 | 0.490 |
-| ff, low res, 1.98 V, 125 C | 0.463 | 0.463 | 0.392 | 0.000 | 3.93 | 2.31 | 0.524 |
-| ff, low res, 1.98 V, -40 C | 0.782 | 0.340 | 0.782 | 0.006 | 2.27 | 2.11 | 0.513 |
-| ss, high res, 1.62 V, 125 C | 0.370 | 0.370 | 0.202 | 0.042 | 5.05 | 3.68 | 0.365 |
-| ss, high res, 1.62 V, -40 C | 0.182 | 0.182 | 0.161 | 0.034 | 3.52 | 3.47 | 0.363 |
-| ss, high res, 1.98 V, 125 C | 0.480 | 0.481 | 0.457 | 0.081 | 3.55 | 3.68 | 0.389 |
-| ss, high res, 1.98 V, -40 C | 0.838 | 0.838 | 0.745 | 0.031 | 3.34 | 3.38 | 0.385 |
-| ss, low res, 1.62 V, 125 C | 0.378 | 0.377 | 0.210 | 0.017 | 4.05 | 2.34 | 0.492 |
-| ss, low res, 1.62 V, -40 C | 0.159 | 0.137 | 0.159 | 0.009 | 3.03 | 2.17 | 0.486 |
-| ss, low res, 1.98 V, 125 C | 0.462 | 0.462 | 0.302 | 0.007 | 3.38 | 2.29 | 0.514 |
-| ss, low res, 1.98 V, -40 C | 0.610 | 0.610 | 0.502 | 0.006 | 2.10 | 2.08 | 0.511 |
+| ff, high res, 1.62 V, 125 C | 0.268 | 0.216 | 0.268 | 0.130 | 5.24 | 3.47 | 0.374 |
+| ff, high res, 1.62 V, -40 C | 0.256 | 0.205 | 0.256 | 0.040 | 3.59 | 3.46 | 0.369 |
+| ff, high res, 1.98 V, 125 C | 0.739 | 0.384 | 0.739 | 0.008 | 5.20 | 3.59 | 0.401 |
+| ff, high res, 1.98 V, -40 C | 1.046 | 0.386 | 1.046 | 0.040 | 2.47 | 3.43 | 0.390 |
+| ff, low res, 1.62 V, 125 C | 0.395 | 0.395 | 0.266 | 0.004 | 4.36 | 2.34 | 0.503 |
+| ff, low res, 1.62 V, -40 C | 0.228 | 0.156 | 0.228 | 0.008 | 2.94 | 2.14 | 0.494 |
+| ff, low res, 1.98 V, 125 C | 0.463 | 0.463 | 0.391 | 0.001 | 3.93 | 2.31 | 0.528 |
+| ff, low res, 1.98 V, -40 C | 0.782 | 0.341 | 0.782 | 0.006 | 2.27 | 2.11 | 0.516 |
+| ss, high res, 1.62 V, 125 C | 0.355 | 0.355 | 0.188 | 0.027 | 5.06 | 3.66 | 0.368 |
+| ss, high res, 1.62 V, -40 C | 0.185 | 0.185 | 0.158 | 0.037 | 3.52 | 3.48 | 0.366 |
+| ss, high res, 1.98 V, 125 C | 0.482 | 0.482 | 0.464 | 0.083 | 3.55 | 3.69 | 0.392 |
+| ss, high res, 1.98 V, -40 C | 0.835 | 0.835 | 0.731 | 0.032 | 3.34 | 3.39 | 0.388 |
+| ss, low res, 1.62 V, 125 C | 0.379 | 0.379 | 0.213 | 0.016 | 4.06 | 2.34 | 0.496 |
+| ss, low res, 1.62 V, -40 C | 0.159 | 0.138 | 0.159 | 0.009 | 3.03 | 2.17 | 0.490 |
+| ss, low res, 1.98 V, 125 C | 0.463 | 0.463 | 0.303 | 0.006 | 3.38 | 2.29 | 0.518 |
+| ss, low res, 1.98 V, -40 C | 0.608 | 0.608 | 0.493 | 0.006 | 2.10 | 2.08 | 0.514 |
 
-The slowest wake of vcore, 5.16 us at ff, high resistors, 1.62 V, 125 C, sets WAKE_CYCLES at 62
-(6.2 us, the wake plus 20 %), and the slowest track, 3.68 us at ss, high resistors, 1.62 V, 125 C,
-sets TRACK_CYCLES at 85 (8.5 us, 2.3 time constants). This run counted 61 wake cycles. The
-largest held error is 1.05 mV at ff, high resistors, 1.98 V, -40 C, where the kick of m's charge
-as S2 closes sets it, against 2.45 mV.
+The refresh columns come from `signoff sim` of the refresh bench at all 16 crossings on
+commit 5feb389, with the sequencer at its final 62 wake cycles. The first run above, with 61
+cycles, read the slowest wake of vcore as 5.16 us at ff, high resistors, 1.62 V, 125 C, which set
+WAKE_CYCLES at 62 (6.2 us, the wake plus 20 %), and the slowest track, 3.68 us at ss, high
+resistors, 1.62 V, 125 C, set TRACK_CYCLES at 85 (8.5 us, 2.3 time constants). With 62 cycles the
+same crossing reads 5.24 us, and 5.39 us with 64 in a trial, so 62 cycles cover that wake and its
+20 % only as first measured. The figure grows with the window because vcore is still creeping by
+a fraction of 0.25 mV at its end, and this is listed (Design failures, Wake of vcore growing with
+its window). The largest held error is 1.05 mV at ff, high resistors, 1.98 V, -40 C, where the
+kick of m's charge as S2 closes sets it, against 2.45 mV.

@@ -49,7 +49,7 @@ lows from 10 ns to 1 us.
 ## Electrical characteristics
 
 Every figure below comes from one run, CI's `signoff run signoff/grus_wake.toml` on a clean
-clone of commit 8b1aa20 on 2026-12-25 (the CI run), unless another run is named. "Extracted
+clone of commit 5feb389 on 2026-12-26 (the CI run), unless another run is named. "Extracted
 macro" means that every cell (bg_core, bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold) is
 simulated from its layout, by capacitance-only extraction in Magic, and the top keeps its
 estimates for the wires between the cells. "Model" means the real-number model fitted in the
@@ -60,51 +60,53 @@ is measured with hold_en low, so the hold switches sit in the output path.
 
 | parameter | conditions | min | typ | max | unit | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.60013 | 0.60060 | 0.60117 | V | extracted macro |
-| error after trim | as above, corners | 0.022 | 0.100 | 0.195 | % | extracted macro |
-| error after trim | as above, 20 mismatch samples | -0.366 | | 0.244 | % | extracted macro |
-| untrimmed code | code that trims the part, from the level at code 16, corners | 15.59 | 15.81 | 15.99 | | extracted macro |
-| untrimmed code | as above, 20 mismatch samples | 11.72 | | 22.63 | | extracted macro |
+| output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.60013 | 0.60062 | 0.60120 | V | extracted macro |
+| error after trim | as above, corners | 0.022 | 0.102 | 0.200 | % | extracted macro |
+| error after trim | as above, 20 mismatch samples | -0.297 | | 0.269 | % | extracted macro |
+| untrimmed code | code that trims the part, from the level at code 16, corners | 15.57 | 15.80 | 15.99 | | extracted macro |
+| untrimmed code | as above, 20 mismatch samples | 8.18 | | 21.14 | | extracted macro |
 | LSB | mean step over 32 codes, -40 and 125 C | 2.442 | 2.445 | 2.449 | mV | extracted macro |
 | LSB | 27 C, 1.8 V, tt | | 2.454 | | mV | model |
 | DNL | largest magnitude, -40 and 125 C | | 0.017 | 0.020 | LSB | extracted macro |
 | smallest step | -40 and 125 C | 0.991 | 0.992 | | LSB | extracted macro |
-| drift, box method | -40 to 125 C at the trimmed code, corners | 16.0 | 16.0 | 18.8 | ppm/C | extracted macro |
-| drift, box method | as above, 20 mismatch samples | 16.5 | | 41.7 | ppm/C | extracted macro |
-| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 3.28 | 3.96 | us | extracted macro |
-| wake-up | as above, after 30 ns to 1 us off | | 3.27 | 3.98 | us | extracted macro |
-| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.97 | us | extracted macro |
+| drift, box method | -40 to 125 C at the trimmed code, corners | 15.9 | 15.9 | 18.8 | ppm/C | extracted macro |
+| drift, box method | as above, 20 mismatch samples | 15.0 | | 45.4 | ppm/C | extracted macro |
+| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 2.58 | 3.39 | us | extracted macro |
+| wake-up | as above, after 30 ns to 1 us off | | 2.63 | 3.45 | us | extracted macro |
+| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.99 | us | extracted macro |
 | low on en that powers down | wake bench's off-time sweep, corners and both supply and temperature ends; 10 ns is ignored everywhere | | | 50 | ns | extracted macro |
-| peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.601 | 0.607 | 0.612 | V | extracted macro |
+| peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.601 | 0.606 | 0.610 | V | extracted macro |
 | output 20 us after enable | every node from 0 V, and from a 0.3 V output, corners | 0.5992 | 0.6006 | 0.6006 | V | extracted macro |
-| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.579 | | 0.612 | V | extracted macro |
+| output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.584 | | 0.622 | V | extracted macro |
 | start-up engagements | per enable, corners | | 1 | 1 | | extracted macro |
-| supply current, enabled | corners | 27.7 | 33.2 | 40.1 | uA | extracted macro |
-| supply current, power-down | codes 0 and 31, corners | 0.35 | 0.78 | 7.8 | nA | extracted macro |
-| PSRR | 10 kHz, mid code | 51.2 | 52.9 | 53.7 | dB | extracted macro |
-| PSRR | 100 Hz | 60.4 | 63.1 | 73.1 | dB | extracted macro |
-| PSRR | 1 MHz | 26.1 | 27.3 | 27.3 | dB | extracted macro |
-| loop gain at 10 Hz | loop broken at pg | 77.0 | 80.9 | 80.9 | dB | extracted macro |
-| unity-gain frequency | as above | 0.88 | 1.11 | 1.20 | MHz | extracted macro |
-| phase margin | as above | 67.4 | 71.9 | 76.1 | deg | extracted macro |
-| phase margin | ff, low resistors, 1.62 V, -40 C | 57.5 | | | deg | extracted macro |
-| amplifier tail vds - vdsat | operating point | 74 | 188 | 251 | mV | extracted macro |
-| amplifier input offset | vb - va with the loop closed, 20 mismatch samples, 0.9 mV of it designed in | -1.05 | 1.23 | 3.19 | mV | extracted macro |
-| output noise density | 1 kHz, continuous, tt | | 838 | | nV/rtHz | extracted macro, estimate from .noise |
-| output noise | 10 Hz to 100 kHz, continuous, tt | | 132 | | uV rms | extracted macro, estimate from .noise |
+| supply current, enabled | corners | 25.7 | 30.3 | 36.2 | uA | extracted macro |
+| supply current, power-down | codes 0 and 31, corners | 0.39 | 0.87 | 6.9 | nA | extracted macro |
+| PSRR | 10 kHz, mid code | 51.4 | 53.1 | 53.9 | dB | extracted macro |
+| PSRR | 100 Hz | 60.4 | 63.1 | 65.6 | dB | extracted macro |
+| PSRR | 1 MHz | 23.8 | 26.3 | 26.3 | dB | extracted macro |
+| loop gain at 10 Hz | loop broken at pg | 77.1 | 81.0 | 81.0 | dB | extracted macro |
+| unity-gain frequency | as above | 0.65 | 0.74 | 0.78 | MHz | extracted macro |
+| phase margin | as above | 65.0 | 73.7 | 80.3 | deg | extracted macro |
+| phase margin | ff, low resistors, 1.62 V, -40 C | 60.1 | | | deg | extracted macro |
+| amplifier tail vds - vdsat | operating point | 73.5 | 188 | 251 | mV | extracted macro |
+| amplifier input offset | vb - va with the loop closed, 20 mismatch samples, 0.9 mV of it designed in | -0.52 | 1.23 | 3.10 | mV | extracted macro |
+| output noise density | 1 kHz, continuous, tt | | 808 | | nV/rtHz | extracted macro, estimate from .noise |
+| output noise | 10 Hz to 100 kHz, continuous, tt | | 130.6 | | uV rms | extracted macro, estimate from .noise |
+| output noise | 10 Hz to 10 MHz, track mode, C_H attached, tt | | 130.8 | | uV rms | extracted macro, estimate from .noise |
 
-The specification sets the enabled current at typical only (40 uA, met with 33.2 uA). At
-fast_hot, with the low resistor corner, it is 40.1 uA, since the branch currents scale as
+The specification sets the enabled current at typical only (40 uA, met with 30.3 uA). At
+fast_hot, with the low resistor corner, it is 36.2 uA, since the branch currents scale as
 VBGeff/R2.
 
 The amplifier's input pair is ratioed on purpose (bg_amp's netlist gives the reason). Its
 offset, about 0.9 mV and proportional to temperature, puts the peak of the temperature curve
 near 40 C, the middle of the range, where mismatch can tilt the curve either way at the least
 cost in drift. The split of the offset and of the drift by mismatch source is in Design
-failures (Drift over the mismatch samples).
+failures (Drift over the mismatch samples). Since the amplifier was drawn again for the noise
+work, one of the 20 samples drifts 45.4 ppm/C against the stretch row's 45, which is listed.
 
 The crossings outside the three corners (slow with low resistors, fast with high, each at both
-supply and temperature ends) are in doc/crossings.md, from `make crossings` at commit 801c8d6
+supply and temperature ends) are in doc/crossings.md, from `make crossings` at commit bf57505
 with every cell extracted. CI's project rows cover the crossings where a figure was found low
 before: the wake-up at ss, 1.62 V, 125 C, the phase margin at ff, 1.62 V, -40 C, the peak at
 both supply and temperature ends, and the hold at ss, 1.62 V, 125 C.
@@ -229,46 +231,74 @@ The microcontroller must follow three rules:
 
 The figures below come from the CI run (extracted macro). The bg_hold-alone rows are bg_hold's
 extracted cell with an ideal source, from its own configuration in the same CI run
-(signoff/bg_hold.toml). The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock in bursts:
-entry, a 1 ms hold and a second refresh. The held error is the largest distance of vref from
-the core's settled level between the two sample openings, 1 ms apart. The reset case runs at tt
-only, with the reset 0.3, 1, 10, 100 and 900 us after the sample opens.
+(signoff/bg_hold.toml). The refresh bench co-simulates grus_wake_ctrl in Icarus with its clock
+in bursts: entry, a 1 ms hold and a second refresh. The held error is the largest distance of
+vref from the core's settled level between the two sample openings, 1 ms apart. It is split at
+S2's gate edge into the droop over the hold and the kick as the next track starts, when S2
+closes onto the middle node's charge. The reset case runs at tt only, with the reset 0.3, 1, 10,
+100 and 900 us after the sample opens.
 
 | figure | tt | slow_cold | fast_hot | ss, 1.62 V, 125 C | limit | unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| held error over 1 ms | 0.426 | 0.161 | 0.712 | 0.548 | 2.45 | mV |
-| vref against settled level as ready rises | 0.0003 | 0.010 | 0.007 | 0.029 | 2.45 | mV |
-| entry until ready | 30.05 | 29.95 | 30.05 | 30.05 | | us |
-| average supply current, 1 ms interval | 0.517 | 0.422 | 0.633 | 0.440 | 1 at tt | uA |
-| held error from a reset in mid-hold until ready rises again | 0.421 | | | | 2.45 | mV |
-| bg_hold alone: droop over 1 ms | 0.0008 | 0.0007 | 0.518 | | 1.2 | mV |
-| bg_hold alone: step as S2 opens | -0.066 | -0.035 | -0.132 | | | mV |
+| held error over 1 ms | 0.483 | 0.185 | 0.463 | 0.355 | 2.45 | mV |
+| droop over the hold | 0.235 | 0.185 | 0.463 | 0.355 | | mV |
+| kick as the next track starts | 0.483 | 0.158 | 0.391 | 0.188 | | mV |
+| vref against settled level as ready rises | 0.008 | 0.037 | 0.001 | 0.027 | 2.45 | mV |
+| entry until ready | 38.25 | 38.25 | 38.25 | 38.25 | | us |
+| clock cycles from en's rise to sample's fall, entry and refresh | 382, 147 | 382, 147 | 382, 147 | 382, 147 | | |
+| charge of one refresh | 0.437 | 0.366 | 0.528 | 0.368 | 0.45 at tt | nC |
+| average supply current, 1 ms interval | 0.437 | 0.366 | 0.536 | 0.373 | 1 at tt | uA |
+| wake of vcore to 0.25 mV, C_H held apart | 3.05 | 3.52 | 3.93 | 5.06 | | us |
+| track time constant | 2.81 | 3.48 | 2.31 | 3.66 | | us |
+| held error from a reset in mid-hold until ready rises again | 0.456 | | | | 2.45 | mV |
+| bg_hold alone: droop over 1 ms | 0.0004 | 0.0004 | 0.307 | | 1.2 | mV |
+| bg_hold alone: step as S2 opens | -0.046 | -0.022 | -0.083 | | | mV |
 
 The average current is the charge of one refresh spread over the interval, plus the hold
-current. At tt one refresh takes 0.52 nC and the hold draws 0.055 nA, so an interval of
-T ms gives about 0.52/T uA. The plot comes from `make plots` (the refresh bench at each corner).
+current. At tt one refresh takes 0.437 nC and the hold draws 0.058 nA, so an interval of T ms
+gives about 0.44/T uA. The plot comes from `make plots` (the refresh bench at each corner). The
+kick is the larger part at tt. It is the middle node's charge, left from the pull-up, which
+reaches vref as S2 closes 47 ns after S1, and it decays with the track. It was not lowered, since
+the held error keeps four fifths of 1 LSB in hand.
 
 ![average current against refresh interval](refresh.png)
 
-The longest interval that keeps 1 LSB follows from the droop rate of bg_hold block runs, after
-the opening step and the 0.25 mV tracking budget. The table is from the schematic runs made
-when bg_hold was built. The extracted cell's run at fast_hot in CI gives 98 ms at 85 C and
-4.0 ms at 125 C against 94 and 3.8 ms there. At 27 C and below the droop over 0.9 ms is below
-the 0.1 uV resolution of the run, so the interval is longer than a second and set by other
-parts of the system.
+The longest interval that keeps 1 LSB follows from the droop rate of the bg_hold block runs,
+after the opening step and the 0.25 mV tracking budget. The table is from bg_hold's extracted
+cell in its own configuration in the CI run (hold_block bench, longest_ms_85 and longest_ms_125).
+At 27 C and below the droop over 0.9 ms is below the 0.1 uV resolution of the run at slow_cold
+and fast_hot and gives 19 s at tt, so the interval is longer than a second and set by other parts
+of the system.
 
 | temperature | tt | slow_cold (ss, 1.62 V) | fast_hot (ff, 1.98 V) | unit |
 | --- | --- | --- | --- | --- |
 | 27 C and below | over 1000 | over 1000 | over 1000 | ms |
-| 85 C | 107 | 120 | 94 | ms |
-| 125 C | 4.3 | 4.8 | 3.8 | ms |
+| 85 C | 194 | 218 | 170 | ms |
+| 125 C | 7.8 | 8.8 | 6.9 | ms |
 
-Noise is an estimate from .noise at tt (the noise bench). In continuous operation the output
-noise density is 838 nV/rtHz at 1 kHz and the output noise from 10 Hz to 100 kHz is 132 uV rms
-(CI run, extracted macro). In track mode, with C_H attached, vref carries an estimated 189 uV
-rms from 10 Hz to 10 MHz, an estimate of what each sample freezes onto C_H. That is 0.57 mV at
-3 sigma against the 0.4 mV the hold budget set aside, and it stays an open item. Added to the
-largest held error (0.71 mV at fast_hot) it gives 1.28 mV, inside 1 LSB.
+Noise is an estimate from .noise at tt (the noise bench, CI run, extracted macro). In continuous
+operation the output noise density is 808 nV/rtHz at 1 kHz and the output noise from 10 Hz to
+100 kHz is 130.6 uV rms. In track mode, with C_H attached, vref carries an estimated 130.8 uV rms
+from 10 Hz to 10 MHz, an estimate of what each sample freezes onto C_H. That is 0.39 mV at
+3 sigma, inside the 0.4 mV that the hold budget sets aside. The bench splits both by group from
+the per-device totals, with every device in a group, and the groups added as powers meet the
+total to better than 1e-10 %. The cells are the leaves' extractions, and devices are put in
+groups by their cell and the nets they touch, because extraction renumbers them.
+
+| group | track mode, 10 Hz to 10 MHz (uV) | continuous, 10 Hz to 100 kHz (uV) |
+| --- | --- | --- |
+| MP1 to MP3 | 70.9 | 74.9 |
+| input pair | 62.4 | 66.2 |
+| PNPs | 59.0 | 61.1 |
+| bg_amp bias diode | 38.1 | 21.6 |
+| core and trim resistors | 34.8 | 37.1 |
+| load mirror | 34.7 | 36.8 |
+| second stage (sink and xm2) | 22.9 | 9.6 |
+| nulling resistor | 12.7 | 4.1 |
+| bias branch in bg_mirror | 10.5 | 4.7 |
+| hold switches and C_H | 6.6 | 1.6 |
+| tail, switches, start-up, trim switches, bench | 1.6 | 1.2 |
+| total | 130.8 | 130.6 |
 
 ## Real-number model
 
@@ -321,16 +351,20 @@ opened.
 
 | corner | temp (C) | worst difference over 32 codes (mV) | settling, model / circuit (us) | peak, model / circuit (V) | held change, model / circuit (mV) | untrimmed code, model |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | -40 | 0.028 | 2.97 / 2.98 | 0.5991 / 0.5991 | -0.071 / -0.068 | 15.77 |
-| tt | 125 | 0.071 | 3.80 / 3.80 | 0.5991 / 0.5991 | -0.252 / -0.535 | 15.77 |
-| slow_cold | -40 | 0.032 | 3.99 / 3.99 | 0.5997 / 0.5997 | -0.035 / -0.018 | 15.53 |
-| slow_cold | 125 | 0.073 | 5.01 / 5.01 | 0.5993 / 0.5993 | -0.200 / -0.458 | 15.52 |
-| fast_hot | -40 | 0.031 | 2.23 / 2.23 | 0.5985 / 0.5985 | -0.117 / -0.094 | 15.95 |
-| fast_hot | 125 | 0.074 | 3.39 / 3.39 | 0.5992 / 0.5992 | -0.312 / -0.624 | 15.98 |
+| tt | -40 | 0.028 | 2.65 / 2.65 | 0.5991 / 0.5991 | -0.049 / -0.035 | 15.76 |
+| tt | 125 | 0.073 | 6.73 / 3.69 | 0.6011 / 0.6015 | -0.152 / -0.321 | 15.76 |
+| slow_cold | -40 | 0.031 | 3.42 / 3.42 | 0.5997 / 0.5998 | -0.022 / -0.015 | 15.52 |
+| slow_cold | 125 | 0.073 | 8.52 / 5.01 | 0.6016 / 0.6022 | -0.120 / -0.268 | 15.51 |
+| fast_hot | -40 | 0.032 | 1.97 / 1.97 | 0.5985 / 0.5985 | -0.075 / -0.058 | 15.95 |
+| fast_hot | 125 | 0.075 | 4.96 / 2.65 | 0.6011 / 0.6014 | -0.194 / -0.373 | 15.97 |
 
 The project row model_hold asks for the held levels to agree within 0.5 mV, and the worst is
-0.30 mV at fast_hot, 125 C. At 125 C the whole circuit droops about twice as fast as bg_hold
-alone behind its ideal source, and the cause has not been looked into.
+0.29 mV at slow_cold, 125 C. At 125 C the whole circuit droops about twice as fast as bg_hold
+alone behind its ideal source, and the cause has not been looked into. At 125 C the circuit's
+wake peaks at 0.6014 to 0.6022 V before it settles, and the fitted overshoot term of the model
+decays later than the circuit, so the model's settling reads 4.96 to 8.52 us against the
+circuit's 2.65 to 5.01 us there. No row judges the model's wake, and it was not refitted.
+The defaults below were fitted before the amplifier's bias line capacitor and six-unit sink.
 
 The specification allows 1 mV. A run at tt, 27 C (`signoff sim signoff/grus_wake.toml model
 --corner tt --at temp=27` at commit f2c7b2b, the source of the defaults) gave 0.031 mV over the
@@ -339,10 +373,14 @@ code at 27 C and 1.8 V agrees with the trim bench's 15.81 at tt to 0.04 codes.
 
 ## Open items
 
-Two figures are not met, and both stay listed in `signoff/pending`.
+These are listed in `signoff/pending`:
 
 - The project's tail headroom row (50 mV) at the crossing ss, low resistors, 125 C: 42.1 mV at
   1.62 V and 43.1 mV at 1.98 V (`make crossings`, doc/crossings.md). Four attempts are
   recorded in Design failures (Tail headroom at ss, low resistors, 125 C).
-- The project's sampled-noise row (133 uV rms, the hold budget's 0.4 mV at 3 sigma): 189 uV rms,
-  an estimate from .noise in track mode (Design failures, Sampled noise over its budget).
+- Start-up engagements at the four crossings with high resistors and 1.98 V: two per enable
+  against one (doc/crossings.md), with three attempts in Design failures (Start-up engaging
+  twice at the high-resistor 1.98 V crossings).
+- The stretch drift row over the mismatch samples: 45.4 ppm/C at one of 20 samples against 45.
+- The planted fault hold_floating_middle is no longer caught by row hold at C_H = 21 pF, and
+  hold_floating_middle_droop catches the same patch with row hold_droop.

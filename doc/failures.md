@@ -428,7 +428,7 @@ operating point that the next entry but one replaced):
 | bias branch in bg_mirror | 26.6 | 4.9 |
 | nulling resistor | 24.6 | 4.1 |
 | hold switches and C_H | 6.3 | 1.9 |
-| tail, switches, start-up, trim switches, bench | 3.4 | 1.3 |
+| tail, switches, start-up, trim switches, bench | 3.4 | 1.2 |
 | total | 188.7 | 132.4 |
 
 Most of it is white noise up to the track's pole, so every lever has a price, and each was
@@ -469,8 +469,8 @@ levers reaches 133 uV alone, and C_H alone would take 22 pF and about 0.50 nC a 
 the 0.45 nC that the project's row allows. What went in is the 4 pF capacitor on ibias with
 the twenty-fold speed-up, the second stage on six sink units (it drew 27 % of the enabled
 current, and six units cost under 2 uV of sampled noise), and C_H at 21 pF, with S2 balanced again for it. With the
-cells drawn again and extracted, the design point at tt came to {CI:noise} in the CI run named
-in the README, with a refresh charge of {CI:charge} nC.
+cells drawn again and extracted, the CI run of commit 5feb389 gave 130.8 uV sampled, 808 nV/rtHz
+and 130.6 uV continuous, and 0.437 nC a refresh at tt, with 30.3 uA enabled.
 
 ## Overshoot after a short power-down
 
@@ -674,3 +674,20 @@ at those crossings:
 The 4 pF design is kept and the case is listed in signoff/pending. A fix would have to hold the
 amplifier back for the first few hundred nanoseconds after the release, or keep the speed-up
 on until ibias has reached its level, rather than trade one temperature against the other.
+
+## Wake of vcore growing with its window
+
+WAKE_CYCLES covers the slowest wake of vcore to within 0.25 mV, with C_H held apart, plus 20 %.
+The refresh bench reads that wake against vcore's own level over the last microsecond before
+sample rises. At ff, high resistors, 1.62 V, 125 C it read 5.16 us with 61 wake cycles, which
+set 62, then 5.24 us with 62 and 5.39 us with 64 (refresh bench at that crossing). So vcore is
+still creeping by a fraction of 0.25 mV at the end of the window, and each longer window moves
+its own reference. Against vcore's level over the last microsecond of the track instead, the
+wake reads 5.63 us there, but that level is taken with S1 closed, and with S1 open its leakage
+from m at vdd (about 2 nA at ff, 125 C) lifts vcore by about 0.25 mV through R3, so it measures
+the hold switch as much as the wake. A run with 150 wake cycles to find the end of the creep
+failed, because the bench's refresh request then comes too early for a 1 ms interval. The
+sequencer keeps 62 cycles, the hold row is met at every corner and crossing with them (1.05 mV
+at worst), and the rule stays listed. Its cost is plain from the figures: about 2.9 pC a cycle
+at tt, so 68 cycles would take the charge of a refresh from 0.437 to about 0.455 nC, over the
+0.45 nC of row refresh_charge_tt.
