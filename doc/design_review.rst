@@ -377,4 +377,7 @@ datasheet give.
        TRACK_CYCLES 2.3 track time constants at ss, high resistors, 1.62 V, 125 C (85). The
        refresh bench joined the crossings configuration.
      - refresh bench's ``wake_vcore_us`` and ``tau_track_us`` at every crossing
-       (doc/crossings.md), row ``refresh_charge_tt``. Met: 5.16 us of wake (62 cycles) and 3.68 us of track constant (85 cycles) at the slowest crossings, 0.437 nC a refresh at tt.
+       (doc/crossings.md), row ``refresh_charge_tt``. Met for the track (3.68 us, 85 cycles) and
+       the charge (0.437 nC at tt). The wake read 5.16 us (62 cycles) when first measured, but the
+       figure grows with the window (5.24 us with 62 cycles), so its coverage is listed in
+       signoff/pending as ``refresh_wake_cycles``. Open.

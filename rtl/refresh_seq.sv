@@ -10,7 +10,8 @@
 
 module refresh_seq #(
     // Slowest wake of vcore to within 0.25 mV with C_H held apart, 5.16 us at ff, high resistors,
-    // 1.62 V, 125 C (refresh bench, wake_vcore_us, make crossings at commit bf57505), plus 20 %
+    // 1.62 V, 125 C (refresh bench, wake_vcore_us, make crossings at commit bf57505), plus 20 %.
+    // The figure grows with the window (5.24 us with 62 cycles), so the cover is listed as open.
     parameter int WAKE_CYCLES = 62,
 
     // 2.3 track time constants at the slowest track, 3.68 us at ss, high resistors, 1.62 V,

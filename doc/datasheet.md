@@ -201,7 +201,8 @@ on-resistance (1.7 to 7.5 kOhm).
 
 grus_wake_ctrl runs the mode on its 10 MHz clock. WAKE_CYCLES is 62 (6.2 us), the slowest wake
 of vcore to within 0.25 mV with C_H held apart (5.16 us at ff, high resistors, 1.62 V, 125 C)
-plus 20 %. TRACK_CYCLES is 85 (8.5 us), 2.3 time constants of the slowest track (3.68 us at ss,
+plus 20 % as first measured. That figure grows with the window (5.24 us with 62 cycles), which
+is listed as open. TRACK_CYCLES is 85 (8.5 us), 2.3 time constants of the slowest track (3.68 us at ss,
 high resistors, 1.62 V, 125 C), which takes a 1 LSB error to 0.1 LSB, and TRACK_FIRST_CYCLES is
 320 (32 us), which brings C_H from anywhere between 0 V and vdd to within 0.1 LSB. The wake and
 the time constants come from the refresh bench at every crossing (doc/crossings.md).
