@@ -197,7 +197,10 @@ and the tests (every configuration in `signoff/`, then the pending list):
 including the tool checks and builds. The six cell configurations took 3 to 65 s each (all
 SIGNOFF PASS, bg_amp the longest) and grus_wake.toml 15.9 min, of which the rows took 9.9 min
 and the planted faults 5.9 min. It ended with rc 2, because hold_floating_middle was not caught
-and was not yet listed; the fault entries above are the change that followed. The co-simulated
+and was not yet listed; the fault entries above are the change that followed. The run of commit
+6fe78fb took 19.6 min and met the same rows with the same figures, with hold_floating_middle_droop
+caught and hold_floating_middle open, but ended SIGNOFF FAIL because a stretch row cannot be
+listed under its own key; the pending list now names it stretch_drift_mismatch. The co-simulated
 trim search runs at the three corners only, and the 20 mismatch samples search by one DC sweep
 each. `make split`, `make crossings` and `make plots` are left out of CI.
 
