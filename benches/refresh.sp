@@ -7,7 +7,9 @@
 .param wake_cycles = 62
 .param track_cycles = 85
 .param track_first_cycles = 320
-.param t_entry_end = {12.05u + (wake_cycles + track_first_cycles)*100n}
+* Refresh mode rises at 12 us, or later when the exit after reset (wake_cycles + 1) would still run
+.param t_mode = {12u + 100n*max(0, wake_cycles - 100)}
+.param t_entry_end = {t_mode + 50n + (wake_cycles + track_first_cycles)*100n}
 .param t_request = {t_entry_end + 1000.46u - (wake_cycles + track_cycles)*100n}
 .param t_stop = {t_request + (wake_cycles + track_cycles)*100n + 7.5u}
 vcycles cycles_entry 0 {wake_cycles + track_first_cycles}
@@ -36,13 +38,13 @@ cload vref 0 2p
 vclock1 clk clock2 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n {floor(t_entry_end/100n) + 80})
 vclock2 clock2 0 pulse(0 {vdd} {t_burst} 0.5n 0.5n 49.5n 100n {2*wake_cycles + track_first_cycles + 100})
 
-* Microcontroller pins: reset released at 0.5 us, refresh mode from 12 us, one refresh request
+* Microcontroller pins: reset released at 0.5 us, refresh mode from t_mode, one refresh request
 * timed so that the second sample opens 1 ms after the first
 vrst rst_a 0 pwl(0 0 500n 0 500.5n {vdd})
 vrst2 rst_b 0 pwl(0 0 500n 0 500.5n {vdd} {t_reset} {vdd} {t_reset + 0.5n} 0 {t_reset + 300n} 0
 + {t_reset + 300.5n} {vdd})
 brst rst_n 0 v = v(reset_case) > 0.5 ? v(rst_b) : v(rst_a)
-vmode refresh_mode 0 pwl(0 0 12u 0 12.0005u {vdd})
+vmode refresh_mode 0 pwl(0 0 {t_mode} 0 {t_mode + 0.5n} {vdd})
 vreq refresh 0 pwl(0 0 {t_request} 0 {t_request + 0.5n} {vdd} {t_request + 200n} {vdd} {t_request + 200.5n} 0)
 ven_in en_in 0 0
 ain [clk rst_n refresh_mode refresh en_in] [clk_d rst_d mode_d refresh_d en_in_d] logic_in

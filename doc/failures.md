@@ -685,9 +685,31 @@ still creeping by a fraction of 0.25 mV at the end of the window, and each longe
 its own reference. Against vcore's level over the last microsecond of the track instead, the
 wake reads 5.63 us there, but that level is taken with S1 closed, and with S1 open its leakage
 from m at vdd (about 2 nA at ff, 125 C) lifts vcore by about 0.25 mV through R3, so it measures
-the hold switch as much as the wake. A run with 150 wake cycles to find the end of the creep
-failed, because the bench's refresh request then comes too early for a 1 ms interval. The
-sequencer keeps 62 cycles, the hold row is met at every corner and crossing with them (1.05 mV
-at worst), and the rule stays listed. Its cost is plain from the figures: about 2.9 pC a cycle
-at tt, so 68 cycles would take the charge of a refresh from 0.437 to about 0.455 nC, over the
-0.45 nC of row refresh_charge_tt.
+the hold switch as much as the wake. A first run with 150 wake cycles to find the end of the
+creep failed: with that many cycles the exit after reset still ran when refresh mode rose at
+12 us, so the entry started late and the bench's edges no longer matched its stimulus. The bench
+now raises refresh mode after that exit, and with 150 cycles the wake read 5.72 us there. The
+rule would then need 69 cycles, and at about 3.0 pC a cycle at tt the charge of a refresh would
+go from 0.437 to about 0.458 nC, over the 0.45 nC of row refresh_charge_tt. So in this design the
+rule and the charge row cannot both be met. The sequencer keeps 62 cycles, the hold row is met at
+every corner and crossing with them (1.05 mV at worst), and the rule stays listed.
+
+## Floating middle node no longer caught by the hold row
+
+The planted fault hold_floating_middle leaves the drain of bg_hold's pull-up P open, so m floats
+in hold and S2's channel leaks as well as its junction. With C_H at 10 pF it took row hold over
+2.45 mV at fast_hot. With C_H at 21 pF the same leakage droops the held node half as far, and
+the CI run of commit 5feb389 read 2.24 mV under the fault against 0.46 mV without it, so the row
+no longer fails. The entry stays as a listed miss. The same patch is aimed at bg_hold's own droop
+row as hold_floating_middle_droop, which reads 2.21 mV against 1.2 mV at fast_hot.
+
+## Stretch drift row missed after the amplifier was drawn again
+
+The stretch row drift_mismatch (45 ppm/C on every mismatch sample) was met at 41.7 ppm/C before
+the noise work. In the CI run of commit 5feb389, sample 7 drifts 45.4 ppm/C at code 21 with an
+amplifier offset of 0.76 mV, and the other 19 samples stay within 15.0 to 38.4 ppm/C. bg_amp's
+device list changed (six sink and six replica units fewer, fifteen speed-up diodes and the bias
+line capacitor more), which changes the amplifier's mismatch in every sample. Whether the design
+or the new draws moved sample 7 was not separated. A run of that sample's drift deck with its
+temperature curve printed was started and stopped after 16 minutes without a result. The row is
+listed as stretch_drift_mismatch.
