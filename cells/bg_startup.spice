@@ -1,11 +1,22 @@
 * bg_startup: current-limited pull-down on pg, ratiometric release with hysteresis
 
-* The sense copy carries one branch current into resistors of the core unit, so its voltage
-* is a fixed fraction of VBGeff at every corner. The detector is a balanced inverter, whose
-* threshold (about vdd/2) moves little with process and temperature because both thresholds
-* move together. Engaged, rsb is shorted and the release comes where 43 units carry 0.82 V,
-* 77 % of the regulated 5.2 uA at tt. Released, rsb is in and it re-engages only below
-* about 58 %.
+* The sense copy carries one branch current into a string of core-unit resistors, so the
+* voltages along it are fixed fractions of VBGeff at every corner. Both detectors are inverters
+* with a weak long pfet, so each trips a little above an nfet threshold. That trip falls with
+* temperature like the edge of the core's offset-held low-current region, where va and vb sit
+* on the resistors alone and the amplifier's offset decides which way the current goes, and it
+* moves far less with the supply than a balanced inverter's. Engaged, rsb is shorted and det
+* trips where 29 units carry it: 76 to 82 % of the regulated current at 1.62 V and -40 C, 86 to
+* 91 % at 1.98 V and -40 C, and 64 to 75 % at 125 C. There the amplifier already sees 9 mV or
+* more asking for more current. Released, rsb is in and it re-engages at about 0.77 of the
+* release current.
+*
+* near reads isense, seven units higher, and eases the main pull-down off at 81 % of the
+* release current, so the weak floor device carries the core the rest of the way and pg is
+* nearly still when lo cuts both. The second stage's replica then holds little of Cc's
+* displacement current at the release, and the hand-over kicks pg less. The floor's net pull
+* is 2 uA or more, far above the amplifier's own output in hold (about 0.25 uA), so no balance
+* holds the core short of the release.
 *
 * While engaged, hold keeps the amplifier's x on its second-stage replica and shorts Rz, so the
 * release hands over a biased amplifier with no step on x.
@@ -43,31 +54,31 @@ xmnb4 en_b on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42
 * Power-down pull-up on pg, moved here from bg_mirror so that it follows on
 xmpu pg on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Sense resistor rsa, 43 units
-xrsa1 isense s1 vss bg_startup_leg5
-xrsa2 s1 s2 vss bg_startup_leg5
-xrsa3 s2 s3 vss bg_startup_leg5
-xrsa4 s3 s4 vss bg_startup_leg5
-xrsa5 s4 s5 vss bg_startup_leg5
-xrsa6 s5 s6 vss bg_startup_leg5
-xrsa7 s6 s7 vss bg_startup_leg5
-xrsa8 s7 s8 vss bg_startup_leg5
-xrsa9 s8 s9 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsa10 s9 s10 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsa11 s10 nh vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-
-* Hysteresis resistor rsb, 14 units, shorted while engaged
+* Sense string: 7 units to the release tap, 29 to nh, rsb of 9 units shorted while engaged
+xrsf1 isense f1 vss bg_startup_leg5
+xrsf2 f1 f2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsf3 f2 tap vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsr1 tap s1 vss bg_startup_leg5
+xrsr2 s1 s2 vss bg_startup_leg5
+xrsr3 s2 s3 vss bg_startup_leg5
+xrsr4 s3 s4 vss bg_startup_leg5
+xrsr5 s4 s5 vss bg_startup_leg5
+xrsr6 s5 s6 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsr7 s6 s7 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsr8 s7 s8 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsr9 s8 nh vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrsb1 nh h1 vss bg_startup_leg5
-xrsb2 h1 h2 vss bg_startup_leg5
+xrsb2 h1 h2 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrsb3 h2 h3 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xrsb4 h3 h4 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb5 h4 h5 vss sky130_fd_pr__res_high_po w=1.41 l=19.6
-xrsb6 h5 vss vss sky130_fd_pr__res_high_po w=1.41 l=19.6
+xrsb5 h4 vss vss sky130_fd_pr__res_high_po w=1.41 l=19.6
 xmnh nh lo vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Detector, balanced and long so it draws under 0.1 uA near its threshold
-xmpd det isense vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xmnd det isense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Detectors, near on isense and det on the tap
+xmpn near isense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnn near isense vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd det tap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnd det tap vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Two inverters square the detector up into lo
 xmpb1 det_b det vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -83,9 +94,10 @@ xmnr2 rel en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xmph hold rel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmnh2 hold rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Pull-down, about 10 uA, limited by the long device. Its gate is the detector output, so the
-* pull-down eases off as the sensed current nears the trip, and lo cuts it at the release.
-xmnl pg det npl vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Pull-down, about 10 uA through the l = 4 device until near falls, then the l = 16 floor alone;
+* lo cuts both at the release
+xmnl pg near npl vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmnf pg on npl vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmno npl lo npd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnp npd on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bg_startup

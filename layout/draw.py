@@ -705,12 +705,14 @@ def draw_mirror(layout):
 # Groups of devices left to right. Each group is one poly column set shared by an nfet chain
 # below and a pfet chain above the track channel; a node is a net, a rail, "" (diffusion with no
 # contact) or None (no diffusion on that side). Entries: gates (net, L), nfet nodes, pfet
-# nodes, nfet W, pfet W.
+# nodes, nfet W, pfet W. The detectors' long pfets get groups of their own.
 STARTUP_GROUPS = [
-    ([("isense", 2)], ["det", "vss"], ["det", "vdd"], 0.5, 1.5),
+    ([("isense", 1), ("tap", 1)], ["near", "vss", "det"], [None, None, None], 1.0, 0),
+    ([("isense", 16), ("tap", 16)], [None, None, None], ["near", "vdd", "det"], 0, 0.42),
     ([("det", 0.5), ("det_b", 0.5)], ["det_b", "vss", "lo"], ["det_b", "vdd", "lo"], 0.42, 0.84),
-    ([("det", 4)], ["pg", "npl"], [None, None], 0.42, 0),
+    ([("near", 4), ("on", 16)], ["npl", "pg", "npl"], [None, None, None], 0.42, 0),
     ([("lo", 0.5), ("on", 0.5)], ["npl", "", "vss"], [None, "pg", "vdd"], 1.0, 1.0),
+    ([("lo", 0.5)], ["vss", "nh"], [None, None], 1.0, 0),
     ([("lo", 0.5), ("en_b", 0.5)], ["vss", "rel", "vss"], ["vdd", "", "rel"], 0.42, 1.68),
     ([("rel", 0.5)], ["hold", "vss"], ["hold", "vdd"], 0.42, 0.84),
     ([("on", 4)], ["en_b", "vss"], ["en_b", "vdd"], 0.42, 0.84),
@@ -718,18 +720,20 @@ STARTUP_GROUPS = [
     ([("pin_b", 4), ("down", 4), ("det_b", 4)], ["vss", "up", "", "vss"],
      ["vdd", "nl1", "up", "nl1"], 0.42, 0.84),
     ([("en", 4)], ["pin_b", "vss"], ["pin_b", "vdd"], 0.42, 0.42),
-    ([("lo", 0.5)], ["vss", "nh"], [None, None], 1.0, 0),
 ]
 # Channel track of each net, counted up from the nfet row. Nets on one track do not overlap
 # in x. Where an nfet node and a pfet node of different nets share a column (up and nl1),
 # the nfet's net must lie on the lower track.
 STARTUP_TRACK = {
-    "isense": 0, "npl": 0, "en_b": 0, "up": 0, "en": 0,
-    "det": 1, "on": 1, "nl1": 1, "nh": 1,
-    "lo": 2, "det_b": 3,
-    "pg": 4, "rel": 4, "down": 4,
-    "hold": 5, "pin_b": 5,
+    "isense": 0, "npl": 0, "nh": 0, "en_b": 0, "up": 0, "en": 0,
+    "near": 1, "on": 1, "nl1": 1,
+    "tap": 2, "lo": 2, "down": 2,
+    "det": 3, "pg": 3, "rel": 3, "pin_b": 3,
+    "det_b": 4,
+    "hold": 5,
 }
+# Sense string in units, from isense: down to the release tap, down to nh, rsb to vss
+STARTUP_STRING = (7, 29, 9)
 STARTUP_NODE = 0.6      # diffusion from gate to gate, contact centred
 STARTUP_GAP = 0.5
 
@@ -842,24 +846,27 @@ def draw_startup(layout):
     cut_array(cell, "mcon", x_block + 0.1, y_ntap + 0.1, x_end - 0.1, y_ntap + 0.32, 0.17, 0.33)
     box(cell, "m1", x_block - 0.1, vdd_rail[0], x_end + 0.1, vdd_rail[1])
 
-    # Resistor row: isense enters unit 1 at the bottom, rsa is units 1 to 43, rsb 44 to 57
+    # Resistor row. isense enters unit 1 at the bottom and the string runs right; the node
+    # between units k and k + 1 sits at the top for odd k. Units past the string are dummies.
+    last = sum(STARTUP_STRING)
     for column in range(units):
         resistor_unit(cell, x_of(column), row_y)
     resistor_implants(cell, x_of(0), x_of(units - 1), row_y)
-    for column in range(1, units - 2):
+    for column in range(1, last):
         jumper(cell, x_of(column), row_y, "top" if column % 2 else "bottom")
 
-    # Substrate ring, dummies and the rsb end on it
+    # Substrate ring, dummies and the string's vss end on it
     tap_strip(cell, 0.3, 0.3, width - 0.3, 0.805)
     tap_strip(cell, 0.3, height - 0.805, width - 0.3, height - 0.3)
     tap_strip(cell, 0.3, 0.805, 0.805, height - 0.805)
     tap_strip(cell, width - 0.805, 0.805, width - 0.3, height - 0.805)
     rail_top = height - 0.55
-    for column in (0, units - 2, units - 1):
+    assert last % 2 == 1, "the string must end at a top head"
+    for column in [0] + list(range(last, units)):
         stub(cell, x_of(column), head_tip(row_y, "top"), rail_top)
     low, high = head_span(row_y, "bottom")
     box(cell, "m1", 0.5, low, x_of(0), high)
-    box(cell, "m1", x_of(units - 1), low, width - 0.5, high)
+    box(cell, "m1", x_of(last + 1) - 0.65, low, width - 0.5, high)
 
     # isense straight down from unit 1 to its track
     y_isense = track_y[STARTUP_TRACK["isense"]]
@@ -867,13 +874,24 @@ def draw_startup(layout):
     via1(cell, x_of(1), y_isense)
     reach("isense", x_of(1))
 
-    # nh comes down in metal1 through the gap between units 43 and 44, which has its jumper at
-    # the top only
-    x_nh = x_of(43) + PITCH / 2
-    y_nh = track_y[STARTUP_TRACK["nh"]]
-    box(cell, "m1", x_nh - 0.15, y_nh, x_nh + 0.15, row_y + UNIT_L + 0.5)
-    via1(cell, x_nh, y_nh)
-    reach("nh", x_nh)
+    # tap and nh come down in the gap after their unit, in metal1 from a top jumper, then in
+    # metal3 over the transistor block to their tracks
+    y_drop = row_y - HEAD - 0.5
+    for net, column in (("tap", STARTUP_STRING[0]), ("nh", STARTUP_STRING[0] + STARTUP_STRING[1])):
+        x = x_of(column) + PITCH / 2
+        y_head = row_y + UNIT_L if column % 2 else row_y - HEAD
+        box(cell, "m1", x - 0.15, y_drop, x + 0.15, y_head + 0.1)
+        via1(cell, x, y_drop)
+        riser3(cell, x, track_y[STARTUP_TRACK[net]], y_drop)
+        reach(net, x)
+
+    # No two nets of one track may meet
+    for first, (low1, high1) in spans.items():
+        for second, (low2, high2) in spans.items():
+            if first < second and STARTUP_TRACK[first] == STARTUP_TRACK[second]:
+                assert high1 + 0.2 + 0.14 < low2 - 0.2 or high2 + 0.2 + 0.14 < low1 - 0.2, \
+                    f"{first} and {second} overlap on track {STARTUP_TRACK[first]}"
+    assert x_end + 0.18 + 1.0 < width - 0.805, "transistor block wider than the resistor row"
 
     # Tracks
     for net, (low, high) in spans.items():

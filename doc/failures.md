@@ -713,3 +713,48 @@ line capacitor more), which changes the amplifier's mismatch in every sample. Wh
 or the new draws moved sample 7 was not separated. A run of that sample's drift deck with its
 temperature curve printed was started and stopped after 16 minutes without a result. The row is
 listed as stretch_drift_mismatch.
+
+## Start-up held short of its release at the cold end
+
+At ff with low resistors, 1.62 V and -40 C, one mismatch sample of 20 did not wake from a
+settled power-down. vref hunted near 0.28 V while the start-up released and engaged again, 89
+times in 40 us (sample 7, `signoff sim` with every cell extracted). Without mismatch, an
+operating point with the start-up engaged held vref at 0.326 V at tt, 1.62 V, -40 C, extracted
+and schematic alike. There det sat at 0.72 V, so the pull-down on det carried 0.25 uA, just what
+xm2 sourced over its sink in hold, and det_b never switched. The startup rows ran from 0 V at
+slow_cold and at tt, -40 C, and the DC benches take their operating point from a transient, so
+neither case was run.
+
+Two faults met there. The balanced detector trips near half the supply, which at 1.62 V and
+-40 C put the release at 56 to 58 % of the regulated current (pg swept down slowly, schematic).
+There vb stood less than 5 mV under va, at the edge of the offset-held region, which reaches
+56 % at -40 C at every process. A released part whose offset outweighed that fell back and
+engaged again. And the pull-down, gated by det, faded to nothing before the trip. The reason
+given for row startup_mismatch_cold, that the offset-held state is widest at ss, did not hold:
+it is as wide at every process at -40 C, and the release sat lowest at ff.
+
+Three attempts, each run with the startup and wake benches at the corners and crossings and
+with 20-sample wakes from a settled power-down at ff, 1.62 V, -40 C and at eight other
+conditions (`signoff sim` of copies, bg_startup from its schematic, the schematic draws being
+other than the extracted ones):
+
+- The pull-down gated by lo, with no fade. No engaged balance was left, but the release stayed at
+  57 %, one sample still hunted near 0.28 V and nine engaged twice.
+- A detector with a weak long pfet on 27 units, which trips a little above an nfet threshold and
+  released at 65 to 91 % of the regulated current, its output still fading the pull-down, and a
+  floor device pulling 2 uA or more. Every sample started at ff, 1.62 V, -40 C, but every sample
+  at 1.98 V and -40 C engaged twice. The sharper detector left the pull-down at 15 uA until the
+  release, so pg was still falling, the replica carried Cc's displacement current, and at the
+  release xm2 sourced 5 uA over a sink whose bias was not yet up. The current fell under the
+  re-engage point. Wider hysteresis, ratios of 0.63 down to 0.53, still engaged twice, and would
+  have left the 0.70 to 0.80 of bg_startup's own row.
+- Kept: a second detector of the same kind reads isense, seven units above the release tap, and
+  eases the main pull-down off at 81 % of the release current, so the floor alone brings the core
+  to the release and pg is nearly still when lo cuts it.
+
+On the kept design a detector pfet of l = 8 engaged twice at fast_hot, and a floor of l = 8
+twice at 1.98 V and -40 C, because the floor's own kick at the release grows with it (both
+schematic). With every cell extracted the kept design releases at 76 to 82 % of the regulated
+current at 1.62 V and -40 C, 86 to 91 % at 1.98 V and -40 C and 64 to 75 % at 125 C, with vb
+9.3 mV or more under va, and its floor pulls 2.0 uA net or more (pg swept, corners and
+crossings, `signoff sim`).
