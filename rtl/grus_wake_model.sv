@@ -42,10 +42,10 @@ module grus_wake_model #(
     parameter real SPREAD = 0.0,
 
     // Wake-up from enable: start-up delay, settling and overshoot
-    parameter real WAKE_DELAY_NS  = 949.054,
-    parameter real SETTLE_TAU_NS  = 366.36,
+    parameter real WAKE_DELAY_NS  = 832.32,
+    parameter real SETTLE_TAU_NS  = 292.736,
     parameter real OVERSHOOT      = 0.0,
-    parameter real OVERSHOOT_NS   = 366.36,
+    parameter real OVERSHOOT_NS   = 292.736,
 
     // Load on vref for the power-down discharge
     parameter real LOAD_F = 2.0e-12,
