@@ -46,7 +46,7 @@ datasheet give.
      - At ss, 1.62 V, -40 C the inverter trip drops into the held region and the output
        hangs near 0.32 V for a 2 to 3 sigma offset. CI's start-up rows run without mismatch.
      - High
-     - As O3, with a balanced detector whose threshold moves with vdd/2 only.
+     - As O3.
      - Project row ``startup_mismatch_cold``: startup bench at slow_cold on 20 seeds.
    * - L2
      - First-stage output x floats in power-down and the second stage starts at full drive
@@ -61,8 +61,14 @@ datasheet give.
      - Medium
      - Current-limited pull-down (long nfet) and hysteresis.
      - startup bench prints ``engaged_zero`` and ``engaged_half``, rows ``startup_once_*``
-       (at most 1). Met: 1 at every corner with bg_core and bg_trim extracted, after R5, and
-       at all 16 crossings (``make crossings``).
+       (at most 1). Met: 1 at every corner. At ff, high resistors, 1.98 V, -40 C it engages
+       twice, which is listed (``make crossings`` at commit 60cf094).
+   * - L4
+     - At ff, 1.62 V, -40 C a mismatch sample hunted, and at tt an engaged state held: release
+       at 57 %, pull-down faded.
+     - High
+     - Weak-pfet detectors release higher; a floor pulls to the release.
+     - ``wake_mismatch_fast_cold``, ``start_from_engaged_op``, ``startup_pull``. Met.
    * - B1
      - Three non-dominant poles and the Miller zero leave 30 to 45 degrees.
      - High
@@ -351,7 +357,7 @@ datasheet give.
      - The speed-up copy went from five to twenty times the bias branch with the 4 pF
        capacitor. Ten times peaked at 0.67 V after 200 ns off at slow_cold.
      - wake bench's off-time sweep (rows ``wake_peak``, ``wake_peak_crossings``) and the
-       crossings. Met at every corner (0.610 V at most). The start-up engages twice at the four crossings with high resistors and 1.98 V, which is listed in signoff/pending.
+       crossings. Met at every corner (0.610 V at most). The start-up engages twice at ff, high resistors, 1.98 V, -40 C, which is listed in signoff/pending (``make crossings`` at commit 60cf094).
    * - N4
      - Listing the top in place of the six leaves breaks the benches that need them.
      - Medium

@@ -41,6 +41,16 @@ The benches drive en, hold_en, sample and the trim pins from vdd-level sources t
 with edges of a few ns. vref is a high-impedance output (about 115 kOhm to vss at mid code), so it must only see
 gates, and the tester connection must be removed after trim.
 
+At enable the start-up pulls the PMOS gate line down until a copy of the core current, read on a
+string of core-unit resistors, passes its trip. Its detectors are inverters with a weak long
+pfet, so each trips near an nfet threshold, which falls with temperature like the edge of the
+core's offset-held low-current region (the currents where va and vb sit on their resistors
+alone and the amplifier's offset would decide the way). One detector eases the main pull-down
+off at 81 % of the release current, and a weak floor device carries the core on to the release,
+so no balance holds it short of the release and pg is nearly still when the amplifier takes
+over. The release comes at 76 to 91 % of the regulated current at -40 C and 64 to 75 % at
+125 C, and the start-up re-engages at about 0.77 of that.
+
 A power-down, once begun, lasts until the start-up has re-engaged, so every wake starts as from
 a settled power-down whatever the length of the low on en. A low shorter than 13.5 ns (ff,
 1.98 V, -40 C) to 34 ns (ss, high resistors, 1.62 V, 125 C) is ignored. The wake bench tries
@@ -49,7 +59,7 @@ lows from 10 ns to 1 us.
 ## Electrical characteristics
 
 Every figure below comes from one run, CI's `signoff run signoff/grus_wake.toml` on a clean
-clone of commit 5feb389 on 2026-12-26 (the CI run), unless another run is named. "Extracted
+clone of commit 6b4870e on 2026-12-26 (the CI run), unless another run is named. "Extracted
 macro" means that every cell (bg_core, bg_trim, bg_mirror, bg_amp, bg_startup and bg_hold) is
 simulated from its layout, by capacitance-only extraction in Magic, and the top keeps its
 estimates for the wires between the cells. "Model" means the real-number model fitted in the
@@ -62,32 +72,37 @@ is measured with hold_en low, so the hold switches sit in the output path.
 | --- | --- | --- | --- | --- | --- | --- |
 | output after trim | 27 C, 1.8 V, trim_search and tester comparator, corners | 0.60013 | 0.60062 | 0.60120 | V | extracted macro |
 | error after trim | as above, corners | 0.022 | 0.102 | 0.200 | % | extracted macro |
-| error after trim | as above, 20 mismatch samples | -0.297 | | 0.269 | % | extracted macro |
+| error after trim | as above, 20 mismatch samples | -0.208 | | 0.279 | % | extracted macro |
 | untrimmed code | code that trims the part, from the level at code 16, corners | 15.57 | 15.80 | 15.99 | | extracted macro |
-| untrimmed code | as above, 20 mismatch samples | 8.18 | | 21.14 | | extracted macro |
+| untrimmed code | as above, 20 mismatch samples | 7.95 | | 21.30 | | extracted macro |
 | LSB | mean step over 32 codes, -40 and 125 C | 2.442 | 2.445 | 2.449 | mV | extracted macro |
 | LSB | 27 C, 1.8 V, tt | | 2.454 | | mV | model |
 | DNL | largest magnitude, -40 and 125 C | | 0.017 | 0.020 | LSB | extracted macro |
 | smallest step | -40 and 125 C | 0.991 | 0.992 | | LSB | extracted macro |
 | drift, box method | -40 to 125 C at the trimmed code, corners | 15.9 | 15.9 | 18.8 | ppm/C | extracted macro |
 | drift, box method | as above, 20 mismatch samples | 15.0 | | 45.4 | ppm/C | extracted macro |
-| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 2.58 | 3.39 | us | extracted macro |
-| wake-up | as above, after 30 ns to 1 us off | | 2.63 | 3.45 | us | extracted macro |
-| wake-up | ss, high resistors, 1.62 V, 125 C | | | 4.99 | us | extracted macro |
+| wake-up | enable to within 1 mV, from a settled power-down, 2 pF | | 2.68 | 3.53 | us | extracted macro |
+| wake-up | as above, after 30 ns to 1 us off | | 2.87 | 3.71 | us | extracted macro |
+| wake-up | ss, high resistors, 1.62 V, 125 C | | | 3.68 | us | extracted macro |
+| wake-up | from a settled power-down, 20 mismatch samples at ff, low resistors, 1.62 V, -40 C | 2.43 | | 2.52 | us | extracted macro |
 | low on en that powers down | wake bench's off-time sweep, corners and both supply and temperature ends; 10 ns is ignored everywhere | | | 50 | ns | extracted macro |
-| peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.601 | 0.606 | 0.610 | V | extracted macro |
+| peak of vref after enable | first wake and after 10 ns to 1 us off, corners, and both supply and temperature ends of slow_cold and fast_hot | 0.602 | 0.606 | 0.610 | V | extracted macro |
 | output 20 us after enable | every node from 0 V, and from a 0.3 V output, corners | 0.5992 | 0.6006 | 0.6006 | V | extracted macro |
 | output 20 us after enable | from 0 V, 20 mismatch samples each at slow_cold and at tt, -40 C | 0.584 | | 0.622 | V | extracted macro |
 | start-up engagements | per enable, corners | | 1 | 1 | | extracted macro |
-| supply current, enabled | corners | 25.7 | 30.3 | 36.2 | uA | extracted macro |
-| supply current, power-down | codes 0 and 31, corners | 0.39 | 0.87 | 6.9 | nA | extracted macro |
+| start-up release | core current at the release over the regulated current, pg swept down, corners | 72.0 | 77.7 | 82.2 | % | extracted macro |
+| start-up pull on pg | least net pull before the release, pg swept down, corners | 2.07 | 3.24 | 3.96 | uA | extracted macro |
+| amplifier drive at the release | vb under va, pg swept down, -40 C at 1.62 and 1.98 V, corners | 9.4 | | 22.5 | mV | extracted macro |
+| start from an engaged operating point | to within 1 mV, tt, 1.62 V, -40 C | | 1.89 | | us | extracted macro |
+| supply current, enabled | corners | 25.7 | 30.3 | 36.4 | uA | extracted macro |
+| supply current, power-down | codes 0 and 31, corners | 0.39 | 0.88 | 6.9 | nA | extracted macro |
 | PSRR | 10 kHz, mid code | 51.4 | 53.1 | 53.9 | dB | extracted macro |
 | PSRR | 100 Hz | 60.4 | 63.1 | 65.6 | dB | extracted macro |
-| PSRR | 1 MHz | 23.8 | 26.3 | 26.3 | dB | extracted macro |
+| PSRR | 1 MHz | 23.2 | 25.7 | 26.2 | dB | extracted macro |
 | loop gain at 10 Hz | loop broken at pg | 77.1 | 81.0 | 81.0 | dB | extracted macro |
-| unity-gain frequency | as above | 0.65 | 0.74 | 0.78 | MHz | extracted macro |
-| phase margin | as above | 65.0 | 73.7 | 80.3 | deg | extracted macro |
-| phase margin | ff, low resistors, 1.62 V, -40 C | 60.1 | | | deg | extracted macro |
+| unity-gain frequency | as above | 0.65 | 0.74 | 0.81 | MHz | extracted macro |
+| phase margin | as above | 64.9 | 73.8 | 81.2 | deg | extracted macro |
+| phase margin | ff, low resistors, 1.62 V, -40 C | 61.1 | | | deg | extracted macro |
 | amplifier tail vds - vdsat | operating point | 73.5 | 188 | 251 | mV | extracted macro |
 | amplifier input offset | vb - va with the loop closed, 20 mismatch samples, 0.9 mV of it designed in | -0.52 | 1.23 | 3.10 | mV | extracted macro |
 | output noise density | 1 kHz, continuous, tt | | 808 | | nV/rtHz | extracted macro, estimate from .noise |
@@ -95,7 +110,7 @@ is measured with hold_en low, so the hold switches sit in the output path.
 | output noise | 10 Hz to 10 MHz, track mode, C_H attached, tt | | 130.8 | | uV rms | extracted macro, estimate from .noise |
 
 The specification sets the enabled current at typical only (40 uA, met with 30.3 uA). At
-fast_hot, with the low resistor corner, it is 36.2 uA, since the branch currents scale as
+fast_hot, with the low resistor corner, it is 36.4 uA, since the branch currents scale as
 VBGeff/R2.
 
 The amplifier's input pair is ratioed on purpose (bg_amp's netlist gives the reason). Its
@@ -106,19 +121,20 @@ failures (Drift over the mismatch samples). Since the amplifier was drawn again 
 work, one of the 20 samples drifts 45.4 ppm/C against the stretch row's 45, which is listed.
 
 The crossings outside the three corners (slow with low resistors, fast with high, each at both
-supply and temperature ends) are in doc/crossings.md, from `make crossings` at commit bf57505
+supply and temperature ends) are in doc/crossings.md, from `make crossings` at commit 60cf094
 with every cell extracted. CI's project rows cover the crossings where a figure was found low
 before: the wake-up at ss, 1.62 V, 125 C, the phase margin at ff, 1.62 V, -40 C, the peak at
-both supply and temperature ends, and the hold at ss, 1.62 V, 125 C.
+both supply and temperature ends, the hold at ss, 1.62 V, 125 C, and the start-up at -40 C
+(20 mismatch samples waking at ff, 1.62 V, the engaged operating point and the pull at tt and
+ff, 1.62 V, and the drive at the release at both supply ends).
 
 ## Typical curves
 
-All plots come from `make plots` on 2026-12-25 at commit 78d6aeb, the design of the CI run,
-with every cell extracted. The decks are in benches/plots. PSRR at 10 kHz agrees with the table
-to the digits shown. The plot decks' wake-up reads 3.29, 3.99 and 3.39 us at tt, slow_cold and
-fast_hot against the table's 3.28, 3.99 and 3.37 us, and their phase margin 72.0, 74.5 and
-70.1 degrees against 72.2, 74.0 and 67.5, because the plot decks save whole curves with their
-own steps and frequency points.
+All plots come from `make plots` on 2026-12-26 at commit 6b4870e, the design of the CI run,
+with every cell extracted. The decks are in benches/plots. PSRR at 10 kHz and the phase margin
+agree with the table to the digits shown. The plot decks' wake-up reads 2.70, 3.54 and 2.48 us at
+tt, slow_cold and fast_hot against the table's 2.68, 3.53 and 2.45 us, because the plot decks
+save whole curves with their own steps.
 
 | | |
 | --- | --- |
@@ -128,14 +144,12 @@ own steps and frequency points.
 
 The level at code 16 peaks near 40 C, where the amplifier's designed offset puts it, and the
 three curves run nearly parallel because every resistor is of the one unit. After enable, vref
-stays near 0 V for 0.7 to 1.2 us while the start-up acts, rises with a kink near 0.4 V where the
-amplifier takes over, and approaches its level with no overshoot. A dip of 4 to 11 mV below 0 V
-follows the enable edge, because MP3's channel draws part of its charge from vref as the
-start-up pulls pg down, before MP3 conducts. PSRR is 60 to 74 dB at low frequency, falls above
-about 2 kHz, and reaches its lowest near 3 MHz, about 15 dB at tt and slow_cold and 20 dB at
-fast_hot. The narrow peak between 1.3 and 1.7 MHz is a cancellation. There the loop's leftover
-supply feed meets the supply that the gates of the on trim switches couple into the string, at
-equal size and opposite phase.
+stays near 0 V for 0.7 to 1.3 us while the start-up acts, rises with a kink near 0.3 V where the
+amplifier takes over, and approaches its level, with 1.5 mV of overshoot at fast_hot and none at
+the other corners. A dip of 6 to 8 mV below 0 V follows the enable edge, because MP3's channel
+draws part of its charge from vref as the start-up pulls pg down, before MP3 conducts. PSRR is
+60 to 66 dB at low frequency, falls above about 2 kHz, and reaches its lowest near 2 MHz, about
+21 dB at every corner, with a bump of a few dB near 0.7 MHz at tt and slow_cold.
 
 ## Trim
 
@@ -241,23 +255,23 @@ closes onto the middle node's charge. The reset case runs at tt only, with the r
 
 | figure | tt | slow_cold | fast_hot | ss, 1.62 V, 125 C | limit | unit |
 | --- | --- | --- | --- | --- | --- | --- |
-| held error over 1 ms | 0.483 | 0.185 | 0.463 | 0.355 | 2.45 | mV |
-| droop over the hold | 0.235 | 0.185 | 0.463 | 0.355 | | mV |
-| kick as the next track starts | 0.483 | 0.158 | 0.391 | 0.188 | | mV |
-| vref against settled level as ready rises | 0.008 | 0.037 | 0.001 | 0.027 | 2.45 | mV |
+| held error over 1 ms | 0.481 | 0.190 | 0.464 | 0.358 | 2.45 | mV |
+| droop over the hold | 0.236 | 0.190 | 0.464 | 0.358 | | mV |
+| kick as the next track starts | 0.481 | 0.153 | 0.390 | 0.191 | | mV |
+| vref against settled level as ready rises | 0.007 | 0.042 | 0.002 | 0.030 | 2.45 | mV |
 | entry until ready | 38.25 | 38.25 | 38.25 | 38.25 | | us |
 | clock cycles from en's rise to sample's fall, entry and refresh | 382, 147 | 382, 147 | 382, 147 | 382, 147 | | |
-| charge of one refresh | 0.437 | 0.366 | 0.528 | 0.368 | 0.45 at tt | nC |
-| average supply current, 1 ms interval | 0.437 | 0.366 | 0.536 | 0.373 | 1 at tt | uA |
-| wake of vcore to 0.25 mV, C_H held apart | 3.05 | 3.52 | 3.93 | 5.06 | | us |
+| charge of one refresh | 0.446 | 0.375 | 0.535 | 0.386 | 0.45 at tt | nC |
+| average supply current, 1 ms interval | 0.445 | 0.375 | 0.543 | 0.391 | 1 at tt | uA |
+| wake of vcore to 0.25 mV, C_H held apart | 2.82 | 3.30 | 3.81 | 4.23 | | us |
 | track time constant | 2.81 | 3.48 | 2.31 | 3.66 | | us |
-| held error from a reset in mid-hold until ready rises again | 0.456 | | | | 2.45 | mV |
+| held error from a reset in mid-hold until ready rises again | 0.465 | | | | 2.45 | mV |
 | bg_hold alone: droop over 1 ms | 0.0004 | 0.0004 | 0.307 | | 1.2 | mV |
 | bg_hold alone: step as S2 opens | -0.046 | -0.022 | -0.083 | | | mV |
 
 The average current is the charge of one refresh spread over the interval, plus the hold
-current. At tt one refresh takes 0.437 nC and the hold draws 0.058 nA, so an interval of T ms
-gives about 0.44/T uA. The plot comes from `make plots` (the refresh bench at each corner). The
+current. At tt one refresh takes 0.446 nC and the hold draws 0.058 nA, so an interval of T ms
+gives about 0.45/T uA. The plot comes from `make plots` (the refresh bench at each corner). The
 kick is the larger part at tt. It is the middle node's charge, left from the pull-up, which
 reaches vref as S2 closes 47 ns after S1, and it decays with the track. It was not lowered, since
 the held error keeps four fifths of 1 LSB in hand.
@@ -352,34 +366,36 @@ opened.
 
 | corner | temp (C) | worst difference over 32 codes (mV) | settling, model / circuit (us) | peak, model / circuit (V) | held change, model / circuit (mV) | untrimmed code, model |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | -40 | 0.028 | 2.65 / 2.65 | 0.5991 / 0.5991 | -0.049 / -0.035 | 15.76 |
-| tt | 125 | 0.073 | 6.73 / 3.69 | 0.6011 / 0.6015 | -0.152 / -0.321 | 15.76 |
-| slow_cold | -40 | 0.031 | 3.42 / 3.42 | 0.5997 / 0.5998 | -0.022 / -0.015 | 15.52 |
-| slow_cold | 125 | 0.073 | 8.52 / 5.01 | 0.6016 / 0.6022 | -0.120 / -0.268 | 15.51 |
-| fast_hot | -40 | 0.032 | 1.97 / 1.97 | 0.5985 / 0.5985 | -0.075 / -0.058 | 15.95 |
-| fast_hot | 125 | 0.075 | 4.96 / 2.65 | 0.6011 / 0.6014 | -0.194 / -0.373 | 15.97 |
+| tt | -40 | 0.028 | 2.65 / 2.65 | 0.5991 / 0.5991 | -0.049 / -0.034 | 15.76 |
+| tt | 125 | 0.073 | 5.11 / 3.37 | 0.6003 / 0.6005 | -0.152 / -0.321 | 15.76 |
+| slow_cold | -40 | 0.032 | 3.54 / 3.55 | 0.5997 / 0.5998 | -0.022 / -0.015 | 15.52 |
+| slow_cold | 125 | 0.074 | 3.40 / 3.53 | 0.5999 / 0.5999 | -0.120 / -0.269 | 15.51 |
+| fast_hot | -40 | 0.032 | 2.02 / 2.02 | 0.5985 / 0.5985 | -0.075 / -0.058 | 15.95 |
+| fast_hot | 125 | 0.075 | 4.08 / 2.48 | 0.6004 / 0.6007 | -0.194 / -0.373 | 15.98 |
 
 The project row model_hold asks for the held levels to agree within 0.5 mV, and the worst is
 0.29 mV at slow_cold, 125 C. At 125 C the whole circuit droops about twice as fast as bg_hold
 alone behind its ideal source, and the cause has not been looked into. At 125 C the circuit's
-wake peaks at 0.6014 to 0.6022 V before it settles, and the fitted overshoot term of the model
-decays later than the circuit, so the model's settling reads 4.96 to 8.52 us against the
-circuit's 2.65 to 5.01 us there. No row judges the model's wake, and it was not refitted.
-The defaults below were fitted before the amplifier's bias line capacitor and six-unit sink.
+wake peaks at 0.5999 to 0.6007 V before it settles, and the fitted overshoot term of the model
+decays later than the circuit at tt and fast_hot, so the model's settling reads 4.08 and 5.11 us
+against the circuit's 2.48 and 3.37 us there. No row judges the model's wake.
 
 The specification allows 1 mV. A run at tt, 27 C (`signoff sim signoff/grus_wake.toml model
---corner tt --at temp=27` at commit f2c7b2b, the source of the defaults) gave 0.031 mV over the
-codes, 3.29 / 3.29 us of settling and 0.033 mV between the held levels. The model's untrimmed
-code at 27 C and 1.8 V agrees with the trim bench's 15.81 at tt to 0.04 codes.
+--corner tt --at temp=27` at commit 60cf094, the source of the wake defaults) gave 0.031 mV over
+the codes, 2.71 / 2.705 us of settling and 0.030 mV between the held levels. Its core and string
+fit agrees to four digits with the core and string defaults, which come from the same bench at
+tt, 27 C at commit f2c7b2b. Its hold fit (a step of -46 uV and 2.0 mV/s of droop at 27 C) differs from the hold
+defaults (-66 uV and 3.7 mV/s), which were not refitted here. The model's
+untrimmed code at 27 C and 1.8 V agrees with the trim bench's 15.80 at tt to 0.04 codes.
 
 ## Open items
 
 These are listed in `signoff/pending`:
 
 - The project's tail headroom row (50 mV) at the crossing ss, low resistors, 125 C: 42.1 mV at
-  1.62 V and 43.1 mV at 1.98 V (`make crossings`, doc/crossings.md). Four attempts are
+  1.62 V and 43.2 mV at 1.98 V (`make crossings`, doc/crossings.md). Four attempts are
   recorded in Design failures (Tail headroom at ss, low resistors, 125 C).
-- Start-up engagements at the four crossings with high resistors and 1.98 V: two per enable
+- Start-up engagements at the crossing ff, high resistors, 1.98 V, -40 C: two per enable
   against one (doc/crossings.md), with three attempts in Design failures (Start-up engaging
   twice at the high-resistor 1.98 V crossings).
 - The stretch drift row over the mismatch samples: 45.4 ppm/C at one of 20 samples against 45.

@@ -756,5 +756,9 @@ On the kept design a detector pfet of l = 8 engaged twice at fast_hot, and a flo
 twice at 1.98 V and -40 C, because the floor's own kick at the release grows with it (both
 schematic). With every cell extracted the kept design releases at 76 to 82 % of the regulated
 current at 1.62 V and -40 C, 86 to 91 % at 1.98 V and -40 C and 64 to 75 % at 125 C, with vb
-9.3 mV or more under va, and its floor pulls 2.0 uA net or more (pg swept, corners and
-crossings, `signoff sim`).
+9.4 mV or more under va, and its floor pulls 2.0 uA net or more (startup_pull bench, make
+crossings at commit 60cf094 and the CI run of commit 6b4870e). In that CI run all 20 samples at
+ff, 1.62 V, -40 C woke in 2.43 to 2.52 us and the start from the engaged guess took 1.89 us. Of
+the four crossings of Start-up engaging twice at the high-resistor 1.98 V crossings, only ff,
+high resistors, 1.98 V, -40 C still engages twice, and it stays listed. The charge of a refresh
+at tt rose from 0.437 to 0.446 nC against the row's 0.45 nC.
