@@ -874,7 +874,7 @@ def draw_startup(layout):
     via1(cell, x_of(1), y_isense)
     reach("isense", x_of(1))
 
-    # tap and nh come down in the gap after their unit, in metal1 from a top jumper, then in
+    # tap and nh come down in the gap after their unit, in metal1 from their jumper, then in
     # metal3 over the transistor block to their tracks
     y_drop = row_y - HEAD - 0.5
     for net, column in (("tap", STARTUP_STRING[0]), ("nh", STARTUP_STRING[0] + STARTUP_STRING[1])):
